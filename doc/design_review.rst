@@ -1,0 +1,205 @@
+=============
+Design review
+=============
+
+The plan for the spangen primitives and the 8-bit converter had one design review
+before any work was filed. It looked for failures in normal operation, at limits,
+errors and mode changes, and against the flow budgets. Every finding changed the plan,
+and no requirement or limit was eased.
+
+Findings
+========
+
+The table below lists each finding with the case that fails, its severity, the change
+made to the plan and the test or run that covers it. Severity is high when a signed-off
+converter could be wrong, medium when a gate could be void or the 60-minute CI bound
+could be missed, and low otherwise. If the covering test is not built yet, the row says
+so and names the pending row that holds the work. You will find the row
+brief:design_review in ``signoff/pending`` until every finding names a test that
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 29 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At I_in = 20 uA stage 1 decides 0110 and leaves 1.25 uA that must be sourced
+       into stage 2. An NMOS stage-2 diode can only sink, so D5 to D8 stay at 0000 and
+       every code loses its low nibble.
+     - high
+     - The residue goes into a PMOS diode and stage 2 mirrors stage 1 (PMOS copies,
+       NMOS weights), with the polarity folded in the conversion mirror. The circuit
+       and the loop both clip the residue at 0 and at stage-2 full scale.
+     - Not built yet. The negative and over-range residue test comes with the
+       linearity library (brief:linearity:synthetic), and the carry and codes benches
+       come with adc8 (adc8:spec:carry_agreement, adc8:spec:missing_codes).
+   * - R2
+     - Eq. 20 of the histogram paper gives (n0 - n255)/3400 in volts of a 2 V full
+       scale. Taken as a share of full scale it overstates the offset, and a converter
+       inside the 6 % offset row can fail it.
+     - medium
+     - The offset is (n0 - n255)/6800 of full scale, which is 0.78 % for a +2 LSB
+       shift (n0 - n255 = 53). The transition-level reference uses the paper's
+       mid-range definition.
+     - Not built yet. The synthetic test with known nonzero gain and offset comes with
+       the linearity library (brief:linearity:synthetic).
+   * - R3
+     - The loop took every comparator as ideal, although a 3 sigma offset of 50 nA is
+       0.26 LSB. A stuck stage-2 comparator could pass DNL, INL and carry_agreement.
+     - high
+     - Each sample measures the eight comparator offsets and feeds them to the loop.
+       carry_agreement must hold in each of 40 samples at every corner, a nominal
+       offset row and a transistor-level codes bench are added, and the cascode-short
+       fault is given an estimate above 0.75 LSB.
+     - Not built yet. The offset row comes with the comparator
+       (primitives:spec:cmp_offset_nominal), and the carry and codes benches with adc8
+       (adc8:spec:carry_agreement, adc8:spec:missing_codes,
+       adc8:faults:cascode_gate_to_drain).
+   * - R4
+     - With a 0.2 % NMOS unit a 0 to 1.5 LSB step needs about 50 us to pass 0.75 LSB
+       (48 us at tt, 53 us at ss and -40 C). A rate measured on a full-scale step
+       passes while conversions near code 0 take over 100 us.
+     - high
+     - The rate is the worst settling over named steps near code 0, the major carries
+       and full scale. Input settling becomes a sizing constraint.
+     - Not built yet. The speed bench comes with adc8 (adc8:spec:sample_rate), and the
+       settling constraint with sizing (brief:sizing:unit_pair_mc).
+   * - R5
+     - A GDS without the expected top cell gave zero devices, no finding and exit 0. An
+       all-clipped converter divided by zero in eq. 11, which voided the run and let a
+       planted fault count as not caught.
+     - medium
+     - The layout check prints its counts and fails on zero devices, on a count that
+       differs from the group map, and on a missing, truncated or wrong-top-cell GDS.
+       Degenerate data gives dnl = inl = 255 and linear_pass = 0.
+     - Partly. ``tests/test_guard_ring.py`` fails on a missing, truncated or
+       wrong-top-cell GDS and tells an open guard ring from a closed one. The layout
+       check (``spangen.layoutcheck``, brief:layoutcheck:centroid,
+       brief:layoutcheck:dummies, brief:layoutcheck:guard_rings) and the all-clipped
+       converter test (brief:linearity:synthetic) are not built yet.
+   * - R6
+     - The models bin the thick-oxide devices only up to L = 20 um, and a single-device
+       pair at 3.125 uA then stays at 0.35 to 0.5 % sigma at any W, above the 0.30 %
+       row. The older libs.ref models accept L = 24 um and would pass a size that
+       signoff cannot simulate.
+     - low
+     - A unit is a series stack of devices with L <= 20 um, carried through every
+       view. Sizing loads the models exactly as signoff does and includes the stack
+       depth.
+     - The unit is two L = 20 um devices in series in every view.
+       ``tests/test_unit_array.py`` checks the stacked device count, the series chain
+       and L <= 20 um in the xschem netlist. ``tests/test_tech.py`` reads the longest
+       binned length (20 um) from the kit's models and rejects L > 20 um in the kit
+       check and in unit_array. In
+       ``signoff run signoff/primitives.toml`` LVS matches all 24 devices of
+       unit_pair_p and of unit_pair_n, and p_ratio_sigma and n_ratio_sigma are run.
+       The sizing Monte Carlo that picks the final unit is not built yet
+       (brief:sizing:unit_pair_mc).
+   * - R7
+     - At 13.28 samples per LSB a code 1.76 LSB wide reads 23 counts (DNL 0.73) with
+       probability 0.625 and passes the 0.75 LSB row.
+     - high
+     - The resolution is stated as one count (0.075 LSB). A code of 1.83 LSB, one
+       count past the limit, must fail, and the 1.76 LSB code stays as a listed miss.
+       The exact transition-level DNL and INL are printed beside the histogram's.
+     - Not built yet. The histogram tests come with the linearity library
+       (brief:linearity:histogram, brief:linearity:synthetic), and dnl_exact_lsb with
+       the converter datasheet (brief:release:datasheet).
+   * - R8
+     - Primitive mismatch rows at every corner and temperature cost 360 runs a row,
+       and the ``.lib tt_mm`` form spends several seconds loading models in each run.
+     - medium
+     - Primitive mismatch rows run at tt only with 40 samples, and the converter's
+       rows carry every corner. Benches are plain decks to which signoff supplies its
+       expanded model includes. Every budget is runs times measured cost.
+     - ``signoff run signoff/primitives.toml`` in ``.ci/run``, which prints the time
+       of each step.
+   * - R9
+     - At the plan's own costs the counted runs take 45.7 min, and the uncounted
+       codes, speed and supply benches raise the job to about 102 min before DRC,
+       LVS, extraction of the fault copies and installs.
+     - medium
+     - Every row is counted in core-minutes (108 of 110), the codes bench is one warm
+       sweep, and one linearity run is budgeted at 8 s.
+     - ``.ci/run`` step times under ``taskset -c 0,1``; measured total: MEASURED_CI_TIME
+   * - R10
+     - On a 1030-device netlist a cold operating point took 2825 Newton iterations
+       (about 12 s), and every ``op`` after ``alter`` started cold. About 350 bisection
+       solves a run take about an hour.
+     - medium
+     - Searches are warm narrow sweeps with fixed point counts, branch currents come
+       from one operating point, and each comparator offset takes one sweep. The bench
+       sets signoff's ``minutes`` so that an overrun fails, and one run is timed on a
+       two-stage netlist before layout.
+     - Not built yet. The 4-bit stage work times one linearity run on a two-stage
+       schematic netlist, and the linearity bench comes with adc8 (adc8:spec:dnl and
+       the other linearity rows).
+   * - R11
+     - Pair sigma is about 20 % higher at -40 C than at 27 C (0.263 % and 0.319 % for
+       the nfet stack). A unit that just meets the pair row gives about 90 % yield at
+       -40 C with comparator offsets at their limit, and 36 of 40 samples then pass
+       with probability 0.65.
+     - high
+     - The sizing Monte Carlo and the settling run at -40 C, the yield model holds the
+       comparator offsets at the cmp_offset limit, and the model yield there must be
+       at least 0.97.
+     - Not built yet. The sizing run (brief:sizing:unit_pair_mc) and the mc_yield row
+       at -40 C, which comes with adc8 (adc8:spec:mc_yield).
+   * - R12
+     - The plan cited the 120-minute limit of CI, so a 90-minute run breaks the
+       60-minute requirement and nothing fails.
+     - medium
+     - ``.ci/run`` puts its own 60-minute time-out around the job and fails when it
+       expires.
+     - The time-out in ``.ci/run``.
+   * - R13
+     - Stage-1 units and their dummy rings alone take about 79,000 of the 100,000
+       um^2 allowed (W = 8 um pfet and 4 um nfet stacks).
+     - low
+     - The plan carries an area estimate. Each polarity of stage 1 is one
+       common-centroid array with one dummy ring, and the unit uses the smallest W
+       that headroom allows.
+     - Not built yet. The adc8.area_um2 stretch row is recorded once adc8 has a
+       layout. It has no pending row because a stretch row gates nothing.
+
+Later cases
+===========
+
+Two further cases came from reading the plan after the design review. No simulation
+was run for them. Both apply to the plan as written and concern parts that are not
+built yet, so their rules are kept in the pending rows that will build those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 36 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Held in
+   * - S1
+     - With no latch or hysteresis, D1 can rest between the rails at I_in = 128.0 LSB
+       and steer part of each I_ref/2 weight. With 60 % steered the later comparators
+       decide 0, 1, 1, and the code reads 51 or 179 for as long as the input is held,
+       while every row can still pass.
+     - high
+     - The comparator has hysteresis above its noise and below 0.1 LSB, so that every
+       bit rests at a rail. The codes and carry sweeps fail on a code more than 2 LSB
+       from the loop's.
+     - primitives:spec:cmp_resolution, adc8:spec:missing_codes
+   * - S2
+     - carry_agreement compares the loop with the same trips that its comparator
+       offsets were fitted to, so the 15/16 and 127/128 transitions agree by
+       construction and the residue path is never checked. Near zero residue the
+       I_ref/2 residue weight can lose about 0.4 % (0.5 LSB), which makes code 128
+       about 0.5 LSB wide while the loop reports a DNL near 0.
+     - high
+     - The carry sweeps also convert 14/15, 16/17, 126/127 and 128/129, which stage 2
+       decides, and the stage-2 offsets are fitted at other transitions.
+     - adc8:spec:carry_agreement

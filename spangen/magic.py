@@ -1,0 +1,79 @@
+"""Magic Tcl writer"""
+
+import subprocess
+from pathlib import Path
+
+from . import tech
+
+PLACE_PROC = """\
+proc place_device {type name cx cy args} {
+    box 0 0 0 0
+    magic::gencell $type $name {*}$args
+    select cell $name
+    set bb [select bbox]
+    set grid [cif scale out]
+    set dx [expr {round($cx / $grid) - ([lindex $bb 0] + [lindex $bb 2]) / 2}]
+    set dy [expr {round($cy / $grid) - ([lindex $bb 1] + [lindex $bb 3]) / 2}]
+    move ${dx}i ${dy}i
+    select clear
+}
+"""
+
+
+def um(value):
+    return f"{tech.snap(value):.3f}um"
+
+
+class Script:
+    """Collects the Tcl that draws one cell."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.lines = ["box 0 0 0 0", PLACE_PROC, f"load {cell}"]
+
+    def device(self, polarity, name, cx, cy, w, l):
+        self.lines.append(
+            f"place_device sky130::{tech.device_name(polarity)} {name} {tech.snap(cx):.3f} "
+            f"{tech.snap(cy):.3f} w {w:g} l {l:g} nf 1 m 1 guard 0 full_metal 1")
+
+    def edit_top(self):
+        self.lines += ["select clear", "edit"]
+
+    def paint(self, layer, x1, y1, x2, y2):
+        self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
+        self.lines.append(f"paint {layer}")
+
+    def port(self, name, layer, x1, y1, x2, y2, index):
+        self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
+        self.lines.append(f"label {name} c {layer}")
+        self.lines.append(f"port make {index}")
+        self.lines.append("port use signal" if name not in ("VDD", "VSS") else
+                          f"port use {'power' if name == 'VDD' else 'ground'}")
+        self.lines.append("port class inout")
+
+    def comment(self, text):
+        self.lines.append(f"# {text}")
+
+    def finish(self, mag_dir, gds_path):
+        self.lines += [
+            "select top cell",
+            f"cd {Path(mag_dir).resolve()}",
+            "catch {cellname delete (UNNAMED)}",
+            "writeall force",
+            f"gds write {Path(gds_path).resolve()}",
+            "quit -noprompt",
+        ]
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def run(script_path, log_path, kit=tech.KIT_NAME):
+    """Run a Tcl script in batch Magic and fail on a Tcl error."""
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc(kit)), str(script_path)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    Path(log_path).write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
+           if line.startswith("Error") or "invalid command" in line or "can't read" in line]
+    if result.returncode != 0 or bad:
+        raise RuntimeError(f"magic failed on {script_path} (see {log_path}): {bad[:3]}")

@@ -1,0 +1,154 @@
+"""Guard ring"""
+
+from dataclasses import dataclass
+
+TAP_LAYERS = {
+    "p": ("mvnsubdiff", "mvnsubdiffcont"),
+    "n": ("mvpsubdiff", "mvpsubdiffcont"),
+}
+
+# GDS layer of tap diffusion in sky130
+TAP_GDS = (65, 44)
+DIFF_GDS = (65, 20)
+
+BAND_UM = 0.29
+CUT_UM = 0.17
+CORNER_GAP_UM = 0.25
+
+
+@dataclass
+class GuardRing:
+    """A closed ring of well or substrate tap around a region.
+
+    polarity is that of the devices inside: 'p' gives an n+ well tap and 'n' a p+
+    substrate tap. The box is the inner edge of the tap band.
+    """
+
+    polarity: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        if self.polarity not in TAP_LAYERS:
+            raise ValueError(f"polarity must be 'p' or 'n', not {self.polarity!r}")
+        if self.x2 - self.x1 < 4 * CORNER_GAP_UM or self.y2 - self.y1 < 4 * CORNER_GAP_UM:
+            raise ValueError("guard ring too small for its contacts")
+
+    @property
+    def outer(self):
+        return (self.x1 - BAND_UM, self.y1 - BAND_UM, self.x2 + BAND_UM, self.y2 + BAND_UM)
+
+    def sides(self, width):
+        """Four bands of the given width centred on the tap band's centre line."""
+        inset = (BAND_UM - width) / 2
+        ox1, oy1, ox2, oy2 = self.outer
+        x1, y1, x2, y2 = ox1 + inset, oy1 + inset, ox2 - inset, oy2 - inset
+        return {
+            "bottom": (x1, y1, x2, y1 + width),
+            "top": (x1, y2 - width, x2, y2),
+            "left": (x1, y1, x1 + width, y2),
+            "right": (x2 - width, y1, x2, y2),
+        }
+
+    def strips(self):
+        """Contact strips along each side, kept clear of the corners."""
+        sides = self.sides(CUT_UM)
+        gap = CORNER_GAP_UM
+        bx1, by1, bx2, by2 = sides["bottom"]
+        tx1, ty1, tx2, ty2 = sides["top"]
+        lx1, ly1, lx2, ly2 = sides["left"]
+        rx1, ry1, rx2, ry2 = sides["right"]
+        return [
+            (self.x1 + gap, by1, self.x2 - gap, by2),
+            (self.x1 + gap, ty1, self.x2 - gap, ty2),
+            (lx1, self.y1 + gap, lx2, self.y2 - gap),
+            (rx1, self.y1 + gap, rx2, self.y2 - gap),
+        ]
+
+    def draw(self, script):
+        diff, cont = TAP_LAYERS[self.polarity]
+        script.comment(f"guard ring, {diff}")
+        bands = self.sides(BAND_UM)
+        lines = self.sides(CUT_UM)
+        for box in bands.values():
+            script.paint(diff, *box)
+            script.paint("metal1", *box)
+        for box in lines.values():
+            script.paint("locali", *box)
+        strips = self.strips()
+        for box in strips:
+            script.paint(cont, *box)
+            script.paint("viali", *box)
+
+
+def tap_strip(script, polarity, x1, x2, y):
+    """A straight tap band along x, centred on y, contacted from end to end."""
+    diff, cont = TAP_LAYERS[polarity]
+    half = BAND_UM / 2
+    script.paint(diff, x1, y - half, x2, y + half)
+    script.paint("metal1", x1, y - half, x2, y + half)
+    script.paint("locali", x1 + 0.06, y - CUT_UM / 2, x2 - 0.06, y + CUT_UM / 2)
+    script.paint(cont, x1 + 0.06, y - CUT_UM / 2, x2 - 0.06, y + CUT_UM / 2)
+    script.paint("viali", x1 + 0.06, y - CUT_UM / 2, x2 - 0.06, y + CUT_UM / 2)
+
+
+def tap_loops(gds_path, cell):
+    """Closed loops of tap diffusion in a cell of a GDS file.
+
+    Returns one entry per merged tap polygon that has a hole, giving the hole's
+    bounding box in um and the number of diffusion shapes that lie inside it.
+    """
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise ValueError(f"cannot read {gds_path}: {error}") from error
+    top = layout.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds_path} has no cell {cell}")
+
+    def region(gds):
+        index = layout.find_layer(*gds)
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(top.begin_shapes_rec(index)).merged()
+
+    taps = region(TAP_GDS)
+    diffs = region(DIFF_GDS)
+    loops = []
+    for polygon in taps.each():
+        for hole in range(polygon.holes()):
+            inner = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole))))
+            inside = diffs & inner
+            box = inner.bbox()
+            loops.append({
+                "box_um": (box.left * layout.dbu, box.bottom * layout.dbu,
+                           box.right * layout.dbu, box.top * layout.dbu),
+                "diffusion_inside": inside.count(),
+                "diffusion_total": diffs.count(),
+            })
+    return loops
+
+
+def ring_closed(gds_path, cell):
+    """True when one closed tap loop holds every diffusion shape of the cell."""
+    loops = tap_loops(gds_path, cell)
+    total = loops[0]["diffusion_total"] if loops else _diffusion_count(gds_path, cell)
+    if total == 0:
+        raise ValueError(f"{cell} in {gds_path} has no diffusion")
+    return any(loop["diffusion_inside"] == total for loop in loops)
+
+
+def _diffusion_count(gds_path, cell):
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    index = layout.find_layer(*DIFF_GDS)
+    if index is None:
+        return 0
+    return kdb.Region(layout.cell(cell).begin_shapes_rec(index)).merged().count()

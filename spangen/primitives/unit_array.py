@@ -1,0 +1,292 @@
+"""Unit array"""
+
+from dataclasses import dataclass, field
+
+from .. import tech
+from .guard_ring import GuardRing, BAND_UM, tap_strip
+
+GAP_X_UM = 1.0
+GAP_Y_UM = 1.0
+RING_CLEARANCE_UM = 1.0
+NWELL_ENCLOSURE_UM = 0.5
+TRACK_UM = 0.3
+TRACK_PITCH_UM = 0.8
+PAD_UM = 0.42
+VIA1_UM = 0.26
+VIA2_UM = 0.28
+M1_PAD_UM = 0.32
+M3_PAD_UM = 0.4
+STRIP_CLEARANCE_UM = 0.5
+VIA_STEP_UM = 0.6
+BUS_UM = 0.5
+BUS_PITCH_UM = 1.2
+
+DUMMY = None
+
+
+@dataclass
+class UnitArray:
+    """An M x N grid of unit stacks of one polarity, with a dummy ring and a guard ring.
+
+    grid lists the active rows from the bottom, each a sequence of group names; a
+    None entry is an inner dummy. drains maps each group to its drain net, and gate
+    names the net shared by every active gate.
+    """
+
+    name: str
+    polarity: str
+    grid: tuple
+    drains: dict
+    gate: str
+    w: float
+    l: float
+    n_stack: int = 2
+    ports: tuple = ()
+    title: str = ""
+    rail: str = field(init=False)
+
+    def __post_init__(self):
+        self.device = tech.device_name(self.polarity)
+        tech.check_size(self.device, self.w, self.l)
+        if self.n_stack < 1:
+            raise ValueError(f"n_stack must be at least 1, not {self.n_stack}")
+        self.grid = tuple(tuple(row) for row in self.grid)
+        if not self.grid or not self.grid[0]:
+            raise ValueError("the unit grid is empty")
+        if len({len(row) for row in self.grid}) != 1:
+            raise ValueError("every row of the unit grid must have the same length")
+        used = {g for row in self.grid for g in row if g is not DUMMY}
+        missing = used - set(self.drains)
+        if missing:
+            raise ValueError(f"groups without a drain net: {sorted(missing)}")
+        self.rail = "VDD" if self.polarity == "p" else "VSS"
+        if not self.ports:
+            self.ports = tuple(dict.fromkeys([*self.drains.values(), self.gate, self.rail]))
+
+    # grid
+
+    @property
+    def rows(self):
+        return len(self.grid)
+
+    @property
+    def cols(self):
+        return len(self.grid[0])
+
+    @property
+    def full_rows(self):
+        return self.rows + 2
+
+    @property
+    def full_cols(self):
+        return self.cols + 2
+
+    def group_at(self, row, col):
+        """Group of a full-grid position (row 0 and column 0 are dummies)."""
+        if row in (0, self.full_rows - 1) or col in (0, self.full_cols - 1):
+            return DUMMY
+        return self.grid[row - 1][col - 1]
+
+    def group_map(self):
+        groups = {}
+        for row in range(self.full_rows):
+            for col in range(self.full_cols):
+                group = self.group_at(row, col)
+                if group is not DUMMY:
+                    groups.setdefault(group, []).append((row, col))
+        return groups
+
+    def dummies(self):
+        return [(row, col) for row in range(self.full_rows) for col in range(self.full_cols)
+                if self.group_at(row, col) is DUMMY]
+
+    def dummy_sides(self):
+        """Dummy units on each side of the active grid, corners counted in top and bottom."""
+        last_row, last_col = self.full_rows - 1, self.full_cols - 1
+        return {
+            "bottom": sum(1 for r, c in self.dummies() if r == 0),
+            "top": sum(1 for r, c in self.dummies() if r == last_row),
+            "left": sum(1 for r, c in self.dummies() if c == 0 and 0 < r < last_row),
+            "right": sum(1 for r, c in self.dummies() if c == last_col and 0 < r < last_row),
+        }
+
+    # geometry
+
+    @property
+    def device_pitch(self):
+        return self.l + 2 * tech.SD_CONTACT_OFFSET_UM
+
+    @property
+    def drain_x(self):
+        return self.n_stack * self.device_pitch
+
+    @property
+    def pitch_x(self):
+        return tech.snap(self.drain_x + 0.29 + GAP_X_UM)
+
+    @property
+    def pitch_y(self):
+        return tech.snap(self.w + 2 * tech.POLY_END_UM + GAP_Y_UM)
+
+    def origin(self, row, col):
+        return col * self.pitch_x, row * self.pitch_y
+
+    def region(self):
+        """Extent of the device region, nwell of the gencell included."""
+        half_h = self.w / 2 + 0.5
+        x_hi, y_hi = self.origin(self.full_rows - 1, self.full_cols - 1)
+        return (-0.325, -half_h, x_hi + self.drain_x + 0.325, y_hi + half_h)
+
+    def ring(self):
+        x1, y1, x2, y2 = self.region()
+        c = RING_CLEARANCE_UM
+        return GuardRing(self.polarity, x1 - c, y1 - c, x2 + c, y2 + c)
+
+    def buses(self):
+        """Signal nets, each with a horizontal bus above the guard ring."""
+        return [net for net in dict.fromkeys([self.gate, *self.drains.values()]) if net != self.rail]
+
+    def bus_y(self, net):
+        top = self.ring().outer[3]
+        return top + BUS_PITCH_UM + BUS_PITCH_UM * self.buses().index(net)
+
+    def column_tracks(self, col):
+        """Track x positions of a grid column: rail, gate, then one per drain group."""
+        x0 = col * self.pitch_x
+        tracks = {"rail": x0, "gate": x0 + 0.145 + 1.0}
+        groups = []
+        for row in range(self.full_rows):
+            group = self.group_at(row, col)
+            if group is not DUMMY and group not in groups:
+                groups.append(group)
+        for k, group in enumerate(groups):
+            tracks[group] = x0 + self.drain_x - 1.0 - TRACK_PITCH_UM * k
+        if len(groups) and tracks[groups[-1]] < tracks["gate"] + TRACK_PITCH_UM:
+            raise ValueError(f"column {col} has more drain groups than tracks")
+        return tracks
+
+    # layout
+
+    def draw(self, script):
+        half_w = self.w / 2
+        strip_mid = half_w + sum(tech.GATE_STRIP_UM) / 2
+
+        script.comment(f"{self.full_rows} x {self.full_cols} units of {self.n_stack} devices")
+        for row in range(self.full_rows):
+            for col in range(self.full_cols):
+                x0, y0 = self.origin(row, col)
+                for k in range(self.n_stack):
+                    cx = x0 + tech.SD_CONTACT_OFFSET_UM + self.l / 2 + k * self.device_pitch
+                    script.device(self.polarity, f"u{row}_{col}_{k}", cx, y0, self.w, self.l)
+        script.edit_top()
+
+        ring = self.ring()
+        if self.polarity == "p":
+            x1, y1, x2, y2 = ring.outer
+            e = NWELL_ENCLOSURE_UM
+            script.paint("nwell", x1 - e, y1 - e, x2 + e, y2 + e)
+        ring.draw(script)
+
+        # Tap every row gap: the units are too wide for the ring alone to keep each
+        # diffusion within the 15 um latch-up distance of a tap (LU.2, LU.3).
+        script.comment("tap strips between rows")
+        for row in range(self.full_rows - 1):
+            y = self.origin(row, 0)[1] + self.pitch_y / 2
+            tap_strip(script, self.polarity, ring.x1 + STRIP_CLEARANCE_UM, ring.x2 - STRIP_CLEARANCE_UM, y)
+            script.paint("metal1", ring.x1 - BAND_UM, y - BAND_UM / 2, ring.x2 + BAND_UM, y + BAND_UM / 2)
+
+        script.comment("unit wiring")
+        for row in range(self.full_rows):
+            for col in range(self.full_cols):
+                x0, y0 = self.origin(row, col)
+                tracks = self.column_tracks(col)
+                group = self.group_at(row, col)
+                self._via_stack(script, x0, y0, y0 + VIA_STEP_UM)
+                if group is DUMMY:
+                    script.paint("metal1", x0 - tech.SD_CONTACT_HALF_WIDTH_UM, y0 + half_w - 0.3,
+                                 x0 + self.drain_x + tech.SD_CONTACT_HALF_WIDTH_UM,
+                                 y0 + half_w + tech.GATE_STRIP_UM[1])
+                    continue
+                for k in range(1, self.n_stack):
+                    mid = x0 + k * self.device_pitch
+                    script.paint("metal1", mid - 0.3, y0 + half_w + tech.GATE_STRIP_UM[0],
+                                 mid + 0.3, y0 + half_w + tech.GATE_STRIP_UM[1])
+                gx, gy = tracks["gate"], y0 + strip_mid
+                self._via_stack(script, gx, gy, gy - VIA_STEP_UM)
+                dx, track = x0 + self.drain_x, tracks[group]
+                self._via(script, "via1", dx, y0, VIA1_UM)
+                script.paint("metal2", track - PAD_UM / 2, y0 - PAD_UM / 2, dx + PAD_UM / 2, y0 + PAD_UM / 2)
+                self._via(script, "via2", track, y0, VIA2_UM)
+
+        script.comment("tracks and buses")
+        ring_bottom = ring.y1 - BAND_UM / 2
+        ring_top = ring.y2 + BAND_UM / 2
+        rx1, _, rx2, _ = ring.outer
+        for net in self.buses():
+            y = self.bus_y(net)
+            script.paint("metal2", rx1, y - BUS_UM / 2, rx2, y + BUS_UM / 2)
+        for col in range(self.full_cols):
+            tracks = self.column_tracks(col)
+            x = tracks["rail"]
+            script.paint("metal3", x - TRACK_UM / 2, ring_bottom - PAD_UM, x + TRACK_UM / 2, ring_top + PAD_UM)
+            self._via_stack(script, x, ring_bottom, ring_bottom + VIA_STEP_UM)
+            self._via_stack(script, x, ring_top, ring_top - VIA_STEP_UM)
+            rows = [r for r in range(self.full_rows) if self.group_at(r, col) is not DUMMY]
+            if not rows:
+                continue
+            lowest = self.origin(rows[0], col)[1]
+            gate_y = self.bus_y(self.gate) if self.gate != self.rail else None
+            if gate_y is not None:
+                x = tracks["gate"]
+                y_start = lowest + strip_mid - VIA_STEP_UM - PAD_UM
+                script.paint("metal3", x - TRACK_UM / 2, y_start, x + TRACK_UM / 2, gate_y + BUS_UM / 2)
+                self._via(script, "via2", x, gate_y, VIA2_UM)
+            for group, x in tracks.items():
+                if group in ("rail", "gate"):
+                    continue
+                net = self.drains[group]
+                first = min(self.origin(r, col)[1] for r in rows if self.group_at(r, col) == group)
+                y_bus = self.bus_y(net)
+                script.paint("metal3", x - TRACK_UM / 2, first - PAD_UM, x + TRACK_UM / 2, y_bus + BUS_UM / 2)
+                self._via(script, "via2", x, y_bus, VIA2_UM)
+
+        script.comment("ports")
+        for index, net in enumerate(self.ports, start=1):
+            if net == self.rail:
+                x1, y1, x2, y2 = ring.sides(BAND_UM)["left"]
+                script.port(net, "metal1", x1, y1 + 1.0, x2, y1 + 2.0, index)
+            else:
+                y = self.bus_y(net)
+                script.port(net, "metal2", rx1, y - BUS_UM / 2, rx1 + 1.0, y + BUS_UM / 2, index)
+
+    def _via(self, script, layer, x, y, size):
+        pads = {"via1": ("metal1", M1_PAD_UM), "via2": ("metal3", M3_PAD_UM)}
+        metal, pad = pads[layer]
+        script.paint(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        script.paint(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def _via_stack(self, script, x, y1, y2):
+        """metal1 at y1 up to metal3 at y2, through a metal2 pad."""
+        self._via(script, "via1", x, y1, VIA1_UM)
+        half = PAD_UM / 2
+        script.paint("metal2", x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
+        self._via(script, "via2", x, y2, VIA2_UM)
+
+    # netlist view
+
+    def devices(self):
+        """Every kit device as (instance, drain, gate, source, bulk), dummies included."""
+        rows = []
+        for row in range(self.full_rows):
+            for col in range(self.full_cols):
+                group = self.group_at(row, col)
+                unit = f"u{row}_{col}"
+                for k in range(self.n_stack):
+                    if group is DUMMY:
+                        d = g = s = self.rail
+                    else:
+                        s = self.rail if k == 0 else f"{unit}_m{k}"
+                        d = self.drains[group] if k == self.n_stack - 1 else f"{unit}_m{k + 1}"
+                        g = self.gate
+                    rows.append((f"M{unit}_{k}", d, g, s, self.rail))
+        return rows
