@@ -13,11 +13,9 @@ GENERATOR = "spangen.views"
 
 def write_schematic(block, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    rail = [block.rail]
     generator = f"{GENERATOR} ({type(block).__module__})"
-    (folder / f"{block.name}.sch").write_text(
-        xschem.schematic(block.devices(), block.polarity, block.w, block.l, block.ports, generator))
-    (folder / f"{block.name}.sym").write_text(xschem.symbol(block.ports, rail, generator))
+    (folder / f"{block.name}.sch").write_text(block.schematic(generator))
+    (folder / f"{block.name}.sym").write_text(block.symbol(generator))
 
 
 def write_layout(block, build):

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 TAP_LAYERS = {
     "p": ("mvnsubdiff", "mvnsubdiffcont"),
     "n": ("mvpsubdiff", "mvpsubdiffcont"),
@@ -100,8 +102,6 @@ def tap_loops(gds_path, cell):
     Returns one entry per merged tap polygon that has a hole, giving the hole's
     bounding box in um and the number of diffusion shapes that lie inside it.
     """
-    import klayout.db as kdb
-
     layout = kdb.Layout()
     try:
         layout.read(str(gds_path))
@@ -144,8 +144,6 @@ def ring_closed(gds_path, cell):
 
 
 def _diffusion_count(gds_path, cell):
-    import klayout.db as kdb
-
     layout = kdb.Layout()
     layout.read(str(gds_path))
     index = layout.find_layer(*DIFF_GDS)

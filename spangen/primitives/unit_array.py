@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .. import tech
+from .. import tech, xschem
 from .guard_ring import GuardRing, BAND_UM, tap_strip
 
 GAP_X_UM = 1.0
@@ -42,7 +42,6 @@ class UnitArray:
     l: float
     n_stack: int = 2
     ports: tuple = ()
-    title: str = ""
     rail: str = field(init=False)
 
     def __post_init__(self):
@@ -290,3 +289,9 @@ class UnitArray:
                         g = self.gate
                     rows.append((f"M{unit}_{k}", d, g, s, self.rail))
         return rows
+
+    def schematic(self, generator):
+        return xschem.schematic(self.devices(), self.polarity, self.w, self.l, self.ports, generator)
+
+    def symbol(self, generator):
+        return xschem.symbol(self.ports, [self.rail], generator)
