@@ -24,9 +24,9 @@ XSCHEM_SYMBOLS = {
 # shared, contacted diffusion between series devices.
 SD_CONTACT_OFFSET_UM = 0.145
 SD_CONTACT_HALF_WIDTH_UM = 0.115
-DIFF_END_UM = 0.29
 GATE_STRIP_UM = (0.205, 0.435)
 POLY_END_UM = 0.485
+NWELL_END_UM = (0.325, 0.5)
 GRID_UM = 0.005
 
 

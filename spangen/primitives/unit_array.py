@@ -17,6 +17,7 @@ VIA2_UM = 0.28
 M1_PAD_UM = 0.32
 M3_PAD_UM = 0.4
 STRIP_CLEARANCE_UM = 0.5
+TRACK_INSET_UM = 1.0
 VIA_STEP_UM = 0.6
 BUS_UM = 0.5
 BUS_PITCH_UM = 1.2
@@ -121,7 +122,7 @@ class UnitArray:
 
     @property
     def pitch_x(self):
-        return tech.snap(self.drain_x + 0.29 + GAP_X_UM)
+        return tech.snap(self.drain_x + 2 * tech.SD_CONTACT_OFFSET_UM + GAP_X_UM)
 
     @property
     def pitch_y(self):
@@ -132,9 +133,9 @@ class UnitArray:
 
     def region(self):
         """Extent of the device region, nwell of the gencell included."""
-        half_h = self.w / 2 + 0.5
+        end_x, end_y = tech.NWELL_END_UM
         x_hi, y_hi = self.origin(self.full_rows - 1, self.full_cols - 1)
-        return (-0.325, -half_h, x_hi + self.drain_x + 0.325, y_hi + half_h)
+        return (-end_x, -self.w / 2 - end_y, x_hi + self.drain_x + end_x, y_hi + self.w / 2 + end_y)
 
     def ring(self):
         x1, y1, x2, y2 = self.region()
@@ -152,14 +153,14 @@ class UnitArray:
     def column_tracks(self, col):
         """Track x positions of a grid column: rail, gate, then one per drain group."""
         x0 = col * self.pitch_x
-        tracks = {"rail": x0, "gate": x0 + 0.145 + 1.0}
+        tracks = {"rail": x0, "gate": x0 + tech.SD_CONTACT_OFFSET_UM + TRACK_INSET_UM}
         groups = []
         for row in range(self.full_rows):
             group = self.group_at(row, col)
             if group is not DUMMY and group not in groups:
                 groups.append(group)
         for k, group in enumerate(groups):
-            tracks[group] = x0 + self.drain_x - 1.0 - TRACK_PITCH_UM * k
+            tracks[group] = x0 + self.drain_x - TRACK_INSET_UM - TRACK_PITCH_UM * k
         if len(groups) and tracks[groups[-1]] < tracks["gate"] + TRACK_PITCH_UM:
             raise ValueError(f"column {col} has more drain groups than tracks")
         return tracks
