@@ -2,14 +2,20 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+CACE ?= $(PYTHON) -m cace
+JOBS ?= 2
 CONFIGS = signoff/primitives.toml signoff/adc8.toml
+DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 
-.PHONY: all install views test signoff clean
+# Record the command and commit of a run beside its results
+stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
-all: install views signoff
+.PHONY: all install views test signoff datasheets clean
+
+all: install views signoff datasheets
 
 install:
-	$(PYTHON) -m pip install --quiet --editable '.[test]'
+	$(PYTHON) -m pip install --quiet --editable '.[test,datasheets]'
 
 views:
 	mkdir -p $(HOME)/.xschem
@@ -20,7 +26,25 @@ test: install
 	$(PYTHON) -m pytest -v tests
 
 signoff: views
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	    $(call stamp,$(SIGNOFF) run $$config,build/signoff/$$(basename $$config .toml).run); \
+	done; exit $$status
+
+# CACE leaves the working folder at the datasheet's root, blocks/BLOCK, so the run
+# path is given relative to it.
+datasheets: views
+	set -e; for sheet in $(DATASHEETS); do \
+	    block=$$(basename $$sheet .yaml); \
+	    for source in schematic rcx; do \
+	        command="$(CACE) $$sheet -s $$source -j $(JOBS) --run-path ../../build/cace/$$block/$$source --max-runs 1 --no-progress-bar"; \
+	        echo "datasheets: $$command"; \
+	        $$command; \
+	        $(call stamp,$$command,build/cace/$$block/$$source.run); \
+	        echo "runner = CACE $$($(CACE) --version | cut -d' ' -f2)" >> build/cace/$$block/$$source.run; \
+	    done; \
+	    $(PYTHON) -m spangen.datasheet $$block; \
+	done
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@ Xdut in out vdd unit_pair_p
 Vdd vdd 0 {vdd}
 
 * input unit carries I_ref/16
-Iin in 0 3.125u
+.param i_ref=50u
+Iin in 0 {i_ref/16}
 
 * output drain held at the input drain voltage
 Ehold hold 0 in 0 1
@@ -11,8 +12,9 @@ Vsense hold out 0
 
 .control
 op
+let iunit = @iin[dc]
 let iout = -i(vsense)
-let ratio_err_pct = (iout / 3.125e-6 - 1) * 100
+let ratio_err_pct = (iout / iunit - 1) * 100
 let drain_v = v(in)
 print ratio_err_pct
 print drain_v

@@ -1,0 +1,559 @@
+"""Datasheet pages"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+GENERATOR = "spangen.datasheet"
+SOURCES = ("rcx", "schematic")
+CACE_COLUMNS = 10
+
+# CACE data files hold SI values, so a percentage is a fraction
+CACE_SCALE = {"%": 100.0}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class DatasheetError(RuntimeError):
+    """An input of the page is missing, garbled or disagrees with another."""
+
+
+@dataclass
+class Row:
+    name: str
+    cell: str
+    figure: str
+    about: str
+    unit: str
+    minimum: float = None
+    maximum: float = None
+    corners: tuple = ()
+    temps: tuple = ()
+    vdd: float = None
+    statistic: str = None
+    samples: int = 0
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def quantity(self):
+        return self.figure.split(".", 1)[1]
+
+    def margin(self, value):
+        """Distance from value to the nearest limit, negative when a limit is broken."""
+        margins = []
+        if self.minimum is not None:
+            margins.append(value - self.minimum)
+        if self.maximum is not None:
+            margins.append(self.maximum - value)
+        return min(margins)
+
+    def condition(self):
+        supply = f"VDD {self.vdd:g} V" if self.vdd is not None else ""
+        if self.samples:
+            place = f"{self.corners[0]}, 27 C, {self.statistic} of {self.samples} samples"
+        else:
+            temps = ", ".join(f"{t:g}" for t in self.temps) or "27"
+            place = f"{', '.join(self.corners)} at {temps} C"
+        return f"{place}, {supply}" if supply else place
+
+
+@dataclass
+class Figure:
+    runner: str
+    value: float
+    margin: float
+    where: str = ""
+
+
+@dataclass
+class Run:
+    runner: str
+    command: str
+    commit: str
+
+
+@dataclass
+class Page:
+    block: str
+    description: str
+    rows: list
+    figures: dict = field(default_factory=dict)
+    checks: list = field(default_factory=list)
+    runs: list = field(default_factory=list)
+    histograms: list = field(default_factory=list)
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+# specification rows
+
+def signoff_config(root, block):
+    """The signoff configuration whose library holds the block."""
+    found = []
+    for path in sorted((root / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        config = tomllib.loads(path.read_text())
+        if block in config.get("library", {}).get("cells", []):
+            found.append((path, config))
+    if len(found) != 1:
+        raise DatasheetError(f"{block} is a cell of {len(found)} signoff configurations, not one")
+    return found[0]
+
+
+def spec_rows(limits_path):
+    """The locked rows, in the order of the limits file."""
+    if not limits_path.is_file():
+        raise DatasheetError(f"no limits file {limits_path}")
+    limits = tomllib.loads(limits_path.read_text())
+    corners = limits.get("corner", [])
+    typical = [c["name"] for c in corners if c["process"] == "tt"]
+    rows = []
+    for spec in limits.get("spec", []):
+        if not spec.get("unit"):
+            raise DatasheetError(f"row {spec['name']} of {limits_path} has no unit")
+        if "min" not in spec and "max" not in spec:
+            raise DatasheetError(f"row {spec['name']} of {limits_path} has no limit")
+        names = typical[:1] if spec.get("samples") else [c["name"] for c in corners]
+        rows.append(Row(
+            name=spec["name"], cell=spec.get("cell"), figure=spec["figure"], about=spec.get("about", ""),
+            unit=spec["unit"], minimum=spec.get("min"), maximum=spec.get("max"), corners=tuple(names),
+            temps=tuple(spec.get("at", {}).get("temp", ())),
+            vdd=corners[0]["vdd"] if corners else None,
+            statistic=spec.get("statistic"), samples=spec.get("samples", 0)))
+    return rows
+
+
+def worst(row, values):
+    """The (value, where) pair nearest a limit of the row."""
+    if not values:
+        raise DatasheetError(f"row {row.name} has no measured value")
+    return min(values, key=lambda item: row.margin(item[0]))
+
+
+# signoff results
+
+def read_values(path):
+    """values.csv of a signoff run as row name -> [(value, where, unit)]."""
+    if not path.is_file():
+        raise DatasheetError(f"no signoff values at {path}; run make signoff first")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path} does not start with the header of signoff's values.csv")
+        for line, fields in enumerate(reader, start=2):
+            if len(fields) != 5:
+                raise DatasheetError(f"{path}:{line}: {len(fields)} fields, not 5: {fields}")
+            name, where, text, unit, netlist = fields
+            value = number(text, f"{path}:{line}")
+            if not unit.strip():
+                raise DatasheetError(f"{path}:{line}: figure of {name} has no unit")
+            values.setdefault(name, []).append((value, where, unit, netlist))
+    return values
+
+
+def read_table(path):
+    """table.md of a signoff run as a list of dicts, one per row."""
+    if not path.is_file():
+        raise DatasheetError(f"no signoff table at {path}; run make signoff first")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        raise DatasheetError(f"{path} is not signoff's table")
+    header = split_cells(lines[0])
+    rows = []
+    for line in lines[2:]:
+        cells = split_cells(line)
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: a row with {len(cells)} cells, not {len(header)}: {line}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def split_cells(line):
+    # Split on pipes that are not escaped
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|")):
+        raise DatasheetError(f"not a table line: {line}")
+    cells = re.split(r"(?<!\\)\|", line[1:-1])
+    return [cell.replace("\\|", "|").replace("\u200b", "").strip() for cell in cells]
+
+
+def signoff_figures(spec_dir, all_rows, rows, runner):
+    """Worst signed-off figure of each row, checked against signoff's own table."""
+    values = read_values(spec_dir / "values.csv")
+    table = read_table(spec_dir / "table.md")
+    if len(table) != len(all_rows):
+        raise DatasheetError(f"{spec_dir / 'table.md'} has {len(table)} rows, the limits file {len(all_rows)}")
+    figures = {}
+    for spec, entry in zip(all_rows, table):
+        if entry["Row"] != spec.about:
+            raise DatasheetError(f"table row {entry['Row']!r} is not row {spec.name}")
+        if spec.name not in {r.name for r in rows}:
+            continue
+        measured = values.get(spec.name)
+        if not measured:
+            raise DatasheetError(f"signoff measured no value of row {spec.name}")
+        for value, where, unit, netlist in measured:
+            if unit != spec.unit:
+                raise DatasheetError(f"row {spec.name} was measured in {unit!r}, not {spec.unit!r}")
+        value, where = worst(spec, [(m[0], m[1]) for m in measured])
+        listed = number(entry["Worst"], f"worst of {spec.name} in table.md")
+        if not math.isclose(value, listed, rel_tol=1e-4, abs_tol=1e-12):
+            raise DatasheetError(f"row {spec.name}: worst {value:g} of values.csv, {listed:g} in table.md")
+        netlists = {m[3] for m in measured}
+        figures[spec.name] = Figure(f"{runner} ({'/'.join(sorted(netlists))})", value,
+                                    spec.margin(value), where)
+    return figures
+
+
+def sample_values(spec_dir, row):
+    """Every mismatch sample of a row, read from the logs of signoff's runs."""
+    pattern = re.compile(rf"^{re.escape(row.quantity)}\s*=\s*({NUMBER})\s*$", re.M)
+    samples = []
+    folders = sorted((spec_dir / row.bench).glob(f"{row.corners[0]}_sample_*"))
+    for folder in folders:
+        log = folder / "run.log"
+        found = pattern.findall(log.read_text()) if log.is_file() else []
+        if len(found) != 1:
+            raise DatasheetError(f"{log}: {len(found)} values of {row.quantity}, not one")
+        samples.append(number(found[0], str(log)))
+    if len(samples) != row.samples:
+        raise DatasheetError(f"row {row.name}: {len(samples)} sample runs under {spec_dir / row.bench}, "
+                             f"not {row.samples}")
+    return samples
+
+
+def signoff_checks(report_path, block):
+    """drc, lvs and pex items of the block in signoff's report."""
+    if not report_path.is_file():
+        raise DatasheetError(f"no signoff report at {report_path}")
+    report = json.loads(report_path.read_text())
+    checks = []
+    for check in ("drc", "lvs", "pex"):
+        items = [i for i in report["checks"].get(check, {}).get("items", []) if i["name"] == block]
+        if len(items) != 1:
+            raise DatasheetError(f"{report_path}: {len(items)} {check} items for {block}, not one")
+        checks.append((check, items[0]["status"], items[0]["text"]))
+    return report["version"], checks
+
+
+# CACE results
+
+def read_cace_summary(path):
+    """CACE's summary.md as (netlist source, [dict per result])."""
+    if not path.is_file():
+        raise DatasheetError(f"no CACE summary at {path}; run make datasheets")
+    text = path.read_text()
+    source = re.search(r"\*\*netlist source\*\*:\s*(\w+)", text)
+    if not source:
+        raise DatasheetError(f"{path} names no netlist source")
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path} holds no result table")
+    header = split_cells(lines[0])
+    if len(header) != CACE_COLUMNS or header[0] != "Parameter":
+        raise DatasheetError(f"{path}: the table header is not CACE's: {lines[0]}")
+    results = []
+    for line in lines[2:]:
+        cells = split_cells(line)
+        if len(cells) != CACE_COLUMNS:
+            raise DatasheetError(f"{path}: a row with {len(cells)} cells, not {CACE_COLUMNS}: {line}")
+        results.append(dict(zip(header, cells)))
+    return source.group(1), results
+
+
+def cace_quantity(text, unit, what):
+    """A CACE value such as '-0.010 %' as a number in the row's unit; '' is None."""
+    if text == "":
+        return None
+    match = re.fullmatch(rf"({NUMBER})\s*(.*)", text)
+    if not match:
+        raise DatasheetError(f"{what}: {text!r} is not a number")
+    if match.group(2) != unit:
+        raise DatasheetError(f"{what}: {text!r} is not in {unit!r}")
+    return number(match.group(1), what)
+
+
+def cace_figures(summary_path, rows, runner):
+    """Worst CACE figure of each row, with CACE's limits checked against the locked ones."""
+    source, results = read_cace_summary(summary_path)
+    by_name = {r["Parameter"]: r for r in results}
+    figures = {}
+    for row in rows:
+        result = by_name.get(row.name)
+        if result is None:
+            raise DatasheetError(f"{summary_path} has no parameter {row.name}")
+        what = f"{summary_path}: {row.name}"
+        for column, limit in (("Min Limit", row.minimum), ("Max Limit", row.maximum)):
+            stated = cace_quantity(result[column], row.unit, f"{what} {column}")
+            if stated != limit and not (stated is not None and limit is not None
+                                        and math.isclose(stated, limit, rel_tol=1e-9)):
+                raise DatasheetError(f"{what}: {column} {stated} differs from the locked {limit}")
+        status = result["Status"].split()[0] if result["Status"] else ""
+        measured = [cace_quantity(result[c], row.unit, f"{what} {c}") for c in ("Min Value", "Max Value")]
+        measured = [(v, "") for v in measured if v is not None]
+        if not measured:
+            raise DatasheetError(f"{what}: no measured value ({status})")
+        value, where = worst(row, measured)
+        figures[row.name] = Figure(f"{runner} ({source})", value, row.margin(value), where)
+    return source, figures
+
+
+def cace_checks(summary_path, runner):
+    """CACE's physical parameters: DRC and LVS error counts."""
+    source, results = read_cace_summary(summary_path)
+    checks = []
+    for result in results:
+        if result["Tool"] not in ("magic_drc", "klayout_drc", "netgen_lvs"):
+            continue
+        status = result["Status"].split()[0] if result["Status"] else ""
+        # CACE runs no physical check on the schematic netlist
+        if status == "Skip" and source == "schematic":
+            continue
+        if result["Max Value"] == "":
+            raise DatasheetError(f"{summary_path}: {result['Parameter']} has no error count ({status})")
+        checks.append((result["Parameter"], f"{runner} ({source})", status, result["Max Value"]))
+    return checks
+
+
+def cace_samples(run_dir, row):
+    """Mismatch samples of a collated CACE parameter in the row's unit, from its data files."""
+    if row.unit not in CACE_SCALE:
+        raise DatasheetError(f"no scale from CACE's data files to {row.unit!r}")
+    files = sorted((run_dir / "parameters" / row.name).glob("run_*/run_*/*.data"))
+    samples = []
+    for path in files:
+        fields = path.read_text().split()
+        if len(fields) < 2:
+            raise DatasheetError(f"{path} has {len(fields)} columns, not a scale and a value")
+        samples.append(number(fields[1], str(path)) * CACE_SCALE[row.unit])
+    if len(samples) != row.samples:
+        raise DatasheetError(f"CACE ran {len(samples)} samples of {row.name} in {run_dir}, not {row.samples}")
+    return samples
+
+
+def latest_run(folder):
+    runs = sorted(folder.glob("RUN_*"))
+    if not runs:
+        raise DatasheetError(f"no CACE run under {folder}; run make datasheets")
+    return runs[-1]
+
+
+# runs
+
+def read_stamp(path, runner=None):
+    """A record of one run (runner, command and commit), written by the Makefile."""
+    if not path.is_file():
+        raise DatasheetError(f"no record of the run at {path}; run make signoff and make datasheets")
+    record = {}
+    for line in path.read_text().splitlines():
+        key, sep, value = line.partition(" = ")
+        if not sep or not value.strip():
+            raise DatasheetError(f"{path}: garbled line {line!r}")
+        record[key.strip()] = value.strip()
+    if runner:
+        record.setdefault("runner", runner)
+    missing = {"runner", "command", "commit"} - set(record)
+    if missing:
+        raise DatasheetError(f"{path} has no {', '.join(sorted(missing))}")
+    return Run(record["runner"], record["command"], record["commit"])
+
+
+# page
+
+def fmt(value):
+    if value is None:
+        return ""
+    return "0" if value == 0 else f"{value:.4g}"
+
+
+def comparisons(page):
+    """Plain sentences on rows that both runners measured after extraction."""
+    lines = []
+    for row in page.rows:
+        figures = page.figures.get(row.name, [])
+        signed = [f for f in figures if f.runner.startswith("signoff")]
+        extracted = [f for f in figures if f.runner.endswith("(rcx)")]
+        if not signed or not extracted:
+            continue
+        difference = abs(signed[0].value - extracted[0].value)
+        room = signed[0].margin
+        if room < 0:
+            lines.append(f"{row.name} fails its limit in signoff by {fmt(-room)} {row.unit}.")
+        if difference > abs(room):
+            lines.append(f"{row.name}: signoff reads {fmt(signed[0].value)} {row.unit} and CACE reads "
+                         f"{fmt(extracted[0].value)} {row.unit}. They differ by {fmt(difference)} {row.unit}, "
+                         f"more than the row's margin of {fmt(room)} {row.unit}.")
+        else:
+            lines.append(f"{row.name}: signoff and CACE (rcx) differ by {fmt(difference)} {row.unit}, "
+                         f"inside the row's margin of {fmt(room)} {row.unit}.")
+    return lines
+
+
+def render(page):
+    out = [f"# {page.block}", "",
+           f"<!-- generated by {GENERATOR} from the signoff and CACE runs named below, do not edit -->", "",
+           page.description, "",
+           "## Specification", "",
+           "Every figure is the worst over the condition, taken after extraction unless the runner "
+           "names the schematic. The margin is the distance to the nearest limit, negative when a limit "
+           "is broken. CACE's summary gives its figures to three decimals.", "",
+           "| Parameter | Condition | Min | Typ | Max | Unit | Measured | Margin | Runner | Where |",
+           "|---|---|---:|---:|---:|---|---:|---:|---|---|"]
+    for row in page.rows:
+        figures = page.figures.get(row.name, [])
+        if not figures:
+            out.append(f"| {row.name} | {row.condition()} | {fmt(row.minimum)} | | {fmt(row.maximum)} "
+                       f"| {row.unit} | not measured | | | |")
+        for figure in figures:
+            out.append(f"| {row.name} | {row.condition()} | {fmt(row.minimum)} | | {fmt(row.maximum)} "
+                       f"| {row.unit} | {fmt(figure.value)} | {fmt(figure.margin)} | {figure.runner} "
+                       f"| {figure.where} |")
+    out.append("")
+    out += comparisons(page)
+
+    for histogram in page.histograms:
+        out += ["", f"## {histogram['title']}", "", histogram["text"], "",
+                f"![{histogram['title']}]({histogram['image']})"]
+
+    out += ["", "## Physical checks", "",
+            "| Check | Runner | Status | Result |", "|---|---|---|---|"]
+    for check, runner, status, result in page.checks:
+        out.append(f"| {check} | {runner} | {status} | {result} |")
+
+    out += ["", "## Runs", "",
+            "| Runner | Command | Commit |", "|---|---|---|"]
+    for run in page.runs:
+        out.append(f"| {run.runner} | `{run.command}` | {run.commit} |")
+    return "\n".join(out) + "\n"
+
+
+def histogram_text(row, series):
+    parts = []
+    for label, samples in series:
+        parts.append(f"{label} gives a mean of {fmt(statistics.mean(samples))} {row.unit} and a sigma of "
+                     f"{fmt(statistics.stdev(samples))} {row.unit} over {len(samples)} samples")
+    return (f"The histogram shows {row.quantity} of the {row.samples} fixed-seed mismatch samples "
+            f"of row {row.name} at the typical corner. " + ", and ".join(parts) + ".")
+
+
+def draw_histogram(path, row, series):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    everything = [v for _, samples in series for v in samples]
+    bins = 16
+    low, high = min(everything), max(everything)
+    width = (high - low) or abs(low) or 1.0
+    edges = [low + width * k / bins for k in range(bins + 1)]
+    styles = [{"histtype": "stepfilled", "alpha": 0.4}, {"histtype": "step", "linewidth": 1.5}]
+    for (label, samples), style in zip(series, styles):
+        axes.hist(samples, bins=edges, label=label, **style)
+    axes.set_xlabel(f"{row.quantity} ({row.unit})")
+    axes.set_ylabel("samples")
+    axes.set_title(f"{row.name}: {row.samples} samples")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def build_page(root, block, build="build", images=True):
+    root = Path(root)
+    build = root / build
+    sheet = root / "blocks" / block / "cace" / f"{block}.yaml"
+    if not sheet.is_file():
+        raise DatasheetError(f"no CACE datasheet at {sheet}")
+    description = yaml.safe_load(sheet.read_text()).get("description")
+    if not description:
+        raise DatasheetError(f"{sheet} has no description")
+
+    # Signed-off figures and checks
+    config_path, config = signoff_config(root, block)
+    name = config.get("name", config_path.stem)
+    all_rows = spec_rows(root / config["include"])
+    rows = [row for row in all_rows if row.cell == block]
+    if not rows:
+        raise DatasheetError(f"{config['include']} has no row for {block}")
+    signoff_dir = build / "signoff" / name
+    version, checks = signoff_checks(signoff_dir / "report.json", block)
+    signoff_runner = f"signoff {version}"
+    page = Page(block, description, rows)
+    page.runs.append(read_stamp(build / "signoff" / f"{name}.run", signoff_runner))
+    for row_name, figure in signoff_figures(signoff_dir / "spec", all_rows, rows, signoff_runner).items():
+        page.figures.setdefault(row_name, []).append(figure)
+    page.checks += [(check.upper(), signoff_runner, status, text) for check, status, text in checks]
+
+    # CACE figures on both netlists
+    cace_runs = {}
+    for source in SOURCES:
+        run = read_stamp(build / "cace" / block / f"{source}.run")
+        page.runs.append(run)
+        run_dir = latest_run(build / "cace" / block / source)
+        cace_runs[source] = run_dir
+        summary = run_dir / "summary.md"
+        found, figures = cace_figures(summary, rows, run.runner)
+        if found != source:
+            raise DatasheetError(f"{summary} ran on the {found} netlist, not {source}")
+        for row_name, figure in figures.items():
+            page.figures.setdefault(row_name, []).append(figure)
+        page.checks += cace_checks(summary, run.runner)
+
+    # Mismatch histograms
+    for row in rows:
+        if not row.samples:
+            continue
+        series = [("signoff", sample_values(signoff_dir / "spec", row))]
+        samples = cace_samples(cace_runs["rcx"], row)
+        series.append(("CACE, rcx", samples))
+        image = f"{row.name}_hist.png"
+        if images:
+            draw_histogram(root / "blocks" / block / image, row, series)
+        page.histograms.append({"title": f"Mismatch of {row.name}", "image": image,
+                                "text": histogram_text(row, series)})
+    return page
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the datasheet page of a block")
+    parser.add_argument("blocks", nargs="+")
+    parser.add_argument("--root", default=".", help="project folder")
+    parser.add_argument("--build", default="build", help="build folder, inside the project")
+    args = parser.parse_args(argv)
+    for block in args.blocks:
+        try:
+            page = build_page(args.root, block, build=args.build)
+        except DatasheetError as error:
+            print(f"datasheet: {block}: {error}", file=sys.stderr)
+            return 1
+        target = Path(args.root) / "blocks" / block / "datasheet.md"
+        target.write_text(render(page))
+        print(f"datasheet: {block} page {target}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

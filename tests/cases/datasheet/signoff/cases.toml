@@ -1,0 +1,4 @@
+include = "signoff/cases.limits.toml"
+
+[library]
+cells = ["case_pair"]

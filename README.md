@@ -29,7 +29,7 @@ so. Do not edit them. Change the generator and run `make views` instead.
 On a fresh machine with the tools below, two commands do all of the set-up:
 
 ```
-make        # installs spangen, draws every block, runs sign-off on both configurations
+make        # installs spangen and CACE, draws every block, runs sign-off and the datasheets
 make test   # installs spangen and runs the tests
 ```
 
@@ -48,6 +48,7 @@ HOME and has its own 60-minute time-out.
 | KLayout | 0.30 |
 | sky130A | under `$PDK_ROOT` |
 | signoff | 1.6 |
+| CACE | 2.13 (from PyPI, installed by `make install`) |
 | Python | 3.11 |
 
 The project needs `signoff` for its sign-off. It judges the drawn blocks (DRC, LVS,
@@ -62,3 +63,23 @@ signoff run signoff/adc8.toml
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which holds every row, cell and fault of
 the specification that is not built or not met yet.
+
+## Datasheets
+
+Each block with a CACE datasheet (`blocks/<block>/cace/<block>.yaml`) has a page,
+`blocks/<block>/datasheet.md`, with its mismatch histogram beside it. Run `make
+datasheets` after `make signoff`. It runs CACE on the schematic netlist and on Magic's
+extraction with R and C (rcx), fails when CACE fails or a parameter misses its limit,
+and then writes the page with `spangen.datasheet`. The page lists every locked row of
+the block as signoff and CACE measured it, with its margin, and says plainly where the
+two runners differ by more than the row's margin. Its last table names the command and
+commit of each run. The pages are generated files, so do not edit them.
+
+The CACE testbench (`cace/pair_p.sch` and the like) is an xschem wrapper that
+includes the same bench deck that signoff runs and sets the corner, temperature, VDD
+and I_ref that CACE enumerates. Magic's rcx extraction in CACE leaves the well node
+with capacitors only, which makes the DC solve singular, so the wrapper adds a 1e15 ohm
+shunt to every node (`.option rshunt`), which draws 1 fA per volt a node. Its effect
+shows on each page as the difference between CACE (rcx) and signoff on the nominal
+ratio row. CACE 2.13 stopped responding here when a post-processing script printed,
+so `cace/mismatch.py` prints nothing.

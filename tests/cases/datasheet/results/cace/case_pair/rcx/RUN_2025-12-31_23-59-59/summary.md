@@ -1,0 +1,1 @@
+an older run, which the page must not read
