@@ -40,6 +40,7 @@ class Row:
     vdd: float = None
     statistic: str = None
     samples: int = 0
+    sample_temp: float = None
 
     @property
     def bench(self):
@@ -61,7 +62,7 @@ class Row:
     def condition(self):
         supply = f"VDD {self.vdd:g} V" if self.vdd is not None else ""
         if self.samples:
-            place = f"{self.corners[0]}, 27 C, {self.statistic} of {self.samples} samples"
+            place = f"{self.corners[0]}, {self.sample_temp:g} C, {self.statistic} of {self.samples} samples"
         else:
             temps = ", ".join(f"{t:g}" for t in self.temps) or "27"
             place = f"{', '.join(self.corners)} at {temps} C"
@@ -126,20 +127,23 @@ def spec_rows(limits_path):
         raise DatasheetError(f"no limits file {limits_path}")
     limits = tomllib.loads(limits_path.read_text())
     corners = limits.get("corner", [])
-    typical = [c["name"] for c in corners if c["process"] == "tt"]
+    typical = [c for c in corners if c["process"] == "tt"]
     rows = []
     for spec in limits.get("spec", []):
         if not spec.get("unit"):
             raise DatasheetError(f"row {spec['name']} of {limits_path} has no unit")
         if "min" not in spec and "max" not in spec:
             raise DatasheetError(f"row {spec['name']} of {limits_path} has no limit")
-        names = typical[:1] if spec.get("samples") else [c["name"] for c in corners]
+        if spec.get("samples") and not typical:
+            raise DatasheetError(f"row {spec['name']} of {limits_path} has samples but no tt corner")
+        names = [typical[0]["name"]] if spec.get("samples") else [c["name"] for c in corners]
         rows.append(Row(
             name=spec["name"], cell=spec.get("cell"), figure=spec["figure"], about=spec.get("about", ""),
             unit=spec["unit"], minimum=spec.get("min"), maximum=spec.get("max"), corners=tuple(names),
             temps=tuple(spec.get("at", {}).get("temp", ())),
             vdd=corners[0]["vdd"] if corners else None,
-            statistic=spec.get("statistic"), samples=spec.get("samples", 0)))
+            statistic=spec.get("statistic"), samples=spec.get("samples", 0),
+            sample_temp=typical[0]["temp"] if typical else None))
     return rows
 
 
@@ -153,7 +157,7 @@ def worst(row, values):
 # signoff results
 
 def read_values(path):
-    """values.csv of a signoff run as row name -> [(value, where, unit)]."""
+    """values.csv of a signoff run as row name -> [(value, where, unit, netlist)]."""
     if not path.is_file():
         raise DatasheetError(f"no signoff values at {path}; run make signoff first")
     values = {}
