@@ -126,9 +126,10 @@ exists.
      - medium
      - Every row is counted in core-minutes (108 of 110), the codes bench is one warm
        sweep, and one linearity run is budgeted at 8 s.
-     - ``.ci/run`` step times under ``taskset -c 0,1``. The whole job took 48 s, of
-       which the primitives sign-off took 33 s (``HOME=$(mktemp -d) taskset -c 0,1 bash
-       .ci/run`` on a clean clone of commit c57117f).
+     - ``.ci/run`` step times under ``taskset -c 0,1``. The whole job took 190 s, of
+       which the primitives sign-off took 35 s and the CACE datasheets of both unit
+       pairs 136 s (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone
+       of commit c114246).
    * - R10
      - On a 1030-device netlist a cold operating point took 2825 Newton iterations
        (about 12 s), and every ``op`` after ``alter`` started cold. About 350 bisection
