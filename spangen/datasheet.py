@@ -72,6 +72,7 @@ class Row:
 @dataclass
 class Figure:
     runner: str
+    source: str
     value: float
     margin: float
     where: str = ""
@@ -226,7 +227,7 @@ def signoff_figures(spec_dir, all_rows, rows, runner):
         if not math.isclose(value, listed, rel_tol=1e-4, abs_tol=1e-12):
             raise DatasheetError(f"row {spec.name}: worst {value:g} of values.csv, {listed:g} in table.md")
         netlists = {m[3] for m in measured}
-        figures[spec.name] = Figure(f"{runner} ({'/'.join(sorted(netlists))})", value,
+        figures[spec.name] = Figure(f"{runner} ({'/'.join(sorted(netlists))})", "signoff", value,
                                     spec.margin(value), where)
     return figures
 
@@ -311,8 +312,8 @@ def cace_figures(summary_path, rows, runner):
         what = f"{summary_path}: {row.name}"
         for column, limit in (("Min Limit", row.minimum), ("Max Limit", row.maximum)):
             stated = cace_quantity(result[column], row.unit, f"{what} {column}")
-            if stated != limit and not (stated is not None and limit is not None
-                                        and math.isclose(stated, limit, rel_tol=1e-9)):
+            same = stated == limit or (None not in (stated, limit) and math.isclose(stated, limit, rel_tol=1e-9))
+            if not same:
                 raise DatasheetError(f"{what}: {column} {stated} differs from the locked {limit}")
         status = result["Status"].split()[0] if result["Status"] else ""
         measured = [cace_quantity(result[c], row.unit, f"{what} {c}") for c in ("Min Value", "Max Value")]
@@ -320,7 +321,7 @@ def cace_figures(summary_path, rows, runner):
         if not measured:
             raise DatasheetError(f"{what}: no measured value ({status})")
         value, where = worst(row, measured)
-        figures[row.name] = Figure(f"{runner} ({source})", value, row.margin(value), where)
+        figures[row.name] = Figure(f"{runner} ({source})", source, value, row.margin(value), where)
     return source, figures
 
 
@@ -397,8 +398,8 @@ def comparisons(page):
     lines = []
     for row in page.rows:
         figures = page.figures.get(row.name, [])
-        signed = [f for f in figures if f.runner.startswith("signoff")]
-        extracted = [f for f in figures if f.runner.endswith("(rcx)")]
+        signed = [f for f in figures if f.source == "signoff"]
+        extracted = [f for f in figures if f.source == "rcx"]
         if not signed or not extracted:
             continue
         difference = abs(signed[0].value - extracted[0].value)
@@ -463,6 +464,7 @@ def histogram_text(row, series):
 
 
 def draw_histogram(path, row, series):
+    # Import matplotlib here, so that pages without images need only the base install
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
