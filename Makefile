@@ -10,7 +10,7 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 # Record the command and commit of a run beside its results
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
-.PHONY: all install views test signoff datasheets clean
+.PHONY: all install views test signoff datasheets sizing clean
 
 all: install views signoff datasheets
 
@@ -45,6 +45,11 @@ datasheets: views
 	    done; \
 	    $(PYTHON) -m spangen.datasheet $$block; \
 	done
+
+# The sizing study runs outside CI: about 1,300 ngspice runs through signoff sim
+sizing: install
+	$(PYTHON) -m spangen.sizing.spmax
+	$(PYTHON) -m spangen.sizing.unit_pair
 
 clean:
 	rm -rf build
