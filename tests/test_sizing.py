@@ -19,15 +19,16 @@ def window(err):
 
 def candidate(unit=N_UNIT, sigma=0.25, area=1000.0, settle=5.0, err=0.05, stage=1):
     return Candidate(unit, stage, {-40: sigma, 27: sigma * 0.8}, area,
-                     None if unit.polarity == "p" or stage == 2 else
+                     settle=None if unit.polarity == "p" or stage == 2 else
                      {("ss", -40.0): settle, ("tt", 27.0): 1.0},
-                     None if stage == 2 else window(err))
+                     window=None if stage == 2 else window(err))
 
 
 # constraints of one candidate
 
-def test_matching_just_inside_and_just_past_the_budget():
-    limit = math.sqrt(2) * 0.002 * 100
+def test_matching_bound_just_inside_and_just_past_the_budget():
+    # The bound of 640 samples is 1 + 1.2816/sqrt(2 * 639) times the sample sigma
+    limit = math.sqrt(2) * 0.002 * 100 / (1 + 1.2816 / math.sqrt(2 * 639))
     assert candidate(sigma=limit * 0.999).failures(0.002) == []
     assert candidate(sigma=limit * 1.001).failures(0.002) == ["matching"]
 
@@ -80,9 +81,9 @@ def test_choose_takes_the_least_total_area():
               candidate(Unit("n", 2, 4.0, 20.0), sigma=1.0, area=400.0, stage=2),
               candidate(Unit("p", 1, 2.0, 20.0), sigma=2.5, area=100.0, stage=2),
               candidate(Unit("p", 2, 4.0, 20.0), sigma=1.0, area=400.0, stage=2)]
-    loose1 = point(0.002, 0.01, 980)
-    loose2 = point(0.0014, 0.02, 980)
-    failing = point(0.002, 0.02, 960)
+    loose1 = point(0.002, 0.01, 985)
+    loose2 = point(0.0014, 0.02, 985)
+    failing = point(0.002, 0.02, 975)
     for points in ([loose1, loose2, failing], [failing, loose2, loose1]):
         (area, chosen, picks), options = unit_pair.choose(stage1, stage2, points)
         assert chosen is loose1
@@ -164,6 +165,14 @@ def test_ragged_or_empty_tables_fail(tmp_path):
 
 
 # model yield
+
+def test_yield_lower_bound_against_hand_value():
+    # 975 of 1000: 0.975 - 1.2816 sqrt(0.975 x 0.025 / 1000) = 0.96867
+    assert point(0.002, 0.01, 975).lower == pytest.approx(0.96867, abs=1e-5)
+    assert budget.sigma_upper(0.2, 641) == pytest.approx(0.2 * (1 + 1.2816 / math.sqrt(1280)))
+    with pytest.raises(ValueError):
+        budget.sigma_upper(0.2, 1)
+
 
 def test_model_yield_is_repeatable_and_falls_with_sigma():
     perfect = budget.model_yield(0.0, 0.0, samples=20, seed=1)

@@ -15,7 +15,7 @@ from .runs import RunError, Unit, read_figures, run_temperature, simulate, write
 
 STAGE1_CURRENT = I_REF / 16
 STAGE2_CURRENT = I_REF / 256
-PAIRS_PER_RUN = 20
+PAIRS_PER_RUN = 40
 RUNS_PER_POINT = 16
 TEMPS = (-40, 27)
 MAX_RUNS = 2000
@@ -31,7 +31,7 @@ STAGE1_GRID = tuple(
 STAGE2_GRID = tuple(
     Unit(polarity, stack, w, l) for polarity in ("n", "p")
     for stack, w, l in ((1, 1.0, 10.0), (1, 2.0, 10.0), (1, 2.0, 20.0), (1, 4.0, 20.0),
-                        (1, 8.0, 20.0), (2, 4.0, 20.0)))
+                        (1, 8.0, 20.0), (2, 2.0, 20.0), (2, 4.0, 20.0)))
 
 # Units of each stage-2 array: the NMOS conversion diode with 49 weight units, and the
 # PMOS residue diode with four 16-unit copies
@@ -156,7 +156,7 @@ def hand_check(unit, current, folder, root=".", log=None):
 # study
 
 SIGMA1_GRID = tuple(round(0.001 + 0.000125 * k, 6) for k in range(13)) + (0.00275, 0.003)
-SIGMA2_GRID = (0.005, 0.010, 0.015, 0.020, 0.025, 0.030, 0.040, 0.050)
+SIGMA2_GRID = (0.005, 0.010, 0.0125, 0.015, 0.020, 0.025, 0.030, 0.040, 0.050)
 HAND_CHECK = (Unit("n", 2, 4.0, 20.0), Unit("p", 2, 8.0, 20.0))
 
 
@@ -166,14 +166,18 @@ class Candidate:
     stage: int
     sigma: dict
     area_um2: float
+    samples: int = RUNS_PER_POINT * PAIRS_PER_RUN
     settle: dict = None
     window: dict = None
+
+    @property
+    def sigma_upper(self):
+        return budget.sigma_upper(max(self.sigma.values()), self.samples)
 
     def failures(self, unit_sigma):
         """Constraints this unit misses at a unit-sigma budget (fraction)."""
         missed = []
-        worst = max(self.sigma.values())
-        if worst > math.sqrt(2) * unit_sigma * 100:
+        if self.sigma_upper > math.sqrt(2) * unit_sigma * 100:
             missed.append("matching")
         if self.settle is not None and max(self.settle.values()) > constraints.SETTLE_LIMIT_US:
             missed.append("settling")
@@ -200,7 +204,7 @@ def choose(stage1, stage2, points):
     """The budget point that meets the yield goal with the least area of both stages."""
     options = []
     for point in points:
-        if point.fraction < budget.YIELD_GOAL:
+        if point.lower < budget.YIELD_GOAL:
             continue
         picks = {("1", p): smallest(stage1, p, point.sigma1) for p in "np"}
         picks.update({("2", p): smallest(stage2, p, point.sigma2) for p in "np"})
@@ -223,7 +227,8 @@ def run_study(root, folder, log):
             sigma = {r.temp: r.sigma_pct for r in results}
             print(f"unit_pair: stage {stage} {unit.name}: pair sigma "
                   + ", ".join(f"{s:.4f} % at {t:g} C" for t, s in sigma.items()), flush=True)
-            out.append(Candidate(unit, stage, sigma, unit.array_area_um2(units[unit.polarity])))
+            out.append(Candidate(unit, stage, sigma, unit.array_area_um2(units[unit.polarity]),
+                                 min(r.count for r in results)))
 
     # Run the settling and window benches of several candidates at once
     def constrain(candidate):
@@ -289,9 +294,9 @@ def condition_name(condition):
 
 def stage1_table(stage1, unit_sigma):
     lines = ["| Unit | Stack | W (um) | L (um) | Pair sigma -40 C (%) | Pair sigma 27 C (%) "
-             "| Settling, ss -40 C / tt 27 C (us) | Window error, worst (LSB) "
+             "| Bound (%) | Settling, ss -40 C / tt 27 C (us) | Window error, worst (LSB) "
              "| Window edge, worst (V) | Stage-1 array (um^2) | Misses |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in stage1:
         u = c.unit
         settle = "n/a" if c.settle is None else " / ".join(
@@ -305,19 +310,19 @@ def stage1_table(stage1, unit_sigma):
             edge_text = f"{edge.v_high:.3f} high ({condition_name(edge_at)})"
         misses = ", ".join(c.failures(unit_sigma)) or "none"
         lines.append(f"| {u.name} | {u.n_stack} | {u.w:g} | {u.l:g} | {c.sigma[-40]:.4f} "
-                     f"| {c.sigma[27]:.4f} | {settle} | {window.err_lsb:.4f} "
+                     f"| {c.sigma[27]:.4f} | {c.sigma_upper:.4f} | {settle} | {window.err_lsb:.4f} "
                      f"({condition_name(where)}) | {edge_text} | {c.area_um2:,.0f} | {misses} |")
     return lines
 
 
 def stage2_table(stage2, unit_sigma):
     lines = ["| Unit | Stack | W (um) | L (um) | Pair sigma -40 C (%) | Pair sigma 27 C (%) "
-             "| Stage-2 array (um^2) | Misses |", "|---|---|---|---|---|---|---|---|"]
+             "| Bound (%) | Stage-2 array (um^2) | Misses |", "|---|---|---|---|---|---|---|---|---|"]
     for c in stage2:
         u = c.unit
         misses = ", ".join(c.failures(unit_sigma)) or "none"
         lines.append(f"| {u.name} | {u.n_stack} | {u.w:g} | {u.l:g} | {c.sigma[-40]:.4f} "
-                     f"| {c.sigma[27]:.4f} | {c.area_um2:,.0f} | {misses} |")
+                     f"| {c.sigma[27]:.4f} | {c.sigma_upper:.4f} | {c.area_um2:,.0f} | {misses} |")
     return lines
 
 
@@ -344,26 +349,29 @@ def write_report(folder, command, commit, stage1, stage2, checks, points, choice
         f"Command: `{command}`, commit {commit}, {runs} ngspice runs "
         f"(at most {MAX_RUNS}). Pair sigmas are sample sigmas of {RUNS_PER_POINT * PAIRS_PER_RUN} "
         f"pairs ({RUNS_PER_POINT} seeds of {PAIRS_PER_RUN} pairs) at tt. Model yields are "
-        f"{budget.SAMPLES} converters from seed {budget.SEED}.", "",
+        f"{budget.SAMPLES} converters from seed {budget.SEED}. A unit meets its budget when the "
+        f"one-sided 90 % upper bound of its pair sigma (Bound) is inside it, and a budget point "
+        f"meets the yield goal when the 90 % lower bound of its yield does.", "",
         "## Chosen budget", "",
         f"Stage-1 unit sigma {point.sigma1 * 100:.4g} %, stage-2 unit sigma "
         f"{point.sigma2 * 100:g} %, model yield {point.fraction:.4f} "
-        f"({point.passed} of {point.samples}), units of both stages {area:,.0f} um^2.", "",
-        "| Part | Unit | Pair sigma -40 C (%) | Pair sigma limit (%) | Array (um^2) |",
-        "|---|---|---|---|---|"]
+        f"({point.passed} of {point.samples}, lower bound {point.lower:.4f}), units of both "
+        f"stages {area:,.0f} um^2.", "",
+        "| Part | Unit | Pair sigma -40 C (%) | Bound (%) | Pair sigma limit (%) | Array (um^2) |",
+        "|---|---|---|---|---|---|"]
     for (stage, polarity), pick in sorted(picks.items()):
         unit_sigma = point.sigma1 if stage == "1" else point.sigma2
         part = {"1n": "stage 1, NMOS", "1p": "stage 1, PMOS", "2n": "stage 2, NMOS",
                 "2p": "stage 2, PMOS"}[stage + polarity]
         lines.append(f"| {part} | {pick.unit.name} | {pick.sigma[-40]:.4f} "
-                     f"| {math.sqrt(2) * unit_sigma * 100:.4f} | {pick.area_um2:,.0f} |")
+                     f"| {pick.sigma_upper:.4f} | {math.sqrt(2) * unit_sigma * 100:.4f} | {pick.area_um2:,.0f} |")
     lines += ["", "## Budget points meeting the yield goal", "",
-              "| Stage-1 sigma (%) | Stage-2 sigma (%) | Yield | Units | Area (um^2) |",
-              "|---|---|---|---|---|"]
+              "| Stage-1 sigma (%) | Stage-2 sigma (%) | Yield | Lower bound | Units | Area (um^2) |",
+              "|---|---|---|---|---|---|"]
     for total, p, chosen in sorted(options, key=lambda o: o[0]):
         names = ", ".join(chosen[key].unit.name for key in sorted(chosen))
         lines.append(f"| {p.sigma1 * 100:.4g} | {p.sigma2 * 100:g} | {p.fraction:.4f} "
-                     f"| {names} | {total:,.0f} |")
+                     f"| {p.lower:.4f} | {names} | {total:,.0f} |")
     lines += ["", "## Model yield", "", *yield_table(points), "",
               "## Stage-1 candidates", "",
               f"Misses are at the chosen stage-1 budget of {point.sigma1 * 100:.4g} %.", "",
