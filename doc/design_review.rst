@@ -4,8 +4,10 @@ Design review
 
 The plan for the spangen primitives and the 8-bit converter had one design review
 before any work was filed. It looked for failures in normal operation, at limits,
-errors and mode changes, and against the flow budgets. Every finding changed the plan,
-and no requirement or limit was eased.
+errors and mode changes, and against the flow budgets. A later review of the next
+primitives (mirror banks, layout check, comparator and linearity library) and their
+seams added R14 to R18. Every finding changed the plan, and no requirement or limit was
+eased.
 
 Findings
 ========
@@ -67,8 +69,12 @@ exists.
      - high
      - The rate is the worst settling over named steps near code 0, the major carries
        and full scale. Input settling becomes a sizing constraint.
-     - Not built yet. The speed bench comes with adc8 (adc8:spec:sample_rate), and the
-       settling constraint with sizing (brief:sizing:unit_pair_mc).
+     - Partly. The sizing run (``make sizing``, ``doc/sizing/results.md``) steps the
+       input diode of every NMOS candidate, with its five 16-unit copies and a
+       quarter-unit keep-alive, from 0 to 1.5 LSB at ss, -40 C and tt, 27 C, and
+       rejects a unit whose copy needs more than 10 us to reach 1.25 LSB. The chosen
+       unit (three devices of 2 um x 20 um) takes 4.47 us and 5.42 us. The speed bench
+       over the named steps comes with adc8 (adc8:spec:sample_rate).
    * - R5
      - A GDS without the expected top cell gave zero devices, no finding and exit 0. An
        all-clipped converter divided by zero in eq. 11, which voided the run and let a
@@ -91,15 +97,18 @@ exists.
      - A unit is a series stack of devices with L <= 20 um, carried through every
        view. Sizing loads the models exactly as signoff does and includes the stack
        depth.
-     - The unit is two L = 20 um devices in series in every view.
-       ``tests/test_unit_array.py`` checks the stacked device count, the series chain
-       and L <= 20 um in the xschem netlist. ``tests/test_tech.py`` reads the longest
-       binned length (20 um) from the kit's models and rejects L > 20 um in the kit
-       check and in unit_array. In
-       ``signoff run signoff/primitives.toml`` LVS matches all 24 devices of
-       unit_pair_p and of unit_pair_n, and p_ratio_sigma and n_ratio_sigma are run.
-       The sizing Monte Carlo that picks the final unit is not built yet
-       (brief:sizing:unit_pair_mc).
+     - The unit is a stack of L = 20 um devices in series in every view, three of
+       them for the nfet and two for the pfet. ``tests/test_unit_array.py`` checks the
+       stacked device count, the series chain and L <= 20 um in the xschem netlist.
+       ``tests/test_tech.py`` reads the longest binned length (20 um) from the kit's
+       models and rejects L > 20 um in the kit check and in unit_array. In
+       ``signoff run signoff/primitives.toml`` LVS matches all 36 devices of
+       unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1656 %) and
+       p_ratio_sigma (0.2027 %) pass. The sizing run (``make sizing``) simulates every
+       candidate through ``signoff sim``, so the models load as signoff loads them,
+       over stack depths of 1 to 4, and found that the nfet needs three devices in
+       series. Its hand check (``doc/sizing/results.md``, Hand check) agrees with the
+       Monte Carlo within 8 % (nfet) and 27 % (pfet).
    * - R7
      - At 13.28 samples per LSB a code 1.76 LSB wide reads 23 counts (DNL 0.73) with
        probability 0.625 and passes the 0.75 LSB row.
@@ -151,8 +160,12 @@ exists.
      - The sizing Monte Carlo and the settling run at -40 C, the yield model holds the
        comparator offsets at the cmp_offset limit, and the model yield there must be
        at least 0.97.
-     - Not built yet. The sizing run (brief:sizing:unit_pair_mc) and the mc_yield row
-       at -40 C, which comes with adc8 (adc8:spec:mc_yield).
+     - Partly. The sizing run (``make sizing``, ``doc/sizing/results.md``) takes the
+       pair sigma at -40 C, draws the comparator offsets at 50 nA (3 sigma) in the
+       behavioural converter, and accepts a budget only when the 90 % lower bound of
+       the model yield is at least 0.97 (0.9792, bound 0.9764, for the chosen
+       budget). ``tests/test_sizing.py`` and ``tests/test_loop.py`` cover the choice
+       and the model. The mc_yield row comes with adc8 (adc8:spec:mc_yield).
    * - R12
      - The plan cited the 120-minute limit of CI, so a 90-minute run breaks the
        60-minute requirement and nothing fails.
@@ -169,6 +182,63 @@ exists.
        that headroom allows.
      - Not built yet. The adc8.area_um2 stretch row is recorded once adc8 has a
        layout. It has no pending row because a stretch row gates nothing.
+   * - R14
+     - With the W = 4 um stacked nfet unit and a best-set ideal cascode bias, the
+       8-unit output read 0.45 LSB low at 0.8 V (27 C) and 0.67 LSB at 85 C. A wider
+       unit held the window but a 0 to 1.5 LSB step then took 142 to 159 us to reach
+       1 LSB, and a bias fed from the input bank's own reference collapses at code 0.
+     - high
+     - The window is 1.1 to 1.95 V and each comparator clamps its summing node inside
+       it. The bias current comes from the fixed reference, one bias a polarity. A
+       keep-alive unit flows in the input diode and a matched PMOS unit returns it at
+       each copy node. The window is a sizing constraint.
+     - Partly. In the sizing run (``make sizing``, ``doc/sizing/results.md``) every
+       stage-1 candidate drives an 8-unit output under the review's cascode
+       (W = 80 um, L = 2 um NMOS and 40 um, 4 um PMOS) at its best bias, with the
+       reference cascoded the same way, and must stay within 0.1 LSB of its
+       mid-window current over 1.1 to 1.95 V at ss and ff from -40 to 85 C. The chosen
+       units reach 0.0982 LSB (NMOS) and 0.0865 LSB (PMOS), both at ss, 85 C. The
+       settling runs carry the keep-alive. The bank rows and their own bias come with
+       the mirror banks (primitives:spec:bank_n_weight_err,
+       primitives:spec:bank_p_weight_err).
+   * - R15
+     - At I_in = 50 uA the clamps of nodes 1 to 4 supply 46.9 uA from VDD, so the
+       316 uA supply estimate is 363 uA before any bias.
+     - medium
+     - The clamp current and the keep-alive are in the supply budget (about 368 uA),
+       one cascode bias serves each polarity, and the supply is measured at full scale
+       on the two-stage netlist before layout.
+     - Not built yet. The supply bench comes with adc8 (adc8:spec:supply_current).
+   * - R16
+     - Every new ``op`` or ``dc`` in ngspice starts cold. With hysteresis a cold solve
+       left a latch at q = 1.525 V and qb = 1.516 V, and eleven cold solves a run cost
+       about 135 s against the 8 s budget.
+     - medium
+     - A linearity run is one analysis started at large overdrive and seeded by
+       .nodeset, windows start below the hysteresis, branch currents are read with
+       every comparator input outside its band, and held-input cases run as transients.
+     - Not built yet. The linearity bench comes with adc8 (adc8:spec:dnl and the other
+       linearity rows), and the held-input case with the comparator
+       (primitives:spec:cmp_resolution).
+   * - R17
+     - Comparator 1 trips only at 127/128. Left unfitted, its offset exceeds 0.1 LSB in
+       about 24 % of samples, so a correct converter passes 40 of 40 with probability
+       about 1.5e-5.
+     - medium
+     - Comparator 1 is fitted at 127/128, which agrees by construction, and 126/127 and
+       128/129 from the same sweep test the carry.
+     - Not built yet (adc8:spec:carry_agreement).
+   * - R18
+     - A correct 32-unit stacked bank extracts as 64 devices whose upper devices drain
+       into private mid-stack nets, so grouping by drain adds 32 one-device groups and
+       fails the clean bank. Extractors also swap source and drain.
+     - medium
+     - Chains joined by private nets merge into one unit at their centroid, source and
+       drain are interchangeable, and the group is keyed on the chain end that is not
+       the rail. A clean stacked bank with mirrored columns must pass.
+     - Not built yet. The layout check comes with its tests
+       (brief:layoutcheck:centroid, brief:layoutcheck:dummies,
+       brief:layoutcheck:guard_rings).
 
 Later cases
 ===========

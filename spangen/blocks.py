@@ -1,10 +1,23 @@
 """Blocks of the project"""
 
+import json
+from pathlib import Path
+
 from .primitives.unit_array import UnitArray
 
-UNIT_W_UM = {"p": 8.0, "n": 4.0}
-UNIT_L_UM = 20.0
-UNIT_STACK = 2
+# Stage-1 units as the sizing run chose them (doc/sizing.md)
+UNITS = {
+    "p": {"n_stack": 2, "w": 8.0, "l": 20.0},
+    "n": {"n_stack": 3, "w": 2.0, "l": 20.0},
+}
+
+CHOSEN = Path(__file__).resolve().parents[1] / "doc" / "sizing" / "chosen.json"
+
+
+def chosen_units(path=CHOSEN):
+    """Stage-1 units recorded by the last sizing run."""
+    units = json.loads(Path(path).read_text())["units"]
+    return {polarity: units[f"stage1_{polarity}"] for polarity in ("p", "n")}
 
 
 def unit_pair(polarity):
@@ -15,10 +28,8 @@ def unit_pair(polarity):
         grid=(("in", "out"),),
         drains={"in": "IN", "out": "OUT"},
         gate="IN",
-        w=UNIT_W_UM[polarity],
-        l=UNIT_L_UM,
-        n_stack=UNIT_STACK,
         ports=("IN", "OUT", rail),
+        **UNITS[polarity],
     )
 
 

@@ -181,3 +181,20 @@ def test_model_yield_is_repeatable_and_falls_with_sigma():
     second = budget.model_yield(0.01, 0.05, samples=20, seed=1)
     assert first == second
     assert first.fraction < 0.5
+
+
+def test_report_names_its_run_and_the_chosen_units(tmp_path):
+    stage1 = [candidate(Unit("n", 3, 2.0, 20.0), sigma=0.2, area=1500.0),
+              candidate(P_UNIT, sigma=0.25, area=2000.0)]
+    stage2 = [candidate(Unit("n", 1, 2.0, 20.0), sigma=2.0, area=100.0, stage=2),
+              candidate(Unit("p", 1, 2.0, 20.0), sigma=2.0, area=110.0, stage=2)]
+    points = [point(0.002, 0.015, 995), point(0.002, 0.02, 900)]
+    choice, options = unit_pair.choose(stage1, stage2, points)
+    checks = [(N_UNIT, 2.3, 0.21, 0.23)]
+    report = unit_pair.write_report(tmp_path, "make sizing", "abc1234", stage1, stage2, checks,
+                                    points, choice, options, 10)
+    text = report.read_text()
+    assert "commit abc1234" in text and "10 ngspice runs" in text
+    assert "| stage 1, NMOS | ns3_w2_l20 |" in text
+    assert "| ns3_w2_l20 | ss 85 C | 0.0500 |" in text
+    assert (tmp_path / "yield.png").stat().st_size > 0

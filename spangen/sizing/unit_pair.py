@@ -365,6 +365,22 @@ def write_report(folder, command, commit, stage1, stage2, checks, points, choice
                 "2p": "stage 2, PMOS"}[stage + polarity]
         lines.append(f"| {part} | {pick.unit.name} | {pick.sigma[-40]:.4f} "
                      f"| {pick.sigma_upper:.4f} | {math.sqrt(2) * unit_sigma * 100:.4f} | {pick.area_um2:,.0f} |")
+    lines += ["", "## Window and headroom of the chosen stage-1 units", "",
+              "Headroom is how far the edge of the 0.1 LSB band lies outside the window "
+              "(below 1.1 V for NMOS, above 1.95 V for PMOS) at the best cascode bias.", "",
+              "| Unit | Condition | Window error (LSB) | Best bias (V) | Diode (V) "
+              "| Band edge (V) | Headroom (V) |", "|---|---|---|---|---|---|---|"]
+    for polarity in "np":
+        pick = picks[("1", polarity)]
+        for condition in sorted(pick.window, key=lambda c: (c[0], c[1])):
+            result = pick.window[condition]
+            if polarity == "n":
+                edge, headroom = result.v_low, constraints.WINDOW[0] - result.v_low
+            else:
+                edge, headroom = result.v_high, result.v_high - constraints.WINDOW[1]
+            lines.append(f"| {pick.unit.name} | {condition_name(condition)} "
+                         f"| {result.err_lsb:.4f} | {result.best_vb:.3f} | {result.v_diode:.3f} "
+                         f"| {edge:.3f} | {headroom:+.3f} |")
     lines += ["", "## Budget points meeting the yield goal", "",
               "| Stage-1 sigma (%) | Stage-2 sigma (%) | Yield | Lower bound | Units | Area (um^2) |",
               "|---|---|---|---|---|---|"]
