@@ -23,3 +23,14 @@ def test_a_missing_or_short_sizing_record_fails(tmp_path):
     record.write_text(json.dumps({"units": {"stage1_p": {}}}))
     with pytest.raises(KeyError):
         blocks.chosen_units(record)
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_datasheet_description_names_the_unit(polarity):
+    import yaml
+
+    sheet = blocks.CHOSEN.parents[2] / "blocks" / f"unit_pair_{polarity}" / "cace" / f"unit_pair_{polarity}.yaml"
+    description = yaml.safe_load(sheet.read_text())["description"]
+    unit = blocks.UNITS[polarity]
+    depth = {2: "two", 3: "three", 4: "four"}[unit["n_stack"]]
+    assert f"stack of {depth} W = {unit['w']:g} um, L = {unit['l']:g} um devices" in description

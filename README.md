@@ -14,8 +14,9 @@ stages.
 | unit_pair_p | two pfet units (a diode-connected input and an output) at the centre of a unit_array, with a full dummy ring and an n+ guard ring | `blocks/unit_pair_p/` |
 | unit_pair_n | the same with nfet units and a p+ guard ring | `blocks/unit_pair_n/` |
 
-A unit is a series stack of two devices, each W = 8 um (pfet) or 4 um (nfet) and
-L = 20 um, the longest length that the PDK's models are binned for. Dummy units have
+A unit is a series stack of devices of L = 20 um, the longest length that the PDK's
+models are binned for: two of W = 8 um for the pfet and three of W = 2 um for the
+nfet, as the sizing study chose them ([doc/sizing.md](doc/sizing.md)). Dummy units have
 every terminal on the rail. Tap strips run between the unit rows and join the guard
 ring in metal1, because a 41 um unit is too wide for the ring alone to meet the
 latch-up distance. The guard ring holds no device, so it has no symbol of its own. In
@@ -63,6 +64,13 @@ signoff run signoff/adc8.toml
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which holds every row, cell and fault of
 the specification that is not built or not met yet.
+
+## Sizing
+
+`make sizing` runs the sizing study outside CI: the unit-pair Monte Carlo through
+`signoff sim`, the settling and window benches, and the matching budget from the
+behavioural converter. It takes about 35 minutes on 8 cores and writes
+`doc/sizing/`. [doc/sizing.md](doc/sizing.md) explains the result.
 
 ## Datasheets
 

@@ -1,0 +1,175 @@
+# Sizing
+
+Every current array in spangen is built from one unit, a series stack of identical
+thick-oxide devices on a common gate. A stage-1 unit carries I_ref/16 = 3.125 uA and a
+stage-2 unit carries I_ref/256 = 195.3 nA. The unit sets the matching, the area, the
+headroom and the speed of every block after it, so it is chosen once, by one study,
+before the mirror banks are drawn.
+
+Every figure on this page comes from one run of `make sizing` at commit da98126. The
+run writes its full record to [sizing/results.md](sizing/results.md) (generated, with
+the command and commit in its first lines), the yield plot to
+[sizing/yield.png](sizing/yield.png) and the chosen units to
+[sizing/chosen.json](sizing/chosen.json). `spangen.blocks` takes the stage-1 units from
+there, and a test fails if the two differ.
+
+## Chosen units
+
+| Part | Unit | Devices | Pair sigma at -40 C | Pair sigma at 27 C | Array |
+|---|---|---|---|---|---|
+| stage 1, NMOS (input diode and copies) | ns3_w2_l20 | 3 in series, W = 2 um, L = 20 um | 0.2000 % | 0.1656 % | 36,832 um^2 |
+| stage 1, PMOS (reference, weights, keep-alive) | ps2_w8_l20 | 2 in series, W = 8 um, L = 20 um | 0.2556 % | 0.2191 % | 56,127 um^2 |
+| stage 2, NMOS (conversion diode and weights) | ns1_w2_l20 | 1, W = 2 um, L = 20 um | 2.017 % | 1.646 % | 9,886 um^2 |
+| stage 2, PMOS (residue diode and copies) | ps1_w2_l20 | 1, W = 2 um, L = 20 um | 1.747 % | 1.517 % | 10,836 um^2 |
+
+The array area is the area inside the guard ring of one near-square unit_array holding
+every unit of that part with its dummy ring: 96 NMOS and 87 PMOS units in stage 1, 65
+NMOS and 80 PMOS units in stage 2. Stage 1 alone takes 92,959 um^2 and both stages
+113,682 um^2, so the area stretch row (adc8.area_um2 below 100,000 um^2) is out of reach
+with these units before any cascode, switch, comparator or wiring is placed. The
+matching rows, which gate sign-off, come first.
+
+The stage-1 units meet the two further constraints of the study as follows.
+
+| Unit | Settling to 1.25 LSB, ss -40 C | Settling, tt 27 C | Worst window error | Worst band edge |
+|---|---|---|---|---|
+| ns3_w2_l20 | 4.47 us | 5.42 us | 0.0982 LSB (ss, 85 C) | 1.100 V (ss, 85 C) |
+| ps2_w8_l20 | not a constraint | not a constraint | 0.0865 LSB (ss, 85 C) | 1.950 V (ss, 85 C) |
+
+The window error and headroom at each of the six corner-temperatures are listed in
+the results under "Window and headroom of the chosen stage-1 units". Note that both
+units hold the window with little to spare at ss, 85 C. The NMOS unit is 0.0018 LSB
+inside the 0.1 LSB limit with an ideal, best-set cascode bias, so the bias that the
+mirror bank draws for itself has to come close to that best value at every corner. If
+it cannot, ns3_w4_l20 (0.0675 LSB, 8.48 us, 54,781 um^2) is the next unit that meets
+every constraint.
+
+With the new NMOS unit, `signoff run signoff/primitives.toml` gives n_ratio_sigma =
+0.1656 % at the typical corner (limit 0.30 %), and LVS matches all 36 devices of
+unit_pair_n.
+
+## Supply-power measure
+
+The 12-bit cascade paper (*A Low Power Current-Mode 12-bit ADC using 4-bit ADC in
+cascade structure*, section III, eq. 14 to 17) rates a current-mode converter by
+SP_max, its worst supply power in units of VDD·I_ref. `spangen.sizing.spmax` gives
+the following.
+
+| Converter | SP_max |
+|---|---|
+| 12-bit cascade of three 4-bit stages, with resetting (eq. 16) | 4.33 |
+| 12-bit chain without resetting (eq. 17) | 11.00 |
+| 8-bit cascade of two 4-bit stages (this converter) | 4.254 |
+
+At I_ref = 50 uA the 8-bit figure is 213 uA. The converter's own supply estimate is
+higher (about 368 uA), because its weights are steered rather than switched off and
+it also counts the comparators, the clamps, the keep-alive and the bias.
+
+## Matching budget
+
+The behavioural converter `spangen.linearity.loop` is built from unit currents. Each
+unit of the stage-1 reference, weights, conversion unit, input diode and copies is its
+own draw with a relative sigma sigma1. Each unit of the stage-2 diodes, weights and
+copies is a draw with sigma2. The eight comparator offsets are drawn with a sigma of
+16.7 nA (50 nA at 3 sigma, the cmp_offset limit), and the keep-alive returned at each
+copy node is a stage-1 unit draw. The residue is clipped at 0 and at I_ref/16, as in
+the circuit. The loop finds the 255 transitions by bisection, and
+`spangen.linearity.transitions` gives DNL and INL from them. A converter passes when
+|DNL| <= 0.75 LSB and |INL| <= 1.0 LSB.
+
+![Model yield against the stage-1 unit sigma, one curve for each stage-2 sigma](sizing/yield.png)
+
+Each point is 4000 converters from seed 1. A budget point counts only when the
+one-sided 90 % lower bound of its yield is at least 0.97, so that 36 of 40 samples
+pass with margin. The stage-2 sigma matters more than its small currents suggest,
+because the stage-2 copies and the conversion unit set the gain of the low nibble, and
+a gain error of the low nibble shows at every one of the 15 major carries of stage 2.
+
+The budget is the point that meets the yield goal with the least area of all four
+units: sigma1 = 0.1875 % and sigma2 = 1.5 %, with a model yield of 0.9792 (lower bound
+0.9764). As pair sigmas at -40 C these are 0.265 % and 2.12 %. The looser stage-1
+budget of 0.2 % would need a stage-2 sigma of 1.25 % and stage-2 units with two
+devices in series, which costs 19,000 um^2 more.
+
+## Unit-pair Monte Carlo
+
+`spangen.sizing.unit_pair` writes, for each candidate unit, a cell of 40 unit pairs and
+a deck that holds every output drain at its input diode's voltage, and runs it with
+`signoff sim CONFIG pairs --schematic --samples 16 --at temp=-40,27`. signoff loads the
+models exactly as it does for sign-off, with mismatch on, one thread a run and one
+folder a run. Every pair instance is its own draw, so each candidate gets 640 pairs at
+each temperature. The study never reads a quoted mismatch figure. A unit meets a
+budget when the one-sided 90 % upper bound of its pair sigma at the worse temperature,
+which is always -40 C, is at most sqrt(2) times the unit budget.
+
+The stage-1 grid is 1 to 4 devices in series at L = 20 um, with W = 2, 4 and 8 um
+(nfet) and 4, 8 and 16 um (pfet). The stage-2 grid runs at 195.3 nA over single devices
+of W = 1 to 8 um and L = 10 or 20 um, and two-device stacks. The results show the
+following.
+
+- At a fixed current the pair sigma hardly depends on W and falls as one over the
+  number of devices in series, as expected in strong inversion. Only depth and length
+  buy matching.
+- The sigma at -40 C is 16 to 22 % above its 27 C value in every stage-1 candidate.
+- Even at 195.3 nA the long stage-2 devices stay close to strong inversion, so
+  doubling L from 10 to 20 um halves the sigma while doubling W changes little.
+
+The run made 1386 ngspice runs, under its cap of 2000.
+
+## Settling and window
+
+Two benches in `spangen.sizing.constraints` run every stage-1 candidate at nominal
+devices.
+
+The settling bench holds the NMOS input diode of 16 units with its five copies of 16
+units, and a quarter-unit keep-alive (I_ref/64) flows into the diode. The input steps
+from 0 to 1.5 LSB, and the bench measures when copy 1, less the keep-alive, passes
+1.25 LSB. The limit is 10 us at ss, -40 C and tt, 27 C. The settling time grows with
+the gate area on the diode node, so stacks of three with W = 8 um and of four with
+W = 4 um or more fail.
+
+The window bench feeds 50 uA into a 16-unit reference and takes an 8-unit output. Both
+sit under cascodes of the size the design review found (W = 80 um, L = 2 um for NMOS
+and W = 40 um, L = 4 um for PMOS), the reference with two of them so that every unit
+runs at the same drain voltage. The unit gates are taken from the top of the reference
+cascodes. One nested DC sweep steps the output voltage from 0.5 to 2.8 V inside a
+sweep of the cascode bias. At the best bias the output must stay within 0.1 LSB of
+its current at 1.525 V over the window of 1.1 to 1.95 V, at ss and ff at -40, 27 and
+85 C. The narrow PMOS units (W = 4 um) and the deep PMOS stacks at W = 8 um fail at
+85 C, because their larger gate-source voltage leaves too little room under 1.95 V
+for the unit and its cascode. Among the NMOS units only the four-device stack at W = 2 um fails.
+
+## Hand check
+
+The Monte Carlo sigma is compared with sqrt(2)·(gm/Id)·A_VT/sqrt(W·L·n) at two units,
+with gm/Id taken from a nominal three-point sweep of the same pair at tt, 27 C and
+A_VT read from the PDK's `models_global.spice`.
+
+| Unit | gm/Id | A_VT | Hand sigma | Monte Carlo sigma | Ratio |
+|---|---|---|---|---|---|
+| ns2_w4_l20 | 2.321 /V | 8.2 mV·um | 0.2128 % | 0.2301 % | 1.08 |
+| ps2_w8_l20 | 1.815 /V | 12 mV·um | 0.1722 % | 0.2191 % | 1.27 |
+
+Both agree well inside a factor of 2. The pfet reads 27 % above its hand value. The
+study did not find the cause, which is not needed for the choice, because the choice
+uses the Monte Carlo figure only.
+
+## What the study leaves out
+
+- Mixed corners (sf, fs) and extracted wiring were not run. The corner crossings come
+  later for every block.
+- The stage-2 units were sized for matching only. Their headroom and the residue
+  node's headroom are shown when stage 2 is built.
+- The window bench uses an ideal cascode bias. The mirror banks draw their own.
+- The model treats every unit as an independent draw and has no gradient or
+  systematic error. The nominal errors that the mirror banks and the comparator leave
+  take their own share of the DNL room.
+
+## Running the study
+
+Run `make sizing` from the project's root. It installs the package, prints SP_max and
+runs `python -m spangen.sizing.unit_pair`, which writes `doc/sizing/` and keeps every
+run folder under `build/sizing/` and `build/signoff/sizing_*`. On 8 cores it takes
+about 35 minutes. It is not part of CI. The run count is checked against the cap of
+2000 before anything starts, and a run that fails, prints less than its figures or
+leaves fewer folders than asked for stops the study.
