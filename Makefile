@@ -43,7 +43,10 @@ datasheets: views
 	        $(call stamp,$$command,build/cace/$$block/$$source.run); \
 	        echo "runner = CACE $$($(CACE) --version | cut -d' ' -f2)" >> build/cace/$$block/$$source.run; \
 	    done; \
-	    $(PYTHON) -m spangen.datasheet $$block; \
+	done
+	# Write the pages only after every run, so no page changes the tree under a stamp
+	set -e; for sheet in $(DATASHEETS); do \
+	    $(PYTHON) -m spangen.datasheet $$(basename $$sheet .yaml); \
 	done
 
 # The sizing study runs outside CI: about 1,300 ngspice runs through signoff sim
