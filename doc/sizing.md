@@ -37,7 +37,12 @@ The stage-1 units meet the two further constraints of the study as follows.
 | ps2_w8_l20 | not a constraint | not a constraint | 0.0865 LSB (ss, 85 C) | 1.950 V (ss, 85 C) |
 
 The window error and headroom at each of the six corner-temperatures are listed in
-the results under "Window and headroom of the chosen stage-1 units". Note that both
+the results under "Window and headroom of the chosen stage-1 units". Headroom there is
+how far the edge of the 0.1 LSB band lies outside the window at the best bias. It is
++0.050 to +0.075 V for the NMOS unit up to 27 C and +0.125 to +0.300 V for the PMOS
+unit, and 0.000 V for the NMOS unit at ss and ff, 85 C and for the PMOS unit at ss,
+85 C. The NMOS unit needs a gate voltage of 2.09 to 2.69 V (ff, -40 C to ss, 85 C),
+which leaves 0.61 V at worst for the source that feeds the input diode. Note that both
 units hold the window with little to spare at ss, 85 C. The NMOS unit is 0.0018 LSB
 inside the 0.1 LSB limit with an ideal, best-set cascode bias, so the bias that the
 mirror bank draws for itself has to come close to that best value at every corner. If

@@ -2,7 +2,7 @@
 
 # Sizing run
 
-Command: `python -m spangen.sizing.unit_pair `, commit 413ec7a, 1386 ngspice runs (at most 2000). Pair sigmas are sample sigmas of 640 pairs (16 seeds of 40 pairs) at tt. Model yields are 4000 converters from seed 1. A unit meets its budget when the one-sided 90 % upper bound of its pair sigma (Bound) is inside it, and a budget point meets the yield goal when the 90 % lower bound of its yield does.
+Command: `python -m spangen.sizing.unit_pair `, commit da98126, 1386 ngspice runs (at most 2000). Pair sigmas are sample sigmas of 640 pairs (16 seeds of 40 pairs) at tt. Model yields are 4000 converters from seed 1. A unit meets its budget when the one-sided 90 % upper bound of its pair sigma (Bound) is inside it, and a budget point meets the yield goal when the 90 % lower bound of its yield does.
 
 ## Chosen budget
 
@@ -14,6 +14,25 @@ Stage-1 unit sigma 0.1875 %, stage-2 unit sigma 1.5 %, model yield 0.9792 (3917 
 | stage 1, PMOS | ps2_w8_l20 | 0.2556 | 0.2647 | 0.2652 | 56,127 |
 | stage 2, NMOS | ns1_w2_l20 | 2.0167 | 2.0890 | 2.1213 | 9,886 |
 | stage 2, PMOS | ps1_w2_l20 | 1.7472 | 1.8098 | 2.1213 | 10,836 |
+
+## Window and headroom of the chosen stage-1 units
+
+Headroom is how far the edge of the 0.1 LSB band lies outside the window (below 1.1 V for NMOS, above 1.95 V for PMOS) at the best cascode bias.
+
+| Unit | Condition | Window error (LSB) | Best bias (V) | Diode (V) | Band edge (V) | Headroom (V) |
+|---|---|---|---|---|---|---|
+| ns3_w2_l20 | ff -40 C | 0.0327 | 2.110 | 2.094 | 1.025 | +0.075 |
+| ns3_w2_l20 | ff 27 C | 0.0754 | 1.710 | 2.321 | 1.050 | +0.050 |
+| ns3_w2_l20 | ff 85 C | 0.0961 | 1.550 | 2.549 | 1.100 | +0.000 |
+| ns3_w2_l20 | ss -40 C | 0.0386 | 2.130 | 2.176 | 1.025 | +0.075 |
+| ns3_w2_l20 | ss 27 C | 0.0780 | 1.750 | 2.429 | 1.050 | +0.050 |
+| ns3_w2_l20 | ss 85 C | 0.0982 | 1.580 | 2.687 | 1.100 | +0.000 |
+| ps2_w8_l20 | ff -40 C | 0.0033 | 0.670 | 2.003 | 2.250 | +0.300 |
+| ps2_w8_l20 | ff 27 C | 0.0128 | 0.700 | 2.057 | 2.100 | +0.150 |
+| ps2_w8_l20 | ff 85 C | 0.0674 | 0.730 | 2.094 | 1.975 | +0.025 |
+| ps2_w8_l20 | ss -40 C | 0.0036 | 0.570 | 2.139 | 2.225 | +0.275 |
+| ps2_w8_l20 | ss 27 C | 0.0155 | 0.610 | 2.214 | 2.075 | +0.125 |
+| ps2_w8_l20 | ss 85 C | 0.0865 | 0.650 | 2.262 | 1.950 | +0.000 |
 
 ## Budget points meeting the yield goal
 
