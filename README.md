@@ -69,7 +69,7 @@ the specification that is not built or not met yet.
 
 `make sizing` runs the sizing study outside CI: the unit-pair Monte Carlo through
 `signoff sim`, the settling and window benches, and the matching budget from the
-behavioural converter. It takes about 35 minutes on 8 cores and writes
+behavioural converter. It took 26 minutes on 8 cores at da98126 and writes
 `doc/sizing/`. [doc/sizing.md](doc/sizing.md) explains the result.
 
 ## Datasheets

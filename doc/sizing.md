@@ -175,6 +175,6 @@ uses the Monte Carlo figure only.
 Run `make sizing` from the project's root. It installs the package, prints SP_max and
 runs `python -m spangen.sizing.unit_pair`, which writes `doc/sizing/` and keeps every
 run folder under `build/sizing/` and `build/signoff/sizing_*`. On 8 cores it takes
-about 35 minutes. It is not part of CI. The run count is checked against the cap of
+about 26 minutes (the run at da98126). It is not part of CI. The run count is checked against the cap of
 2000 before anything starts, and a run that fails, prints less than its figures or
 leaves fewer folders than asked for stops the study.
