@@ -198,3 +198,16 @@ def test_report_names_its_run_and_the_chosen_units(tmp_path):
     assert "| stage 1, NMOS | ns3_w2_l20 |" in text
     assert "| ns3_w2_l20 | ss 85 C | 0.0500 |" in text
     assert (tmp_path / "yield.png").stat().st_size > 0
+
+
+def test_guide_tables_match_the_run_record():
+    from pathlib import Path
+
+    doc = Path(__file__).resolve().parents[1] / "doc"
+    record = set((doc / "sizing" / "results.md").read_text().splitlines())
+    guide = (doc / "sizing.md").read_text()
+    section = guide[guide.index("## Candidates"):guide.index("## Settling and window")]
+    rows = [line for line in section.splitlines() if line.startswith("| ") and "---" not in line]
+    print(f"test_sizing: {len(rows)} candidate rows in the guide")
+    assert len(rows) == 2 + 24 + 14
+    assert [row for row in rows if row not in record] == []

@@ -121,6 +121,59 @@ following.
 
 The run made 1386 ngspice runs, under its cap of 2000.
 
+## Candidates
+
+The tables are copied from the run record ([sizing/results.md](sizing/results.md),
+`make sizing` at da98126), and `tests/test_sizing.py` checks that every row still
+matches it. Pair sigmas are at tt. Bound is the 90 % upper bound of the sigma at
+-40 C. Misses are judged at the chosen budget (0.1875 % for stage 1, 1.5 % for stage
+2). Settling is measured for the NMOS input path only. The window columns give the
+worst of the six corner-temperatures.
+
+| Unit | Stack | W (um) | L (um) | Pair sigma -40 C (%) | Pair sigma 27 C (%) | Bound (%) | Settling, ss -40 C / tt 27 C (us) | Window error, worst (LSB) | Window edge, worst (V) | Stage-1 array (um^2) | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ns1_w2_l20 | 1 | 2 | 20 | 0.5329 | 0.4400 | 0.5520 | 0.90 / 1.10 | 0.0303 (ss 85 C) | 1.000 low (ss 85 C) | 12,849 | matching |
+| ns1_w4_l20 | 1 | 4 | 20 | 0.5460 | 0.4482 | 0.5656 | 1.46 / 1.81 | 0.0068 (ss 85 C) | 0.900 low (ss 85 C) | 19,111 | matching |
+| ns1_w8_l20 | 1 | 8 | 20 | 0.5437 | 0.4456 | 0.5632 | 2.63 / 3.27 | 0.0027 (ss 85 C) | 0.800 low (ss 85 C) | 31,634 | matching |
+| ns2_w2_l20 | 2 | 2 | 20 | 0.2777 | 0.2299 | 0.2877 | 2.49 / 3.02 | 0.0872 (ss 85 C) | 1.075 low (ss 85 C) | 24,841 | matching |
+| ns2_w4_l20 | 2 | 4 | 20 | 0.2794 | 0.2301 | 0.2894 | 3.92 / 4.83 | 0.0227 (ss 85 C) | 1.000 low (ss 85 C) | 36,946 | matching |
+| ns2_w8_l20 | 2 | 8 | 20 | 0.2768 | 0.2277 | 0.2867 | 6.77 / 8.40 | 0.0036 (ss 85 C) | 0.875 low (ss 85 C) | 61,156 | matching |
+| ns3_w2_l20 | 3 | 2 | 20 | 0.2000 | 0.1656 | 0.2071 | 4.47 / 5.42 | 0.0982 (ss 85 C) | 1.100 low (ss 85 C) | 36,832 | none |
+| ns3_w4_l20 | 3 | 4 | 20 | 0.1993 | 0.1643 | 0.2065 | 6.90 / 8.48 | 0.0675 (ss 85 C) | 1.050 low (ss 85 C) | 54,781 | none |
+| ns3_w8_l20 | 3 | 8 | 20 | 0.1967 | 0.1621 | 0.2037 | 11.56 / 14.32 | 0.0065 (ss 85 C) | 0.925 low (ss 85 C) | 90,678 | settling |
+| ns4_w2_l20 | 4 | 2 | 20 | 0.1564 | 0.1294 | 0.1620 | 6.79 / 8.22 | 0.1035 (ss 85 C) | 1.125 low (ss 85 C) | 48,823 | window |
+| ns4_w4_l20 | 4 | 4 | 20 | 0.1552 | 0.1280 | 0.1608 | 10.31 / 12.65 | 0.0858 (ss 85 C) | 1.075 low (ss 85 C) | 72,616 | settling |
+| ns4_w8_l20 | 4 | 8 | 20 | 0.1529 | 0.1261 | 0.1584 | 16.90 / 20.89 | 0.0139 (ss 85 C) | 0.975 low (ss 85 C) | 120,200 | settling |
+| ps1_w4_l20 | 1 | 4 | 20 | 0.4459 | 0.3810 | 0.4619 | n/a | 0.1035 (ss 85 C) | 1.925 high (ss 85 C) | 17,553 | matching, window |
+| ps1_w8_l20 | 1 | 8 | 20 | 0.4521 | 0.3881 | 0.4683 | n/a | 0.0097 (ss 85 C) | 2.175 high (ss 85 C) | 29,033 | matching |
+| ps1_w16_l20 | 1 | 16 | 20 | 0.4526 | 0.3920 | 0.4688 | n/a | 0.0052 (ss 85 C) | 2.300 high (ss 85 C) | 51,992 | matching |
+| ps2_w4_l20 | 2 | 4 | 20 | 0.2550 | 0.2175 | 0.2641 | n/a | 0.2583 (ss 85 C) | 1.725 high (ss 85 C) | 33,935 | window |
+| ps2_w8_l20 | 2 | 8 | 20 | 0.2556 | 0.2191 | 0.2647 | n/a | 0.0865 (ss 85 C) | 1.950 high (ss 85 C) | 56,127 | none |
+| ps2_w16_l20 | 2 | 16 | 20 | 0.2538 | 0.2186 | 0.2629 | n/a | 0.0059 (ss 85 C) | 2.225 high (ss 85 C) | 100,513 | none |
+| ps3_w4_l20 | 3 | 4 | 20 | 0.1748 | 0.1488 | 0.1811 | n/a | 0.2820 (ss 85 C) | 1.700 high (ss 85 C) | 50,316 | window |
+| ps3_w8_l20 | 3 | 8 | 20 | 0.1746 | 0.1495 | 0.1808 | n/a | 0.2195 (ss 85 C) | 1.750 high (ss 85 C) | 83,222 | window |
+| ps3_w16_l20 | 3 | 16 | 20 | 0.1728 | 0.1485 | 0.1790 | n/a | 0.0149 (ss 85 C) | 2.100 high (ss 85 C) | 149,034 | none |
+| ps4_w4_l20 | 4 | 4 | 20 | 0.1294 | 0.1100 | 0.1340 | n/a | 0.3212 (ss 85 C) | 1.700 high (ss 85 C) | 66,697 | window |
+| ps4_w8_l20 | 4 | 8 | 20 | 0.1291 | 0.1104 | 0.1337 | n/a | 0.2562 (ss 85 C) | 1.725 high (ss 85 C) | 110,316 | window |
+| ps4_w16_l20 | 4 | 16 | 20 | 0.1277 | 0.1096 | 0.1323 | n/a | 0.0578 (ss 85 C) | 2.000 high (ss 85 C) | 197,554 | none |
+
+| Unit | Stack | W (um) | L (um) | Pair sigma -40 C (%) | Pair sigma 27 C (%) | Bound (%) | Stage-2 array (um^2) | Misses |
+|---|---|---|---|---|---|---|---|---|
+| ns1_w1_l10 | 1 | 1 | 10 | 3.8348 | 3.1640 | 3.9723 | 4,049 | matching |
+| ns1_w2_l10 | 1 | 2 | 10 | 3.7849 | 3.0612 | 3.9206 | 5,342 | matching |
+| ns1_w2_l20 | 1 | 2 | 20 | 2.0167 | 1.6455 | 2.0890 | 9,886 | none |
+| ns1_w4_l20 | 1 | 4 | 20 | 1.9441 | 1.5692 | 2.0138 | 14,673 | none |
+| ns1_w8_l20 | 1 | 8 | 20 | 1.7066 | 1.3648 | 1.7678 | 24,246 | none |
+| ns2_w2_l20 | 2 | 2 | 20 | 1.0270 | 0.8437 | 1.0639 | 19,106 | none |
+| ns2_w4_l20 | 2 | 4 | 20 | 1.0044 | 0.8182 | 1.0405 | 28,356 | none |
+| ps1_w1_l10 | 1 | 1 | 10 | 3.5279 | 3.0304 | 3.6544 | 4,433 | matching |
+| ps1_w2_l10 | 1 | 2 | 10 | 3.4670 | 3.0440 | 3.5913 | 5,856 | matching |
+| ps1_w2_l20 | 1 | 2 | 20 | 1.7472 | 1.5171 | 1.8098 | 10,836 | none |
+| ps1_w4_l20 | 1 | 4 | 20 | 1.7623 | 1.5577 | 1.8254 | 16,101 | none |
+| ps1_w8_l20 | 1 | 8 | 20 | 1.7046 | 1.5045 | 1.7657 | 26,632 | none |
+| ps2_w2_l20 | 2 | 2 | 20 | 0.9832 | 0.8458 | 1.0185 | 20,942 | none |
+| ps2_w4_l20 | 2 | 4 | 20 | 0.9860 | 0.8626 | 1.0213 | 31,118 | none |
+
 ## Settling and window
 
 Two benches in `spangen.sizing.constraints` run every stage-1 candidate at nominal
