@@ -200,3 +200,12 @@ def test_garbled_sweep_rejected(kind):
     with pytest.raises(ValueError) as error:
         window_error(*garbled(kind))
     print(f"constraints: {kind} gives: {error.value}")
+
+
+@pytest.mark.parametrize("offset", [0.1001, -0.1001])
+def test_flat_output_off_its_ideal_current_fails(offset):
+    # A flat output 0.1001 LSB from 8 x I_ref/16 is a weight error, even with no slope
+    fit = window_error(*sweep([(1.0, lambda drain: offset * LSB)]))
+    print(f"constraints: flat output {offset:+} LSB off reads {fit.err_lsb:.4f} LSB")
+    assert fit.err_lsb == pytest.approx(0.1001)
+    assert not constraints.window_passes(fit.err_lsb)

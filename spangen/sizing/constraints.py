@@ -136,9 +136,10 @@ def window_error(vd, vb, current, window=WINDOW, mid=MID, band=BAND, nominal=OUT
                  shortfall=SHORTFALL):
     """Best bias of a nested sweep (drain inside, bias outside) and its window error.
 
-    The error at a bias is the largest departure of the output current from its value
-    at mid over the window. v_low and v_high bound the run of points around mid that
-    stay within band of that value. The best bias is sought only among biases whose
+    The error at a bias is the largest departure of the output current from its ideal
+    value (nominal) over the window, which is how the mirror bank's weight error is
+    judged. v_low and v_high bound the run of points around mid that stay within band
+    of the ideal value. The best bias is sought only among biases whose
     current at mid falls short of nominal by no more than the fraction shortfall,
     because a bias that starves the output units gives a flat but wrong current. When
     no bias qualifies, the error is inf and the bias and edges are nan.
@@ -187,9 +188,8 @@ def window_error(vd, vb, current, window=WINDOW, mid=MID, band=BAND, nominal=OUT
     # Take the error of every bias that carries its current and keep the least
     errors = []
     for bias, _, values in blocks:
-        reference = values[centre]
-        err = max(abs(values[k] - reference) for k in range(first, last + 1))
-        errors.append((bias, err if reference >= (1 - shortfall) * nominal else math.inf))
+        err = max(abs(values[k] - nominal) for k in range(first, last + 1))
+        errors.append((bias, err if values[centre] >= (1 - shortfall) * nominal else math.inf))
     best = min(range(len(errors)), key=lambda k: errors[k][1])
     best_vb, best_err = errors[best]
     if math.isinf(best_err):
@@ -198,16 +198,15 @@ def window_error(vd, vb, current, window=WINDOW, mid=MID, band=BAND, nominal=OUT
 
     # Walk out from mid while the current stays in band
     values = blocks[best][2]
-    reference = values[centre]
     bottom = centre
-    while bottom > 0 and abs(values[bottom - 1] - reference) <= band:
+    while bottom > 0 and abs(values[bottom - 1] - nominal) <= band:
         bottom -= 1
     top = centre
-    while top < len(grid) - 1 and abs(values[top + 1] - reference) <= band:
+    while top < len(grid) - 1 and abs(values[top + 1] - nominal) <= band:
         top += 1
 
     return WindowFit(err_lsb=best_err / LSB, best_vb=best_vb, v_low=grid[bottom], v_high=grid[top],
-                     i_mid=reference, errors=tuple((bias, err / LSB) for bias, err in errors))
+                     i_mid=values[centre], errors=tuple((bias, err / LSB) for bias, err in errors))
 
 
 def tag(value):

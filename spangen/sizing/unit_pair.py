@@ -366,7 +366,7 @@ def write_report(folder, command, commit, stage1, stage2, checks, points, choice
         lines.append(f"| {part} | {pick.unit.name} | {pick.sigma[-40]:.4f} "
                      f"| {pick.sigma_upper:.4f} | {math.sqrt(2) * unit_sigma * 100:.4f} | {pick.area_um2:,.0f} |")
     lines += ["", "## Window and headroom of the chosen stage-1 units", "",
-              "Headroom is how far the edge of the 0.1 LSB band lies outside the window "
+              "Headroom is how far the edge of the band of 0.1 LSB around the ideal current lies outside the window "
               "(below 1.1 V for NMOS, above 1.95 V for PMOS) at the best cascode bias.", "",
               "| Unit | Condition | Window error (LSB) | Best bias (V) | Diode (V) "
               "| Band edge (V) | Headroom (V) |", "|---|---|---|---|---|---|---|"]
