@@ -8,7 +8,7 @@ from .primitives.unit_array import UnitArray
 # Stage-1 units as the sizing run chose them (doc/sizing.md)
 UNITS = {
     "p": {"n_stack": 2, "w": 8.0, "l": 20.0},
-    "n": {"n_stack": 3, "w": 2.0, "l": 20.0},
+    "n": {"n_stack": 3, "w": 4.0, "l": 20.0},
 }
 
 CHOSEN = Path(__file__).resolve().parents[1] / "doc" / "sizing" / "chosen.json"

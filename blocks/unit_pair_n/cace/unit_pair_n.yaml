@@ -1,6 +1,6 @@
 # CACE datasheet of unit_pair_n. Limits are those of signoff/primitives.limits.toml.
 name: unit_pair_n
-description: Two matched nfet_g5v0d10v5 units (a diode-connected input and an output), each a stack of three W = 2 um, L = 20 um devices, inside a dummy ring and a p+ guard ring.
+description: Two matched nfet_g5v0d10v5 units (a diode-connected input and an output), each a stack of three W = 4 um, L = 20 um devices, inside a dummy ring and a p+ guard ring.
 PDK: sky130A
 cace_format: 5.2
 

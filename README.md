@@ -15,7 +15,7 @@ stages.
 | unit_pair_n | the same with nfet units and a p+ guard ring | `blocks/unit_pair_n/` |
 
 A unit is a series stack of devices of L = 20 um, the longest length that the PDK's
-models are binned for: two of W = 8 um for the pfet and three of W = 2 um for the
+models are binned for: two of W = 8 um for the pfet and three of W = 4 um for the
 nfet, as the sizing study chose them ([doc/sizing.md](doc/sizing.md)). Dummy units have
 every terminal on the rail. Tap strips run between the unit rows and join the guard
 ring in metal1, because a 41 um unit is too wide for the ring alone to meet the
@@ -69,7 +69,7 @@ the specification that is not built or not met yet.
 
 `make sizing` runs the sizing study outside CI: the unit-pair Monte Carlo through
 `signoff sim`, the settling and window benches, and the matching budget from the
-behavioural converter. It took 26 minutes on 8 cores at da98126 and writes
+behavioural converter. It took about 26 minutes on 8 cores and writes
 `doc/sizing/`. [doc/sizing.md](doc/sizing.md) explains the result.
 
 ## Datasheets

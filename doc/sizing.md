@@ -124,7 +124,7 @@ The run made 1386 ngspice runs, under its cap of 2000.
 ## Candidates
 
 The tables are copied from the run record ([sizing/results.md](sizing/results.md),
-`make sizing` at da98126), and `tests/test_sizing.py` checks that every row still
+`make sizing` at 675e199), and `tests/test_sizing.py` checks that every row still
 matches it. Pair sigmas are at tt. Bound is the 90 % upper bound of the sigma at
 -40 C. Misses are judged at the chosen budget (0.1875 % for stage 1, 1.5 % for stage
 2). Settling is measured for the NMOS input path only. The window columns give the
@@ -132,30 +132,30 @@ worst of the six corner-temperatures.
 
 | Unit | Stack | W (um) | L (um) | Pair sigma -40 C (%) | Pair sigma 27 C (%) | Bound (%) | Settling, ss -40 C / tt 27 C (us) | Window error, worst (LSB) | Window edge, worst (V) | Stage-1 array (um^2) | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ns1_w2_l20 | 1 | 2 | 20 | 0.5329 | 0.4400 | 0.5520 | 0.90 / 1.10 | 0.0303 (ss 85 C) | 1.000 low (ss 85 C) | 12,849 | matching |
-| ns1_w4_l20 | 1 | 4 | 20 | 0.5460 | 0.4482 | 0.5656 | 1.46 / 1.81 | 0.0068 (ss 85 C) | 0.900 low (ss 85 C) | 19,111 | matching |
-| ns1_w8_l20 | 1 | 8 | 20 | 0.5437 | 0.4456 | 0.5632 | 2.63 / 3.27 | 0.0027 (ss 85 C) | 0.800 low (ss 85 C) | 31,634 | matching |
-| ns2_w2_l20 | 2 | 2 | 20 | 0.2777 | 0.2299 | 0.2877 | 2.49 / 3.02 | 0.0872 (ss 85 C) | 1.075 low (ss 85 C) | 24,841 | matching |
-| ns2_w4_l20 | 2 | 4 | 20 | 0.2794 | 0.2301 | 0.2894 | 3.92 / 4.83 | 0.0227 (ss 85 C) | 1.000 low (ss 85 C) | 36,946 | matching |
-| ns2_w8_l20 | 2 | 8 | 20 | 0.2768 | 0.2277 | 0.2867 | 6.77 / 8.40 | 0.0036 (ss 85 C) | 0.875 low (ss 85 C) | 61,156 | matching |
-| ns3_w2_l20 | 3 | 2 | 20 | 0.2000 | 0.1656 | 0.2071 | 4.47 / 5.42 | 0.0982 (ss 85 C) | 1.100 low (ss 85 C) | 36,832 | none |
-| ns3_w4_l20 | 3 | 4 | 20 | 0.1993 | 0.1643 | 0.2065 | 6.90 / 8.48 | 0.0675 (ss 85 C) | 1.050 low (ss 85 C) | 54,781 | none |
-| ns3_w8_l20 | 3 | 8 | 20 | 0.1967 | 0.1621 | 0.2037 | 11.56 / 14.32 | 0.0065 (ss 85 C) | 0.925 low (ss 85 C) | 90,678 | settling |
-| ns4_w2_l20 | 4 | 2 | 20 | 0.1564 | 0.1294 | 0.1620 | 6.79 / 8.22 | 0.1035 (ss 85 C) | 1.125 low (ss 85 C) | 48,823 | window |
-| ns4_w4_l20 | 4 | 4 | 20 | 0.1552 | 0.1280 | 0.1608 | 10.31 / 12.65 | 0.0858 (ss 85 C) | 1.075 low (ss 85 C) | 72,616 | settling |
-| ns4_w8_l20 | 4 | 8 | 20 | 0.1529 | 0.1261 | 0.1584 | 16.90 / 20.89 | 0.0139 (ss 85 C) | 0.975 low (ss 85 C) | 120,200 | settling |
-| ps1_w4_l20 | 1 | 4 | 20 | 0.4459 | 0.3810 | 0.4619 | n/a | 0.1035 (ss 85 C) | 1.925 high (ss 85 C) | 17,553 | matching, window |
-| ps1_w8_l20 | 1 | 8 | 20 | 0.4521 | 0.3881 | 0.4683 | n/a | 0.0097 (ss 85 C) | 2.175 high (ss 85 C) | 29,033 | matching |
-| ps1_w16_l20 | 1 | 16 | 20 | 0.4526 | 0.3920 | 0.4688 | n/a | 0.0052 (ss 85 C) | 2.300 high (ss 85 C) | 51,992 | matching |
-| ps2_w4_l20 | 2 | 4 | 20 | 0.2550 | 0.2175 | 0.2641 | n/a | 0.2583 (ss 85 C) | 1.725 high (ss 85 C) | 33,935 | window |
-| ps2_w8_l20 | 2 | 8 | 20 | 0.2556 | 0.2191 | 0.2647 | n/a | 0.0865 (ss 85 C) | 1.950 high (ss 85 C) | 56,127 | none |
-| ps2_w16_l20 | 2 | 16 | 20 | 0.2538 | 0.2186 | 0.2629 | n/a | 0.0059 (ss 85 C) | 2.225 high (ss 85 C) | 100,513 | none |
-| ps3_w4_l20 | 3 | 4 | 20 | 0.1748 | 0.1488 | 0.1811 | n/a | 0.2820 (ss 85 C) | 1.700 high (ss 85 C) | 50,316 | window |
-| ps3_w8_l20 | 3 | 8 | 20 | 0.1746 | 0.1495 | 0.1808 | n/a | 0.2195 (ss 85 C) | 1.750 high (ss 85 C) | 83,222 | window |
-| ps3_w16_l20 | 3 | 16 | 20 | 0.1728 | 0.1485 | 0.1790 | n/a | 0.0149 (ss 85 C) | 2.100 high (ss 85 C) | 149,034 | none |
-| ps4_w4_l20 | 4 | 4 | 20 | 0.1294 | 0.1100 | 0.1340 | n/a | 0.3212 (ss 85 C) | 1.700 high (ss 85 C) | 66,697 | window |
-| ps4_w8_l20 | 4 | 8 | 20 | 0.1291 | 0.1104 | 0.1337 | n/a | 0.2562 (ss 85 C) | 1.725 high (ss 85 C) | 110,316 | window |
-| ps4_w16_l20 | 4 | 16 | 20 | 0.1277 | 0.1096 | 0.1323 | n/a | 0.0578 (ss 85 C) | 2.000 high (ss 85 C) | 197,554 | none |
+| ns1_w2_l20 | 1 | 2 | 20 | 0.5329 | 0.4400 | 0.5520 | 0.90 / 1.10 | 0.0347 (ss 85 C) | 1.025 low (ss 85 C) | 12,849 | matching |
+| ns1_w4_l20 | 1 | 4 | 20 | 0.5460 | 0.4482 | 0.5656 | 1.46 / 1.81 | 0.0061 (ss 85 C) | 0.900 low (ss 85 C) | 19,111 | matching |
+| ns1_w8_l20 | 1 | 8 | 20 | 0.5437 | 0.4456 | 0.5632 | 2.63 / 3.27 | 0.0026 (ff 85 C) | 0.875 low (ss 85 C) | 31,634 | matching |
+| ns2_w2_l20 | 2 | 2 | 20 | 0.2777 | 0.2299 | 0.2877 | 2.49 / 3.02 | 0.1515 (ss 85 C) | 1.250 low (ss 85 C) | 24,841 | matching, window |
+| ns2_w4_l20 | 2 | 4 | 20 | 0.2794 | 0.2301 | 0.2894 | 3.92 / 4.83 | 0.0252 (ss 85 C) | 1.000 low (ss 85 C) | 36,946 | matching |
+| ns2_w8_l20 | 2 | 8 | 20 | 0.2768 | 0.2277 | 0.2867 | 6.77 / 8.40 | 0.0032 (ss 85 C) | 0.850 low (ss 85 C) | 61,156 | matching |
+| ns3_w2_l20 | 3 | 2 | 20 | 0.2000 | 0.1656 | 0.2071 | 4.47 / 5.42 | 0.2271 (ss 85 C) | 1.525 low (ss 85 C) | 36,832 | window |
+| ns3_w4_l20 | 3 | 4 | 20 | 0.1993 | 0.1643 | 0.2065 | 6.90 / 8.48 | 0.0883 (ss 85 C) | 1.100 low (ss 85 C) | 54,781 | none |
+| ns3_w8_l20 | 3 | 8 | 20 | 0.1967 | 0.1621 | 0.2037 | 11.56 / 14.32 | 0.0068 (ss 85 C) | 0.925 low (ss 85 C) | 90,678 | settling |
+| ns4_w2_l20 | 4 | 2 | 20 | 0.1564 | 0.1294 | 0.1620 | 6.79 / 8.22 | 0.3212 (ss 85 C) | 1.525 low (ss 85 C) | 48,823 | window |
+| ns4_w4_l20 | 4 | 4 | 20 | 0.1552 | 0.1280 | 0.1608 | 10.31 / 12.65 | 0.1447 (ss 85 C) | 1.225 low (ss 85 C) | 72,616 | settling, window |
+| ns4_w8_l20 | 4 | 8 | 20 | 0.1529 | 0.1261 | 0.1584 | 16.90 / 20.89 | 0.0152 (ss 85 C) | 0.975 low (ss 85 C) | 120,200 | settling |
+| ps1_w4_l20 | 1 | 4 | 20 | 0.4459 | 0.3810 | 0.4619 | n/a | 0.1242 (ss 85 C) | 1.925 high (ss 85 C) | 17,553 | matching, window |
+| ps1_w8_l20 | 1 | 8 | 20 | 0.4521 | 0.3881 | 0.4683 | n/a | 0.0092 (ss 85 C) | 2.175 high (ss 85 C) | 29,033 | matching |
+| ps1_w16_l20 | 1 | 16 | 20 | 0.4526 | 0.3920 | 0.4688 | n/a | 0.0069 (ff 85 C) | 2.250 high (ss 85 C) | 51,992 | matching |
+| ps2_w4_l20 | 2 | 4 | 20 | 0.2550 | 0.2175 | 0.2641 | n/a | 0.5958 (ss 85 C) | 1.525 high (ss 27 C) | 33,935 | window |
+| ps2_w8_l20 | 2 | 8 | 20 | 0.2556 | 0.2191 | 0.2647 | n/a | 0.0944 (ss 85 C) | 1.950 high (ss 85 C) | 56,127 | none |
+| ps2_w16_l20 | 2 | 16 | 20 | 0.2538 | 0.2186 | 0.2629 | n/a | 0.0057 (ss 85 C) | 2.225 high (ss 85 C) | 100,513 | none |
+| ps3_w4_l20 | 3 | 4 | 20 | 0.1748 | 0.1488 | 0.1811 | n/a | 0.9220 (ss 85 C) | 1.525 high (ss -40 C) | 50,316 | window |
+| ps3_w8_l20 | 3 | 8 | 20 | 0.1746 | 0.1495 | 0.1808 | n/a | 0.3897 (ss 85 C) | 1.525 high (ss 85 C) | 83,222 | window |
+| ps3_w16_l20 | 3 | 16 | 20 | 0.1728 | 0.1485 | 0.1790 | n/a | 0.0164 (ss 85 C) | 2.100 high (ss 85 C) | 149,034 | none |
+| ps4_w4_l20 | 4 | 4 | 20 | 0.1294 | 0.1100 | 0.1340 | n/a | 1.2916 (ss 85 C) | 1.525 high (ss -40 C) | 66,697 | window |
+| ps4_w8_l20 | 4 | 8 | 20 | 0.1291 | 0.1104 | 0.1337 | n/a | 0.5793 (ss 85 C) | 1.525 high (ss 27 C) | 110,316 | window |
+| ps4_w16_l20 | 4 | 16 | 20 | 0.1277 | 0.1096 | 0.1323 | n/a | 0.0601 (ss 85 C) | 1.975 high (ss 85 C) | 197,554 | none |
 
 | Unit | Stack | W (um) | L (um) | Pair sigma -40 C (%) | Pair sigma 27 C (%) | Bound (%) | Stage-2 array (um^2) | Misses |
 |---|---|---|---|---|---|---|---|---|
