@@ -73,7 +73,7 @@ exists.
        input diode of every NMOS candidate, with its five 16-unit copies and a
        quarter-unit keep-alive, from 0 to 1.5 LSB at ss, -40 C and tt, 27 C, and
        rejects a unit whose copy needs more than 10 us to reach 1.25 LSB. The chosen
-       unit (three devices of 2 um x 20 um) takes 4.47 us and 5.42 us. The speed bench
+       unit (three devices of 4 um x 20 um) takes 6.90 us and 8.48 us. The speed bench
        over the named steps comes with adc8 (adc8:spec:sample_rate).
    * - R5
      - A GDS without the expected top cell gave zero devices, no finding and exit 0. An
@@ -103,7 +103,7 @@ exists.
        ``tests/test_tech.py`` reads the longest binned length (20 um) from the kit's
        models and rejects L > 20 um in the kit check and in unit_array. In
        ``signoff run signoff/primitives.toml`` LVS matches all 36 devices of
-       unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1656 %) and
+       unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1909 %) and
        p_ratio_sigma (0.2027 %) pass. The sizing run (``make sizing``) simulates every
        candidate through ``signoff sim``, so the models load as signoff loads them,
        over stack depths of 1 to 4, and found that the nfet needs three devices in
@@ -196,8 +196,8 @@ exists.
        stage-1 candidate drives an 8-unit output under the review's cascode
        (W = 80 um, L = 2 um NMOS and 40 um, 4 um PMOS) at its best bias, with the
        reference cascoded the same way, and must stay within 0.1 LSB of its
-       mid-window current over 1.1 to 1.95 V at ss and ff from -40 to 85 C. The chosen
-       units reach 0.0982 LSB (NMOS) and 0.0865 LSB (PMOS), both at ss, 85 C. The
+       ideal current over 1.1 to 1.95 V at ss and ff from -40 to 85 C. The chosen
+       units reach 0.0883 LSB (NMOS) and 0.0944 LSB (PMOS), both at ss, 85 C. The
        settling runs carry the keep-alive. The bank rows and their own bias come with
        the mirror banks (primitives:spec:bank_n_weight_err,
        primitives:spec:bank_p_weight_err).

@@ -6,7 +6,7 @@ stage-2 unit carries I_ref/256 = 195.3 nA. The unit sets the matching, the area,
 headroom and the speed of every block after it, so it is chosen once, by one study,
 before the mirror banks are drawn.
 
-Every figure on this page comes from one run of `make sizing` at commit da98126. The
+Every figure on this page comes from one run of `make sizing` at commit 675e199. The
 run writes its full record to [sizing/results.md](sizing/results.md) (generated, with
 the command and commit in its first lines), the yield plot to
 [sizing/yield.png](sizing/yield.png) and the chosen units to
@@ -17,15 +17,15 @@ there, and a test fails if the two differ.
 
 | Part | Unit | Devices | Pair sigma at -40 C | Pair sigma at 27 C | Array |
 |---|---|---|---|---|---|
-| stage 1, NMOS (input diode and copies) | ns3_w2_l20 | 3 in series, W = 2 um, L = 20 um | 0.2000 % | 0.1656 % | 36,832 um^2 |
+| stage 1, NMOS (input diode and copies) | ns3_w4_l20 | 3 in series, W = 4 um, L = 20 um | 0.1993 % | 0.1643 % | 54,781 um^2 |
 | stage 1, PMOS (reference, weights, keep-alive) | ps2_w8_l20 | 2 in series, W = 8 um, L = 20 um | 0.2556 % | 0.2191 % | 56,127 um^2 |
 | stage 2, NMOS (conversion diode and weights) | ns1_w2_l20 | 1, W = 2 um, L = 20 um | 2.017 % | 1.646 % | 9,886 um^2 |
 | stage 2, PMOS (residue diode and copies) | ps1_w2_l20 | 1, W = 2 um, L = 20 um | 1.747 % | 1.517 % | 10,836 um^2 |
 
 The array area is the area inside the guard ring of one near-square unit_array holding
 every unit of that part with its dummy ring: 96 NMOS and 87 PMOS units in stage 1, 65
-NMOS and 80 PMOS units in stage 2. Stage 1 alone takes 92,959 um^2 and both stages
-113,682 um^2, so the area stretch row (adc8.area_um2 below 100,000 um^2) is out of reach
+NMOS and 80 PMOS units in stage 2. Stage 1 alone takes 110,908 um^2 and both stages
+131,631 um^2, so the area stretch row (adc8.area_um2 below 100,000 um^2) is out of reach
 with these units before any cascode, switch, comparator or wiring is placed. The
 matching rows, which gate sign-off, come first.
 
@@ -33,24 +33,26 @@ The stage-1 units meet the two further constraints of the study as follows.
 
 | Unit | Settling to 1.25 LSB, ss -40 C | Settling, tt 27 C | Worst window error | Worst band edge |
 |---|---|---|---|---|
-| ns3_w2_l20 | 4.47 us | 5.42 us | 0.0982 LSB (ss, 85 C) | 1.100 V (ss, 85 C) |
-| ps2_w8_l20 | not a constraint | not a constraint | 0.0865 LSB (ss, 85 C) | 1.950 V (ss, 85 C) |
+| ns3_w4_l20 | 6.90 us | 8.48 us | 0.0883 LSB (ss, 85 C) | 1.100 V (ss, 85 C) |
+| ps2_w8_l20 | not a constraint | not a constraint | 0.0944 LSB (ss, 85 C) | 1.950 V (ss, 85 C) |
 
 The window error and headroom at each of the six corner-temperatures are listed in
 the results under "Window and headroom of the chosen stage-1 units". Headroom there is
-how far the edge of the 0.1 LSB band lies outside the window at the best bias. It is
-+0.050 to +0.075 V for the NMOS unit up to 27 C and +0.125 to +0.300 V for the PMOS
-unit, and 0.000 V for the NMOS unit at ss and ff, 85 C and for the PMOS unit at ss,
-85 C. The NMOS unit needs a gate voltage of 2.09 to 2.69 V (ff, -40 C to ss, 85 C),
-which leaves 0.61 V at worst for the source that feeds the input diode. Note that both
-units hold the window with little to spare at ss, 85 C. The NMOS unit is 0.0018 LSB
-inside the 0.1 LSB limit with an ideal, best-set cascode bias, so the bias that the
-mirror bank draws for itself has to come close to that best value at every corner. If
-it cannot, ns3_w4_l20 (0.0675 LSB, 8.48 us, 54,781 um^2) is the next unit that meets
-every constraint.
+how far the edge of the band of 0.1 LSB around the ideal current lies outside the
+window at the best bias. It is +0.100 to +0.200 V for the NMOS unit and +0.125 to
++0.275 V for the PMOS unit up to 27 C, +0.025 V for both at ff, 85 C, and 0.000 V for
+both at ss, 85 C. The NMOS unit needs a gate voltage of 1.72 to 1.98 V (ff, -40 C to
+ss, 85 C), which leaves at least 1.32 V for the source that feeds the input diode.
+
+Note that both units hold the window with little to spare at ss, 85 C: the NMOS unit
+is 0.012 LSB inside the limit and the PMOS unit 0.006 LSB, each with an ideal, best-set
+cascode bias of the review's size. The mirror bank draws its own bias and sizes its
+own cascodes, and it has to stay close to that best case at every corner. No other
+NMOS unit of the grid meets every constraint. The next PMOS unit that does is
+ps2_w16_l20 (0.0057 LSB, 100,513 um^2).
 
 With the new NMOS unit, `signoff run signoff/primitives.toml` gives n_ratio_sigma =
-0.1656 % at the typical corner (limit 0.30 %), and LVS matches all 36 devices of
+0.1909 % at the typical corner (limit 0.30 %), and LVS matches all 36 devices of
 unit_pair_n.
 
 ## Supply-power measure
@@ -191,11 +193,19 @@ sit under cascodes of the size the design review found (W = 80 um, L = 2 um for 
 and W = 40 um, L = 4 um for PMOS), the reference with two of them so that every unit
 runs at the same drain voltage. The unit gates are taken from the top of the reference
 cascodes. One nested DC sweep steps the output voltage from 0.5 to 2.8 V inside a
-sweep of the cascode bias. At the best bias the output must stay within 0.1 LSB of
-its current at 1.525 V over the window of 1.1 to 1.95 V, at ss and ff at -40, 27 and
-85 C. The narrow PMOS units (W = 4 um) and the deep PMOS stacks at W = 8 um fail at
-85 C, because their larger gate-source voltage leaves too little room under 1.95 V
-for the unit and its cascode. Among the NMOS units only the four-device stack at W = 2 um fails.
+sweep of the cascode bias. At the best bias the output must stay within 0.1 LSB of its
+ideal current (8 x I_ref/16 = 25 uA) over the window of 1.1 to 1.95 V, at ss and ff at
+-40, 27 and 85 C. This is the figure that the mirror bank's weight-error row judges,
+so a fixed error counts as well as the slope over the window. An earlier run of the
+study (at da98126) judged the output against its own current at 1.525 V. It accepted
+the three-device NMOS stack of W = 2 um at 0.098 LSB, which reads 0.227 LSB against
+the ideal current in this run.
+
+The narrow and the deep units fail the window at 85 C, because their larger gate
+voltage leaves too little room for the unit and its cascode. Among the NMOS units
+these are the stacks of W = 2 um with two or more devices and the four-device stack
+of W = 4 um. Among the PMOS units, every unit of W = 4 um and the stacks of three or
+four devices at W = 8 um fail.
 
 ## Hand check
 
@@ -228,6 +238,6 @@ uses the Monte Carlo figure only.
 Run `make sizing` from the project's root. It installs the package, prints SP_max and
 runs `python -m spangen.sizing.unit_pair`, which writes `doc/sizing/` and keeps every
 run folder under `build/sizing/` and `build/signoff/sizing_*`. On 8 cores it takes
-about 26 minutes (the run at da98126). It is not part of CI. The run count is checked against the cap of
+about 26 minutes (the run at 675e199). It is not part of CI. The run count is checked against the cap of
 2000 before anything starts, and a run that fails, prints less than its figures or
 leaves fewer folders than asked for stops the study.

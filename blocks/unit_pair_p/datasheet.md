@@ -41,6 +41,6 @@ The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row p
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | 07e2c5b |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s rcx -j 2 --run-path ../../build/cace/unit_pair_p/rcx --max-runs 1 --no-progress-bar` | 7cf1f9c |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s schematic -j 2 --run-path ../../build/cace/unit_pair_p/schematic --max-runs 1 --no-progress-bar` | 7cf1f9c |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 0d45a81 |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s rcx -j 2 --run-path ../../build/cace/unit_pair_p/rcx --max-runs 1 --no-progress-bar` | 0d45a81 |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s schematic -j 2 --run-path ../../build/cace/unit_pair_p/schematic --max-runs 1 --no-progress-bar` | 0d45a81 |
