@@ -49,7 +49,7 @@ datasheets: views
 	    $(PYTHON) -m spangen.datasheet $$(basename $$sheet .yaml); \
 	done
 
-# The sizing study runs outside CI: about 1,300 ngspice runs through signoff sim
+# The sizing study runs outside CI: 1,386 ngspice runs through signoff sim
 sizing: install
 	$(PYTHON) -m spangen.sizing.spmax
 	$(PYTHON) -m spangen.sizing.unit_pair

@@ -52,6 +52,16 @@ def test_window_just_past_the_limit_fails():
     assert candidate(err=0.1001).failures(0.01) == ["window"]
 
 
+def test_unreadable_figures_never_pass():
+    with pytest.raises(ValueError):
+        candidate(settle=math.nan).failures(0.01)
+    with pytest.raises(ValueError):
+        candidate(err=math.nan).failures(0.01)
+    for sigma in ({-40: math.nan, 27: 0.1}, {-40: 0.1, 27: math.nan}):
+        with pytest.raises(ValueError, match="not a number"):
+            Candidate(N_UNIT, 2, sigma, 1.0).failures(0.01)
+
+
 # choice of unit
 
 def test_smallest_passing_unit_in_both_orders():
@@ -69,7 +79,7 @@ def test_smallest_skips_a_failing_smaller_unit():
 
 
 def point(sigma1, sigma2, passed):
-    return budget.YieldPoint(sigma1, sigma2, 1000, passed, 0.5, 0.5)
+    return budget.YieldPoint(sigma1, sigma2, 1000, passed)
 
 
 def test_choose_takes_the_least_total_area():

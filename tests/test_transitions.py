@@ -68,40 +68,25 @@ def test_ideal_converter_in_amperes():
     assert result.linear_pass == 1
 
 
-def test_dnl_just_past_limit_fails():
-    result = measure(widened(CODE, 0.751))
-    report("DNL 0.751", result)
-    assert result.dnl[CODE - 1] == pytest.approx(0.751, abs=1e-9)
-    assert result.dnl_max_lsb == pytest.approx(0.751, abs=1e-9)
+@pytest.mark.parametrize("target, passed", [(0.751, 0), (0.749, 1)])
+def test_dnl_either_side_of_the_limit(target, passed):
+    result = measure(widened(CODE, target))
+    report(f"DNL {target}", result)
+    assert result.dnl[CODE - 1] == pytest.approx(target, abs=1e-9)
+    assert result.dnl_max_lsb == pytest.approx(target, abs=1e-9)
     assert result.dnl_worst_code == CODE
     assert result.inl_max_lsb <= INL_LIMIT_LSB
-    assert result.linear_pass == 0
+    assert result.linear_pass == passed
 
 
-def test_dnl_just_inside_limit_passes():
-    result = measure(widened(CODE, 0.749))
-    report("DNL 0.749", result)
-    assert result.dnl[CODE - 1] == pytest.approx(0.749, abs=1e-9)
-    assert result.dnl_max_lsb == pytest.approx(0.749, abs=1e-9)
-    assert result.dnl_worst_code == CODE
-    assert result.linear_pass == 1
-
-
-def test_inl_just_past_limit_fails():
-    result = measure(bumped((128, 1.001, 127)))
-    report("INL 1.001", result)
-    assert result.inl_max_lsb == pytest.approx(1.001, abs=1e-9)
+@pytest.mark.parametrize("target, passed", [(1.001, 0), (0.999, 1)])
+def test_inl_either_side_of_the_limit(target, passed):
+    result = measure(bumped((128, target, 127)))
+    report(f"INL {target}", result)
+    assert result.inl_max_lsb == pytest.approx(target, abs=1e-9)
     assert result.inl_worst_code == 127
     assert result.dnl_max_lsb <= DNL_LIMIT_LSB
-    assert result.linear_pass == 0
-
-
-def test_inl_just_inside_limit_passes():
-    result = measure(bumped((128, 0.999, 127)))
-    report("INL 0.999", result)
-    assert result.inl_max_lsb == pytest.approx(0.999, abs=1e-9)
-    assert result.inl_worst_code == 127
-    assert result.linear_pass == 1
+    assert result.linear_pass == passed
 
 
 def test_dnl_worst_code_first():

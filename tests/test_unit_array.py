@@ -6,7 +6,7 @@ from collections import Counter
 import pytest
 
 from spangen import tech, xschem
-from spangen.blocks import BLOCKS
+from spangen.blocks import BLOCKS, UNITS
 from spangen.primitives.unit_array import UnitArray
 
 DRAINS = {"a": "OUTA", "b": "OUTB", "c": "OUTC"}
@@ -160,7 +160,7 @@ def test_stack_of_three_netlist(grid, polarity, tmp_path):
 @pytest.mark.parametrize("name", sorted(BLOCKS))
 def test_block_netlist(name, tmp_path):
     block = BLOCKS[name]()
-    assert block.n_stack >= 2
+    assert block.n_stack == UNITS[block.polarity]["n_stack"] >= 2
     devices = netlist_devices(block, tmp_path)
     check_netlist(block, devices)
     print(f"unit_array: {name} chains of {block.n_stack} devices in place")

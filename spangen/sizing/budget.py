@@ -1,5 +1,6 @@
 """Matching budget from the behavioural converter"""
 
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -21,8 +22,6 @@ class YieldPoint:
     sigma2: float
     samples: int
     passed: int
-    dnl_p97_lsb: float
-    inl_p97_lsb: float
 
     @property
     def fraction(self):
@@ -55,17 +54,12 @@ def linearity(currents):
 def model_yield(sigma1, sigma2, samples=SAMPLES, seed=SEED, sigma_offset=loop.CMP_OFFSET_SIGMA):
     """Share of converters meeting the DNL and INL rows together."""
     figures = linearity(loop.draw(sigma1, sigma2, samples, seed, sigma_offset))
-    dnl = np.array([np.inf if f is None else f.dnl_max_lsb for f in figures])
-    inl = np.array([np.inf if f is None else f.inl_max_lsb for f in figures])
     passed = sum(f.linear_pass for f in figures if f is not None)
-    return YieldPoint(sigma1, sigma2, samples, int(passed),
-                      float(np.quantile(dnl, YIELD_GOAL)), float(np.quantile(inl, YIELD_GOAL)))
+    return YieldPoint(sigma1, sigma2, samples, int(passed))
 
 
 def curve(sigmas1, sigmas2, samples=SAMPLES, seed=SEED, progress=print, workers=WORKERS):
     """Yield at every pair of unit sigmas, every point from the same seed."""
-    from concurrent.futures import ProcessPoolExecutor
-
     pairs = [(s1, s2) for s2 in sigmas2 for s1 in sigmas1]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(model_yield, [p[0] for p in pairs], [p[1] for p in pairs],

@@ -7,7 +7,7 @@ import operator
 
 
 def count(value, name):
-    # Refuse bool by hand, because operator.index passes it as an int. Floats such
+    # Refuse bool explicitly, because operator.index passes it as an int. Floats such
     # as 8.5 and 8.0 are refused alike by operator.index.
     if isinstance(value, bool):
         raise ValueError(f"{name} must be a positive integer, got {value!r}")

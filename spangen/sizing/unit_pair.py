@@ -172,17 +172,19 @@ class Candidate:
 
     @property
     def sigma_upper(self):
-        return budget.sigma_upper(max(self.sigma.values()), self.samples)
+        values = list(self.sigma.values())
+        if not values or not all(math.isfinite(v) for v in values):
+            raise ValueError(f"{self.unit.name}: pair sigma is not a number: {self.sigma}")
+        return budget.sigma_upper(max(values), self.samples)
 
     def failures(self, unit_sigma):
         """Constraints this unit misses at a unit-sigma budget (fraction)."""
         missed = []
         if self.sigma_upper > math.sqrt(2) * unit_sigma * 100:
             missed.append("matching")
-        if self.settle is not None and max(self.settle.values()) > constraints.SETTLE_LIMIT_US:
+        if self.settle is not None and not all(map(constraints.settle_passes, self.settle.values())):
             missed.append("settling")
-        if self.window is not None and max(w.err_lsb for w in self.window.values()) \
-                > constraints.WINDOW_LIMIT_LSB:
+        if self.window is not None and not all(w.passed for w in self.window.values()):
             missed.append("window")
         return missed
 

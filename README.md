@@ -69,7 +69,7 @@ the specification that is not built or not met yet.
 
 `make sizing` runs the sizing study outside CI: the unit-pair Monte Carlo through
 `signoff sim`, the settling and window benches, and the matching budget from the
-behavioural converter. It took about 26 minutes on 8 cores and writes
+behavioural converter. It took about 26 minutes on 8 cores in the run at 675e199 and writes
 `doc/sizing/`. [doc/sizing.md](doc/sizing.md) explains the result.
 
 ## Datasheets
