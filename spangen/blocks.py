@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from .primitives.mirror_bank import mirror_bank
 from .primitives.unit_array import UnitArray
 
 # Stage-1 units as the sizing run chose them (doc/sizing.md)
@@ -10,6 +11,20 @@ UNITS = {
     "p": {"n_stack": 2, "w": 8.0, "l": 20.0},
     "n": {"n_stack": 3, "w": 4.0, "l": 20.0},
 }
+
+# Cascodes and their bias, one per polarity. Two W = 20 um nfet cascodes a unit keep
+# every diffusion within the latch-up distance of a tap.
+CASCODES = {
+    "p": {"w": 20.0, "l": 4.0, "per_unit": 1},
+    "n": {"w": 20.0, "l": 2.0, "per_unit": 2},
+}
+BIAS = {
+    "p": ((8.0, 20.0),) * 4,
+    "n": ((4.0, 20.0),) * 3 + ((4.0, 8.0),),
+}
+BANK_GROUPS = (("ref", 16, "IREF"), ("out8", 8, "OUT8"), ("out4", 4, "OUT4"), ("out2", 2, "OUT2"),
+               ("out1", 1, "OUT1"))
+BANK_GRID = (8, 4)
 
 CHOSEN = Path(__file__).resolve().parents[1] / "doc" / "sizing" / "chosen.json"
 
@@ -33,7 +48,14 @@ def unit_pair(polarity):
     )
 
 
+def bank(polarity):
+    return mirror_bank(f"mirror_bank_{polarity}", polarity, BANK_GROUPS, *BANK_GRID, UNITS[polarity],
+                       CASCODES[polarity], BIAS[polarity])
+
+
 BLOCKS = {
     "unit_pair_p": lambda: unit_pair("p"),
     "unit_pair_n": lambda: unit_pair("n"),
+    "mirror_bank_p": lambda: bank("p"),
+    "mirror_bank_n": lambda: bank("n"),
 }

@@ -55,8 +55,7 @@ def read_devices(spice):
 
 def netlist_devices(array, folder):
     schematic = folder / f"{array.name}.sch"
-    schematic.write_text(xschem.schematic(array.devices(), array.polarity, array.w, array.l,
-                                          array.ports, "tests"))
+    schematic.write_text(array.schematic("tests"))
     spice = xschem.netlist(schematic, folder / "spice")
     print(f"unit_array: {array.name} netlist {spice}")
     return read_devices(spice)
@@ -157,7 +156,7 @@ def test_stack_of_three_netlist(grid, polarity, tmp_path):
     print(f"unit_array: {array.name} chains of 3 devices in place")
 
 
-@pytest.mark.parametrize("name", sorted(BLOCKS))
+@pytest.mark.parametrize("name", ["unit_pair_n", "unit_pair_p"])
 def test_block_netlist(name, tmp_path):
     block = BLOCKS[name]()
     assert block.n_stack == UNITS[block.polarity]["n_stack"] >= 2

@@ -91,9 +91,11 @@ def tap_strip(script, polarity, x1, x2, y):
     half = BAND_UM / 2
     script.paint(diff, x1, y - half, x2, y + half)
     script.paint("metal1", x1, y - half, x2, y + half)
-    script.paint("locali", x1 + 0.06, y - CUT_UM / 2, x2 - 0.06, y + CUT_UM / 2)
-    script.paint(cont, x1 + 0.06, y - CUT_UM / 2, x2 - 0.06, y + CUT_UM / 2)
-    script.paint("viali", x1 + 0.06, y - CUT_UM / 2, x2 - 0.06, y + CUT_UM / 2)
+    script.paint("locali", x1, y - CUT_UM / 2, x2, y + CUT_UM / 2)
+
+    # Keep the cuts clear of the band's ends, so li and tap enclose them there too
+    script.paint(cont, x1 + CORNER_GAP_UM, y - CUT_UM / 2, x2 - CORNER_GAP_UM, y + CUT_UM / 2)
+    script.paint("viali", x1 + CORNER_GAP_UM, y - CUT_UM / 2, x2 - CORNER_GAP_UM, y + CUT_UM / 2)
 
 
 def tap_loops(gds_path, cell):

@@ -142,6 +142,10 @@ class UnitArray:
         c = RING_CLEARANCE_UM
         return GuardRing(self.polarity, x1 - c, y1 - c, x2 + c, y2 + c)
 
+    def rail_top(self):
+        """Centre of the metal1 rail band that the rail tracks reach at the top."""
+        return self.ring().y2 + BAND_UM / 2
+
     def buses(self):
         """Signal nets, each with a horizontal bus above the guard ring."""
         return [net for net in dict.fromkeys([self.gate, *self.drains.values()]) if net != self.rail]
@@ -167,10 +171,7 @@ class UnitArray:
 
     # layout
 
-    def draw(self, script):
-        half_w = self.w / 2
-        strip_mid = half_w + sum(tech.GATE_STRIP_UM) / 2
-
+    def place_devices(self, script):
         script.comment(f"{self.full_rows} x {self.full_cols} units of {self.n_stack} devices")
         for row in range(self.full_rows):
             for col in range(self.full_cols):
@@ -178,6 +179,12 @@ class UnitArray:
                 for k in range(self.n_stack):
                     cx = x0 + tech.SD_CONTACT_OFFSET_UM + self.l / 2 + k * self.device_pitch
                     script.device(self.polarity, f"u{row}_{col}_{k}", cx, y0, self.w, self.l)
+
+    def draw(self, script):
+        half_w = self.w / 2
+        strip_mid = half_w + sum(tech.GATE_STRIP_UM) / 2
+
+        self.place_devices(script)
         script.edit_top()
 
         ring = self.ring()
@@ -220,17 +227,17 @@ class UnitArray:
 
         script.comment("tracks and buses")
         ring_bottom = ring.y1 - BAND_UM / 2
-        ring_top = ring.y2 + BAND_UM / 2
         rx1, _, rx2, _ = ring.outer
         for net in self.buses():
             y = self.bus_y(net)
             script.paint("metal2", rx1, y - BUS_UM / 2, rx2, y + BUS_UM / 2)
+        rail_top = self.rail_top()
         for col in range(self.full_cols):
             tracks = self.column_tracks(col)
             x = tracks["rail"]
-            script.paint("metal3", x - TRACK_UM / 2, ring_bottom - PAD_UM, x + TRACK_UM / 2, ring_top + PAD_UM)
+            script.paint("metal3", x - TRACK_UM / 2, ring_bottom - PAD_UM, x + TRACK_UM / 2, rail_top + PAD_UM)
             self._via_stack(script, x, ring_bottom, ring_bottom + VIA_STEP_UM)
-            self._via_stack(script, x, ring_top, ring_top - VIA_STEP_UM)
+            self._via_stack(script, x, rail_top, rail_top - VIA_STEP_UM)
             rows = [r for r in range(self.full_rows) if self.group_at(r, col) is not DUMMY]
             if not rows:
                 continue
@@ -274,25 +281,37 @@ class UnitArray:
 
     # netlist view
 
+    def unit_devices(self, row, col):
+        """Kit devices of one unit, from the rail up; a dummy has every terminal on the rail."""
+        group = self.group_at(row, col)
+        unit = f"u{row}_{col}"
+        devices = []
+        for k in range(self.n_stack):
+            if group is DUMMY:
+                d = g = s = self.rail
+            else:
+                s = self.rail if k == 0 else f"{unit}_m{k}"
+                d = self.drains[group] if k == self.n_stack - 1 else f"{unit}_m{k + 1}"
+                g = self.gate
+            devices.append(xschem.Device(f"M{unit}_{k}", d, g, s, self.rail, self.w, self.l))
+        return devices
+
     def devices(self):
-        """Every kit device as (instance, drain, gate, source, bulk), dummies included."""
-        rows = []
-        for row in range(self.full_rows):
-            for col in range(self.full_cols):
-                group = self.group_at(row, col)
-                unit = f"u{row}_{col}"
-                for k in range(self.n_stack):
-                    if group is DUMMY:
-                        d = g = s = self.rail
-                    else:
-                        s = self.rail if k == 0 else f"{unit}_m{k}"
-                        d = self.drains[group] if k == self.n_stack - 1 else f"{unit}_m{k + 1}"
-                        g = self.gate
-                    rows.append((f"M{unit}_{k}", d, g, s, self.rail))
-        return rows
+        """Every kit device, dummies included."""
+        return [device for row in range(self.full_rows) for col in range(self.full_cols)
+                for device in self.unit_devices(row, col)]
+
+    def columns(self):
+        """Schematic columns: the units of each group, then the dummies."""
+        groups = self.group_map()
+        columns = [(f"{group} ({len(cells)} units)", [self.unit_devices(*cell) for cell in cells])
+                   for group, cells in groups.items()]
+        dummies = self.dummies()
+        columns.append((f"dummies ({len(dummies)} units)", [self.unit_devices(*cell) for cell in dummies]))
+        return columns
 
     def schematic(self, generator):
-        return xschem.schematic(self.devices(), self.polarity, self.w, self.l, self.ports, generator)
+        return xschem.schematic(self.columns(), self.polarity, self.ports, generator)
 
     def symbol(self, generator):
         return xschem.symbol(self.ports, [self.rail], generator)

@@ -1,0 +1,291 @@
+"""Cascode mirror bank"""
+
+from dataclasses import dataclass
+
+from .. import centroid, tech, xschem
+from .guard_ring import BAND_UM, tap_strip
+from .unit_array import (BUS_PITCH_UM, BUS_UM, PAD_UM, STRIP_CLEARANCE_UM, TRACK_UM, VIA1_UM,
+                         VIA2_UM, VIA_STEP_UM, UnitArray)
+
+BIAS_PORT = "IBIAS"
+STRIP_GAP_UM = 2.0
+CHANNEL_GAP_UM = 2.5
+RISER_CLEARANCE_UM = 0.8
+GATE_LINE_UM = (0.16, 0.43)
+RAIL_STRAP_UM = 0.5
+
+
+@dataclass(frozen=True)
+class Group:
+    """A group of units: the reference (diode) group comes first, then the outputs."""
+
+    name: str
+    units: int
+    port: str
+
+    @property
+    def mid(self):
+        """Net between the units' drains and the group's cascode sources."""
+        return f"{self.name}_mid"
+
+
+@dataclass
+class MirrorBank(UnitArray):
+    """A unit_array of one reference group and binary-weighted outputs, each under cascodes.
+
+    Every unit has cascodes_per_unit cascode devices of cascode_w x cascode_l, so each
+    cascode carries the same current and every unit sits at the same drain voltage. The
+    reference cascodes drain into the reference port, which is also the unit gate. The
+    cascode gates are held by a diode-connected stack (bias, from the rail up) fed with
+    its own current on the bias port.
+    """
+
+    groups: tuple = ()
+    cascode_w: float = 0.0
+    cascode_l: float = 0.0
+    cascodes_per_unit: int = 1
+    bias: tuple = ()
+
+    def __post_init__(self):
+        super().__post_init__()
+        if len(self.groups) < 2:
+            raise ValueError("a bank needs a reference group and at least one output")
+        tech.check_size(self.device, self.cascode_w, self.cascode_l)
+        for w, l in self.bias:
+            tech.check_size(self.device, w, l)
+        if not self.bias:
+            raise ValueError("the cascode bias needs at least one device")
+        if self.cascodes_per_unit < 1:
+            raise ValueError(f"cascodes_per_unit must be at least 1, not {self.cascodes_per_unit}")
+        counts = {}
+        for row in self.grid:
+            for group in row:
+                if group is not None:
+                    counts[group] = counts.get(group, 0) + 1
+        expected = {group.name: group.units for group in self.groups}
+        if counts != expected:
+            raise ValueError(f"the grid holds {counts}, the groups need {expected}")
+
+    @property
+    def reference(self):
+        return self.groups[0]
+
+    @property
+    def outputs(self):
+        return self.groups[1:]
+
+    # netlist view
+
+    def cascode_devices(self, group):
+        """Cascodes of one group, a row per unit."""
+        rows = []
+        for unit in range(group.units):
+            rows.append([xschem.Device(f"MC{group.name}_{unit}_{k}", group.port, BIAS_PORT, group.mid,
+                                       self.rail, self.cascode_w, self.cascode_l)
+                         for k in range(self.cascodes_per_unit)])
+        return rows
+
+    def bias_devices(self):
+        """The bias stack from the rail up, every gate on the bias port."""
+        nodes = [self.rail] + [f"bias_m{k}" for k in range(1, len(self.bias))] + [BIAS_PORT]
+        return [xschem.Device(f"MB{k}", nodes[k + 1], BIAS_PORT, nodes[k], self.rail, w, l)
+                for k, (w, l) in enumerate(self.bias)]
+
+    def devices(self):
+        cascodes = [d for group in self.groups for row in self.cascode_devices(group) for d in row]
+        return super().devices() + cascodes + self.bias_devices()
+
+    def columns(self):
+        units = super().columns()
+        cascodes = [(f"{group.name} cascodes ({group.units * self.cascodes_per_unit} devices)",
+                     self.cascode_devices(group)) for group in self.groups]
+        bias = [(f"cascode bias ({len(self.bias)} devices)", [[d] for d in self.bias_devices()])]
+        return units[:-1] + cascodes + bias + units[-1:]
+
+    # geometry of the cascode row
+
+    @property
+    def cascode_pitch(self):
+        return self.cascode_l + 2 * tech.SD_CONTACT_OFFSET_UM
+
+    def channel_tap_y(self):
+        """Tap strip between the top dummy row and the bus channel."""
+        return self.origin(self.full_rows - 1, 0)[1] + self.pitch_y / 2
+
+    def cascode_tap_y(self):
+        """Tap strip just below the cascode row, as far from it as a row gap."""
+        return self.cascode_y() - self.cascode_w / 2 - (self.pitch_y - self.w) / 2
+
+    def channel_nets(self):
+        return [self.gate] + [group.mid for group in self.groups]
+
+    def cascode_y(self):
+        """Centre of the cascode row."""
+        top_bus = self.channel_tap_y() + BUS_PITCH_UM * len(self.channel_nets())
+        return top_bus + BUS_UM / 2 + CHANNEL_GAP_UM + tech.POLY_END_UM + self.cascode_w / 2
+
+    def strips(self):
+        """Left diffusion edge of each group's cascode strip and of the bias stack."""
+        x = 0.0
+        lefts = {}
+        for group in self.groups:
+            lefts[group.name] = x
+            x += group.units * self.cascodes_per_unit * self.cascode_pitch + 2 * tech.SD_CONTACT_OFFSET_UM
+            x += STRIP_GAP_UM
+        lefts[BIAS_PORT] = x
+        return lefts
+
+    def bias_width(self):
+        return sum(l for _, l in self.bias) + 2 * tech.SD_CONTACT_OFFSET_UM * (len(self.bias) + 1)
+
+    def contacts(self, left, lengths):
+        """Source and drain contact x of abutted devices of the given lengths."""
+        xs = [left + tech.SD_CONTACT_OFFSET_UM]
+        for length in lengths:
+            xs.append(xs[-1] + length + 2 * tech.SD_CONTACT_OFFSET_UM)
+        return xs
+
+    def region(self):
+        x1, y1, x2, y2 = super().region()
+        end_x, end_y = tech.NWELL_END_UM
+        right = self.strips()[BIAS_PORT] + self.bias_width() + end_x
+        return (x1, y1, max(x2, right), self.cascode_y() + self.cascode_w / 2 + end_y)
+
+    def rail_top(self):
+        return self.channel_tap_y()
+
+    def buses(self):
+        nets = self.channel_nets() + [group.port for group in self.outputs] + [BIAS_PORT]
+        return list(dict.fromkeys(nets))
+
+    def bus_y(self, net):
+        channel = self.channel_nets()
+        if net in channel:
+            return self.channel_tap_y() + BUS_PITCH_UM * (channel.index(net) + 1)
+        above = [net for net in self.buses() if net not in channel]
+        return self.ring().outer[3] + BUS_PITCH_UM * (above.index(net) + 1)
+
+    def track_zones(self):
+        """x intervals of the unit tracks that rise into the channel."""
+        zones = []
+        for col in range(self.full_cols):
+            for x in self.column_tracks(col).values():
+                zones.append((x - RISER_CLEARANCE_UM, x + RISER_CLEARANCE_UM))
+        return zones
+
+    def riser_x(self, candidates, taken):
+        """First candidate clear of the unit tracks and of risers already placed."""
+        zones = self.track_zones() + [(x - RISER_CLEARANCE_UM, x + RISER_CLEARANCE_UM) for x in taken]
+        for x in candidates:
+            if all(not lo < x < hi for lo, hi in zones):
+                return x
+        raise ValueError(f"{self.name}: no riser position clear of the unit tracks in {candidates}")
+
+    # layout
+
+    def place_devices(self, script):
+        super().place_devices(script)
+        cy = self.cascode_y()
+        script.comment("cascode row")
+        for group, left in zip(self.groups, self.strips().values()):
+            for k in range(group.units * self.cascodes_per_unit):
+                cx = left + tech.SD_CONTACT_OFFSET_UM + self.cascode_l / 2 + k * self.cascode_pitch
+                script.device(self.polarity, f"c_{group.name}_{k}", cx, cy, self.cascode_w, self.cascode_l)
+
+        # Align the bias stack's top with the cascodes, so one gate line joins them
+        script.comment("cascode bias, rail end on the right")
+        top = cy + self.cascode_w / 2
+        xs = self.bias_contacts()
+        for k, (w, l) in enumerate(self.bias):
+            cx = (xs[k] + xs[k + 1]) / 2
+            script.device(self.polarity, f"b_{k}", cx, top - w / 2, w, l)
+
+    def bias_contacts(self):
+        """Contact x of the bias stack from the rail end (right) to the bias node (left)."""
+        left = self.strips()[BIAS_PORT]
+        lengths = [l for _, l in self.bias]
+        return list(reversed(self.contacts(left, list(reversed(lengths)))))
+
+    def draw(self, script):
+        super().draw(script)
+        ring = self.ring()
+        cy = self.cascode_y()
+        top = cy + self.cascode_w / 2
+        half = tech.SD_CONTACT_HALF_WIDTH_UM
+
+        # Tap both sides of the channel: the cascodes are too tall for the ring alone
+        script.comment("channel tap strips")
+        for y in (self.channel_tap_y(), self.cascode_tap_y()):
+            tap_strip(script, self.polarity, ring.x1 + STRIP_CLEARANCE_UM, ring.x2 - STRIP_CLEARANCE_UM, y)
+            script.paint("metal1", ring.x1 - BAND_UM, y - BAND_UM / 2, ring.x2 + BAND_UM, y + BAND_UM / 2)
+
+        # Join every cascode and bias gate along the top
+        script.comment("cascode gate line")
+        strips = self.strips()
+        first = strips[self.groups[0].name] + 2 * tech.SD_CONTACT_OFFSET_UM
+        xs = self.bias_contacts()
+        last = xs[0] - tech.SD_CONTACT_OFFSET_UM
+        script.paint("metal1", first, top + GATE_LINE_UM[0], last, top + GATE_LINE_UM[1])
+
+        script.comment("cascode sources and drains")
+        y_source, y_drain = cy - self.cascode_w / 4, cy + self.cascode_w / 4
+        taken = []
+        for group in self.groups:
+            n = group.units * self.cascodes_per_unit
+            contacts = self.contacts(strips[group.name], [self.cascode_l] * n)
+            drains, sources = contacts[0::2], contacts[1::2]
+            for ys, columns in ((y_source, sources), (y_drain, drains)):
+                for x in columns:
+                    self._via(script, "via1", x, ys, VIA1_UM)
+                script.paint("metal2", columns[0] - PAD_UM / 2, ys - PAD_UM / 2,
+                             columns[-1] + PAD_UM / 2, ys + PAD_UM / 2)
+
+            # Sources go down to the group's channel bus
+            x = self.riser_x(sources, taken)
+            taken.append(x)
+            self._riser(script, x, y_source, self.bus_y(group.mid))
+
+            # Drains go down to the reference bus or up to the output bus
+            x = self.riser_x(drains, taken)
+            taken.append(x)
+            self._riser(script, x, y_drain, self.bus_y(group.port))
+
+        script.comment("cascode bias")
+        rail_x, rail_y = xs[0], top - self.bias[0][0] / 2
+        script.paint("metal1", rail_x - half, rail_y - RAIL_STRAP_UM / 2, ring.x2 + BAND_UM,
+                     rail_y + RAIL_STRAP_UM / 2)
+        node_x = xs[-1]
+        script.paint("metal1", node_x - half, top - 0.5, node_x + half, top + GATE_LINE_UM[1])
+        gap_x = strips[BIAS_PORT] - STRIP_GAP_UM / 2
+        gate_y = top + sum(GATE_LINE_UM) / 2
+        self._via(script, "via1", gap_x, gate_y, VIA1_UM)
+        script.paint("metal2", gap_x - PAD_UM / 2, gate_y - PAD_UM / 2, gap_x + PAD_UM / 2, gate_y + PAD_UM / 2)
+        self._riser(script, gap_x, gate_y, self.bus_y(BIAS_PORT))
+
+    def _riser(self, script, x, y1, y2):
+        """metal3 from a metal2 strap at y1 to a metal2 bus at y2."""
+        self._via(script, "via2", x, y1, VIA2_UM)
+        self._via(script, "via2", x, y2, VIA2_UM)
+        script.paint("metal3", x - TRACK_UM / 2, min(y1, y2) - PAD_UM / 2, x + TRACK_UM / 2,
+                     max(y1, y2) + PAD_UM / 2)
+
+
+def mirror_bank(name, polarity, groups, rows, cols, unit, cascode, bias):
+    """A bank whose units are placed by common centroid on a rows x cols grid.
+
+    groups lists (name, units, port), the reference first. unit holds n_stack, w and
+    l, cascode holds w, l and per_unit, and bias lists the (w, l) of the bias stack
+    from the rail up.
+    """
+    groups = tuple(Group(*group) for group in groups)
+    placement = centroid.place([(group.name, group.units) for group in groups], rows, cols)
+    rail = "VDD" if polarity == "p" else "VSS"
+    reference = groups[0]
+    ports = (reference.port, BIAS_PORT, *(group.port for group in groups[1:]), rail)
+    return MirrorBank(
+        name=name, polarity=polarity, grid=placement.grid,
+        drains={group.name: group.mid for group in groups}, gate=reference.port, ports=ports,
+        n_stack=unit["n_stack"], w=unit["w"], l=unit["l"],
+        groups=groups, cascode_w=cascode["w"], cascode_l=cascode["l"],
+        cascodes_per_unit=cascode["per_unit"], bias=tuple(tuple(device) for device in bias),
+    )
