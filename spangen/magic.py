@@ -31,10 +31,11 @@ class Script:
         self.cell = cell
         self.lines = ["box 0 0 0 0", PLACE_PROC, f"load {cell}"]
 
-    def device(self, polarity, name, cx, cy, w, l):
+    def device(self, polarity, name, cx, cy, w, l, polycov=100):
         self.lines.append(
             f"place_device sky130::{tech.device_name(polarity)} {name} {tech.snap(cx):.3f} "
-            f"{tech.snap(cy):.3f} w {w:g} l {l:g} nf 1 m 1 guard 0 full_metal 1")
+            f"{tech.snap(cy):.3f} w {w:g} l {l:g} nf 1 m 1 guard 0 full_metal 1 polycov {polycov:g} "
+            f"viagate {polycov:g}")
 
     def edit_top(self):
         self.lines += ["select clear", "edit"]

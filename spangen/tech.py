@@ -25,6 +25,12 @@ XSCHEM_SYMBOLS = {
 SD_CONTACT_OFFSET_UM = 0.145
 SD_CONTACT_HALF_WIDTH_UM = 0.115
 GATE_STRIP_UM = (0.205, 0.435)
+GATE_LINE_UM = (0.16, 0.43)
+
+# A long gate gets a short poly contact at each end and a metal1 line along its top.
+# Contacts along the whole of a 20 um gate made 25,000 extracted resistors on the
+# gate net of one bank.
+GATE_CONTACT_UM = 2.0
 POLY_END_UM = 0.485
 NWELL_END_UM = (0.325, 0.5)
 GRID_UM = 0.005
@@ -126,6 +132,11 @@ def check_size(device, w_um, l_um, kit=KIT_NAME):
     for value, name in ((w_um, "W"), (l_um, "L")):
         if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
             raise ValueError(f"{name} = {value} um is off the {GRID_UM} um grid")
+
+
+def polycov(l_um):
+    """Poly contact coverage, in percent, that gives a gate contact of about GATE_CONTACT_UM."""
+    return min(100, math.ceil(100 * GATE_CONTACT_UM / l_um))
 
 
 def snap(value_um):

@@ -108,12 +108,13 @@ def test_group_of_four_leaves_the_middle_row(rows, cols):
     assert all(offset == (0.0, 0.0) for offset in placement.offsets.values())
 
 
-def test_full_grid_fits_and_one_more_fails():
-    placement = place([("a", 31), ("b", 1)], 4, 8)
+@pytest.mark.parametrize("rows, cols", [(4, 8), (8, 4)])
+def test_full_grid_fits_and_one_more_fails(rows, cols):
+    placement = place([("a", 31), ("b", 1)], rows, cols)
     assert all(name is not None for line in placement.grid for name in line)
-    with pytest.raises(ValueError, match="33 units do not fit a 4 x 8 grid"):
-        place([("a", 32), ("b", 1)], 4, 8)
-    print("centroid: 32 units fill 4 x 8, 33 rejected")
+    with pytest.raises(ValueError, match=f"33 units do not fit a {rows} x {cols} grid"):
+        place([("a", 32), ("b", 1)], rows, cols)
+    print(f"centroid: 32 units fill {rows} x {cols}, 33 rejected")
 
 
 @pytest.mark.parametrize("groups, rows, cols, message", [

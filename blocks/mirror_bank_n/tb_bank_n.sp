@@ -14,6 +14,8 @@ Vsense4 hold out4 0
 Vsense2 hold out2 0
 Vsense1 hold out1 0
 
+.option klu
+
 .control
 dc vhold 1.1 1.95 0.025
 let iunit = @iref[dc] / 16

@@ -14,6 +14,8 @@ Vsense4 out4 hold 0
 Vsense2 out2 hold 0
 Vsense1 out1 hold 0
 
+.option klu
+
 .control
 dc vhold 1.1 1.95 0.025
 let iunit = @iref[dc] / 16

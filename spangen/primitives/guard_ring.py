@@ -17,6 +17,22 @@ BAND_UM = 0.29
 CUT_UM = 0.17
 CORNER_GAP_UM = 0.25
 
+# Contacts go in short patches along a tap band. A contact every 0.34 um along
+# metres of band gave the rail 130,000 extracted resistors, which ngspice could not
+# solve in the time a bench has.
+PATCH_UM = 1.0
+PATCH_PITCH_UM = 10.0
+
+
+def patches(start, stop):
+    """Contact patches along a band from start to stop, one at each end and evenly between."""
+    length = stop - start
+    if length <= PATCH_UM:
+        return [(start, stop)]
+    count = max(2, round(length / PATCH_PITCH_UM) + 1)
+    step = (length - PATCH_UM) / (count - 1)
+    return [(start + k * step, start + k * step + PATCH_UM) for k in range(count)]
+
 
 @dataclass
 class GuardRing:
@@ -79,10 +95,14 @@ class GuardRing:
             script.paint("metal1", *box)
         for box in lines.values():
             script.paint("locali", *box)
-        strips = self.strips()
-        for box in strips:
-            script.paint(cont, *box)
-            script.paint("viali", *box)
+        for x1, y1, x2, y2 in self.strips():
+            if x2 - x1 > y2 - y1:
+                boxes = [(a, y1, b, y2) for a, b in patches(x1, x2)]
+            else:
+                boxes = [(x1, a, x2, b) for a, b in patches(y1, y2)]
+            for box in boxes:
+                script.paint(cont, *box)
+                script.paint("viali", *box)
 
 
 def tap_strip(script, polarity, x1, x2, y):
@@ -94,8 +114,9 @@ def tap_strip(script, polarity, x1, x2, y):
     script.paint("locali", x1, y - CUT_UM / 2, x2, y + CUT_UM / 2)
 
     # Keep the cuts clear of the band's ends, so li and tap enclose them there too
-    script.paint(cont, x1 + CORNER_GAP_UM, y - CUT_UM / 2, x2 - CORNER_GAP_UM, y + CUT_UM / 2)
-    script.paint("viali", x1 + CORNER_GAP_UM, y - CUT_UM / 2, x2 - CORNER_GAP_UM, y + CUT_UM / 2)
+    for a, b in patches(x1 + CORNER_GAP_UM, x2 - CORNER_GAP_UM):
+        script.paint(cont, a, y - CUT_UM / 2, b, y + CUT_UM / 2)
+        script.paint("viali", a, y - CUT_UM / 2, b, y + CUT_UM / 2)
 
 
 def tap_loops(gds_path, cell):

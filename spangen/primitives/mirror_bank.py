@@ -4,14 +4,13 @@ from dataclasses import dataclass
 
 from .. import centroid, tech, xschem
 from .guard_ring import BAND_UM, tap_strip
-from .unit_array import (BUS_PITCH_UM, BUS_UM, PAD_UM, STRIP_CLEARANCE_UM, TRACK_UM, VIA1_UM,
-                         VIA2_UM, VIA_STEP_UM, UnitArray)
+from .unit_array import (BUS_PITCH_UM, BUS_UM, PAD_UM, RAIL_TRACK_UM, STRIP_CLEARANCE_UM, TRACK_UM,
+                         VIA1_UM, VIA2_UM, UnitArray)
 
 BIAS_PORT = "IBIAS"
 STRIP_GAP_UM = 2.0
 CHANNEL_GAP_UM = 2.5
 RISER_CLEARANCE_UM = 0.8
-GATE_LINE_UM = (0.16, 0.43)
 RAIL_STRAP_UM = 0.5
 
 
@@ -169,9 +168,34 @@ class MirrorBank(UnitArray):
         """x intervals of the unit tracks that rise into the channel."""
         zones = []
         for col in range(self.full_cols):
-            for x in self.column_tracks(col).values():
-                zones.append((x - RISER_CLEARANCE_UM, x + RISER_CLEARANCE_UM))
+            for name, x in self.column_tracks(col).items():
+                clearance = RISER_CLEARANCE_UM + (RAIL_TRACK_UM - TRACK_UM) / 2 * (name == "rail")
+                zones.append((x - clearance, x + clearance))
         return zones
+
+    def risers(self):
+        """x of every riser: a source and a drain riser a group, and the bias riser."""
+        strips = self.strips()
+        found, taken = {}, []
+        for group in self.groups:
+            contacts = self.contacts(strips[group.name], [self.cascode_l] * (group.units * self.cascodes_per_unit))
+            for side, columns in (("source", contacts[1::2]), ("drain", contacts[0::2])):
+                x = self.riser_x(columns, taken)
+                taken.append(x)
+                found[group.name, side] = x
+        found["bias"] = strips[BIAS_PORT] - STRIP_GAP_UM / 2
+        return found
+
+    def port_box(self, net):
+        """The reference port sits where its current turns down to the cascodes.
+
+        Labelled there, the reference current does not flow along the bus that the
+        unit gates tap, so no gate sees the bus's IR drop.
+        """
+        if net != self.reference.port:
+            return super().port_box(net)
+        x, y = self.risers()[self.reference.name, "drain"], self.bus_y(net)
+        return ("metal2", x - 0.5, y - BUS_UM / 2, x + 0.5, y + BUS_UM / 2)
 
     def riser_x(self, candidates, taken):
         """First candidate clear of the unit tracks and of risers already placed."""
@@ -189,7 +213,7 @@ class MirrorBank(UnitArray):
         script.comment("cascode row")
         for group, left in zip(self.groups, self.strips().values()):
             for k in range(group.units * self.cascodes_per_unit):
-                cx = left + tech.SD_CONTACT_OFFSET_UM + self.cascode_l / 2 + k * self.cascode_pitch
+                cx = left + 2 * tech.SD_CONTACT_OFFSET_UM + self.cascode_l / 2 + k * self.cascode_pitch
                 script.device(self.polarity, f"c_{group.name}_{k}", cx, cy, self.cascode_w, self.cascode_l)
 
         # Align the bias stack's top with the cascodes, so one gate line joins them
@@ -198,7 +222,7 @@ class MirrorBank(UnitArray):
         xs = self.bias_contacts()
         for k, (w, l) in enumerate(self.bias):
             cx = (xs[k] + xs[k + 1]) / 2
-            script.device(self.polarity, f"b_{k}", cx, top - w / 2, w, l)
+            script.device(self.polarity, f"b_{k}", cx, top - w / 2, w, l, polycov=tech.polycov(l))
 
     def bias_contacts(self):
         """Contact x of the bias stack from the rail end (right) to the bias node (left)."""
@@ -225,11 +249,11 @@ class MirrorBank(UnitArray):
         first = strips[self.groups[0].name] + 2 * tech.SD_CONTACT_OFFSET_UM
         xs = self.bias_contacts()
         last = xs[0] - tech.SD_CONTACT_OFFSET_UM
-        script.paint("metal1", first, top + GATE_LINE_UM[0], last, top + GATE_LINE_UM[1])
+        script.paint("metal1", first, top + tech.GATE_LINE_UM[0], last, top + tech.GATE_LINE_UM[1])
 
         script.comment("cascode sources and drains")
         y_source, y_drain = cy - self.cascode_w / 4, cy + self.cascode_w / 4
-        taken = []
+        risers = self.risers()
         for group in self.groups:
             n = group.units * self.cascodes_per_unit
             contacts = self.contacts(strips[group.name], [self.cascode_l] * n)
@@ -240,24 +264,19 @@ class MirrorBank(UnitArray):
                 script.paint("metal2", columns[0] - PAD_UM / 2, ys - PAD_UM / 2,
                              columns[-1] + PAD_UM / 2, ys + PAD_UM / 2)
 
-            # Sources go down to the group's channel bus
-            x = self.riser_x(sources, taken)
-            taken.append(x)
-            self._riser(script, x, y_source, self.bus_y(group.mid))
-
-            # Drains go down to the reference bus or up to the output bus
-            x = self.riser_x(drains, taken)
-            taken.append(x)
-            self._riser(script, x, y_drain, self.bus_y(group.port))
+            # Take sources down to the group's channel bus, and drains down to the
+            # reference bus or up to the output bus
+            self._riser(script, risers[group.name, "source"], y_source, self.bus_y(group.mid))
+            self._riser(script, risers[group.name, "drain"], y_drain, self.bus_y(group.port))
 
         script.comment("cascode bias")
         rail_x, rail_y = xs[0], top - self.bias[0][0] / 2
         script.paint("metal1", rail_x - half, rail_y - RAIL_STRAP_UM / 2, ring.x2 + BAND_UM,
                      rail_y + RAIL_STRAP_UM / 2)
         node_x = xs[-1]
-        script.paint("metal1", node_x - half, top - 0.5, node_x + half, top + GATE_LINE_UM[1])
-        gap_x = strips[BIAS_PORT] - STRIP_GAP_UM / 2
-        gate_y = top + sum(GATE_LINE_UM) / 2
+        script.paint("metal1", node_x - half, top - 0.5, node_x + half, top + tech.GATE_LINE_UM[1])
+        gap_x = risers["bias"]
+        gate_y = top + sum(tech.GATE_LINE_UM) / 2
         self._via(script, "via1", gap_x, gate_y, VIA1_UM)
         script.paint("metal2", gap_x - PAD_UM / 2, gate_y - PAD_UM / 2, gap_x + PAD_UM / 2, gate_y + PAD_UM / 2)
         self._riser(script, gap_x, gate_y, self.bus_y(BIAS_PORT))

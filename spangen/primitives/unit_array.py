@@ -22,6 +22,13 @@ VIA_STEP_UM = 0.6
 BUS_UM = 0.5
 BUS_PITCH_UM = 1.2
 
+# Wide rail tracks and a rail bus under the ring keep the sources of every unit within
+# tens of microvolts of each other. With 0.3 um tracks fed through the ring's metal1,
+# the rail alone added 0.04 LSB to the 8-unit output of a bank.
+RAIL_TRACK_UM = 1.0
+RAIL_BUS_UM = 4.0
+RAIL_BUS_GAP_UM = 1.0
+
 DUMMY = None
 
 
@@ -178,7 +185,8 @@ class UnitArray:
                 x0, y0 = self.origin(row, col)
                 for k in range(self.n_stack):
                     cx = x0 + tech.SD_CONTACT_OFFSET_UM + self.l / 2 + k * self.device_pitch
-                    script.device(self.polarity, f"u{row}_{col}_{k}", cx, y0, self.w, self.l)
+                    script.device(self.polarity, f"u{row}_{col}_{k}", cx, y0, self.w, self.l,
+                                  polycov=tech.polycov(self.l))
 
     def draw(self, script):
         half_w = self.w / 2
@@ -214,10 +222,9 @@ class UnitArray:
                                  x0 + self.drain_x + tech.SD_CONTACT_HALF_WIDTH_UM,
                                  y0 + half_w + tech.GATE_STRIP_UM[1])
                     continue
-                for k in range(1, self.n_stack):
-                    mid = x0 + k * self.device_pitch
-                    script.paint("metal1", mid - 0.3, y0 + half_w + tech.GATE_STRIP_UM[0],
-                                 mid + 0.3, y0 + half_w + tech.GATE_STRIP_UM[1])
+                script.paint("metal1", x0 + 2 * tech.SD_CONTACT_OFFSET_UM, y0 + half_w + tech.GATE_LINE_UM[0],
+                             x0 + self.drain_x - 2 * tech.SD_CONTACT_OFFSET_UM,
+                             y0 + half_w + tech.GATE_LINE_UM[1])
                 gx, gy = tracks["gate"], y0 + strip_mid
                 self._via_stack(script, gx, gy, gy - VIA_STEP_UM)
                 dx, track = x0 + self.drain_x, tracks[group]
@@ -232,10 +239,12 @@ class UnitArray:
             y = self.bus_y(net)
             script.paint("metal2", rx1, y - BUS_UM / 2, rx2, y + BUS_UM / 2)
         rail_top = self.rail_top()
+        bus_x1, bus_y1, bus_x2, bus_y2 = self.rail_bus()
+        script.paint("metal3", bus_x1, bus_y1, bus_x2, bus_y2)
         for col in range(self.full_cols):
             tracks = self.column_tracks(col)
             x = tracks["rail"]
-            script.paint("metal3", x - TRACK_UM / 2, ring_bottom - PAD_UM, x + TRACK_UM / 2, rail_top + PAD_UM)
+            script.paint("metal3", x - RAIL_TRACK_UM / 2, bus_y1, x + RAIL_TRACK_UM / 2, rail_top + PAD_UM)
             self._via_stack(script, x, ring_bottom, ring_bottom + VIA_STEP_UM)
             self._via_stack(script, x, rail_top, rail_top - VIA_STEP_UM)
             rows = [r for r in range(self.full_rows) if self.group_at(r, col) is not DUMMY]
@@ -259,12 +268,27 @@ class UnitArray:
 
         script.comment("ports")
         for index, net in enumerate(self.ports, start=1):
-            if net == self.rail:
-                x1, y1, x2, y2 = ring.sides(BAND_UM)["left"]
-                script.port(net, "metal1", x1, y1 + 1.0, x2, y1 + 2.0, index)
-            else:
-                y = self.bus_y(net)
-                script.port(net, "metal2", rx1, y - BUS_UM / 2, rx1 + 1.0, y + BUS_UM / 2, index)
+            script.port(net, *self.port_box(net), index)
+
+    def rail_bus(self):
+        """Metal3 rail bus under the guard ring, which every rail track joins."""
+        x1, y1, x2, _ = self.ring().outer
+        top = y1 - RAIL_BUS_GAP_UM
+        return (x1, top - RAIL_BUS_UM, x2, top)
+
+    def port_box(self, net):
+        """Layer and box of a port's label.
+
+        The rail is labelled at the middle of its bus, so that the array draws its
+        current symmetrically, and every other net at the left end of its bus.
+        """
+        if net == self.rail:
+            x1, y1, x2, y2 = self.rail_bus()
+            middle = (x1 + x2) / 2
+            return ("metal3", middle - 0.5, y1, middle + 0.5, y2)
+        rx1 = self.ring().outer[0]
+        y = self.bus_y(net)
+        return ("metal2", rx1, y - BUS_UM / 2, rx1 + 1.0, y + BUS_UM / 2)
 
     def _via(self, script, layer, x, y, size):
         pads = {"via1": ("metal1", M1_PAD_UM), "via2": ("metal3", M3_PAD_UM)}
