@@ -18,6 +18,8 @@ Vsense1 hold out1 0
 
 .control
 dc vhold 1.1 1.95 0.025
+
+* worst output error over the window
 let iunit = @iref[dc] / 16
 let lsb = @iref[dc] / 256
 let err8 = vecmax(abs(i(vsense8) - 8 * iunit)) / lsb
@@ -34,10 +36,47 @@ end
 if err1 > weight_err_lsb
   let weight_err_lsb = err1
 end
+
+* unit drain-source voltages, every group's units against the rail
+let vds_ref = v(xdut.ref_mid)
+let vds_out8 = v(xdut.out8_mid)
+let vds_out4 = v(xdut.out4_mid)
+let vds_out2 = v(xdut.out2_mid)
+let vds_out1 = v(xdut.out1_mid)
+let unit_vds_min_v = vecmin(vds_ref)
+let unit_vds_max_v = vecmax(vds_ref)
+if vecmin(vds_out8) < unit_vds_min_v
+  let unit_vds_min_v = vecmin(vds_out8)
+end
+if vecmax(vds_out8) > unit_vds_max_v
+  let unit_vds_max_v = vecmax(vds_out8)
+end
+if vecmin(vds_out4) < unit_vds_min_v
+  let unit_vds_min_v = vecmin(vds_out4)
+end
+if vecmax(vds_out4) > unit_vds_max_v
+  let unit_vds_max_v = vecmax(vds_out4)
+end
+if vecmin(vds_out2) < unit_vds_min_v
+  let unit_vds_min_v = vecmin(vds_out2)
+end
+if vecmax(vds_out2) > unit_vds_max_v
+  let unit_vds_max_v = vecmax(vds_out2)
+end
+if vecmin(vds_out1) < unit_vds_min_v
+  let unit_vds_min_v = vecmin(vds_out1)
+end
+if vecmax(vds_out1) > unit_vds_max_v
+  let unit_vds_max_v = vecmax(vds_out1)
+end
+let unit_vds_spread_mv = (unit_vds_max_v - unit_vds_min_v) * 1000
+
 print weight_err_lsb
 print err8
 print err4
 print err2
 print err1
+print unit_vds_min_v
+print unit_vds_spread_mv
 .endc
 .end
