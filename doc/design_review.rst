@@ -101,7 +101,10 @@ exists.
        them for the nfet and two for the pfet. ``tests/test_unit_array.py`` checks the
        stacked device count, the series chain and L <= 20 um in the xschem netlist.
        ``tests/test_tech.py`` reads the longest binned length (20 um) from the kit's
-       models and rejects L > 20 um in the kit check and in unit_array. In
+       models and rejects L > 20 um in the kit check and in unit_array.
+       ``tests/test_mirror_bank.py`` checks the stacks and L <= 20 um for every device
+       of both mirror banks, and LVS matches their 155 (pfet) and 246 (nfet) devices
+       in ``signoff run signoff/primitives.toml`` at commit 4092384. In
        ``signoff run signoff/primitives.toml`` LVS matches all 36 devices of
        unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1909 %) and
        p_ratio_sigma (0.2027 %) pass. The sizing run (``make sizing``) simulates every
@@ -180,8 +183,11 @@ exists.
      - The plan carries an area estimate. Each polarity of stage 1 is one
        common-centroid array with one dummy ring, and the unit uses the smallest W
        that headroom allows.
-     - Not built yet. The adc8.area_um2 stretch row is recorded once adc8 has a
-       layout. It has no pending row because a stretch row gates nothing.
+     - Partly. ``signoff run signoff/primitives.toml`` at commit 4092384 records the
+       area of each mirror bank with its cascodes, bias, buses and rail bus
+       (mirror_bank_p 36,594 um^2, mirror_bank_n 39,039 um^2). The adc8.area_um2
+       stretch row is recorded once adc8 has a layout. It has no pending row because
+       a stretch row gates nothing.
    * - R14
      - With the W = 4 um stacked nfet unit and a best-set ideal cascode bias, the
        8-unit output read 0.45 LSB low at 0.8 V (27 C) and 0.67 LSB at 85 C. A wider
@@ -198,9 +204,16 @@ exists.
        reference cascoded the same way, and must stay within 0.1 LSB of its
        ideal current over 1.1 to 1.95 V at ss and ff from -40 to 85 C. The chosen
        units reach 0.0883 LSB (NMOS) and 0.0944 LSB (PMOS), both at ss, 85 C. The
-       settling runs carry the keep-alive. The bank rows and their own bias come with
-       the mirror banks (primitives:spec:bank_n_weight_err,
-       primitives:spec:bank_p_weight_err).
+       settling runs carry the keep-alive. Each mirror bank draws its cascode bias
+       from its own IBIAS pin, one unit of current that never comes from IREF, and
+       ``tests/test_mirror_bank.py`` checks that the bias stack runs from the rail to
+       IBIAS with every gate on IBIAS. In ``signoff run signoff/primitives.toml`` at
+       commit 4092384, on the extraction with R and C, bank_n_weight_err reads at
+       most 0.0430 LSB and bank_p_weight_err at most 0.0130 LSB (both at ss, 85 C)
+       over 1.1 to 1.95 V at nine corner-temperatures, and the mismatch rows read
+       0.141 LSB and 0.263 LSB against 0.5 LSB. The comparator that keeps its summing
+       node inside the window, the keep-alive and the speed bench come with the
+       comparator and adc8 (primitives:spec:cmp_delay, adc8:spec:sample_rate).
    * - R15
      - At I_in = 50 uA the clamps of nodes 1 to 4 supply 46.9 uA from VDD, so the
        316 uA supply estimate is 363 uA before any bias.
