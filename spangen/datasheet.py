@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import importlib
 import json
 import math
 import re
@@ -13,12 +14,24 @@ from pathlib import Path
 
 import yaml
 
+from . import blocks
+
 GENERATOR = "spangen.datasheet"
 SOURCES = ("rcx", "schematic")
 CACE_COLUMNS = 10
 
-# CACE data files hold SI values, so a percentage is a fraction
-CACE_SCALE = {"%": 100.0}
+# CACE data files hold SI values, so a percentage is a fraction. CACE passes a unit it
+# does not know, such as LSB, through unscaled.
+CACE_SCALE = {"%": 100.0, "LSB": 1.0}
+
+# CACE's summary rounds its figures to three decimals
+CACE_ROUNDING = 5e-4
+
+# Mismatch statistics as signoff defines them, from the mean and the sample sigma
+STATISTICS = {
+    "sigma": lambda mean, sigma: [sigma],
+    "3sigma": lambda mean, sigma: [mean - 3 * sigma, mean + 3 * sigma],
+}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -94,6 +107,8 @@ class Page:
     checks: list = field(default_factory=list)
     runs: list = field(default_factory=list)
     histograms: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    placement: dict = None
 
 
 def number(text, what):
@@ -137,6 +152,9 @@ def spec_rows(limits_path):
             raise DatasheetError(f"row {spec['name']} of {limits_path} has no limit")
         if spec.get("samples") and not typical:
             raise DatasheetError(f"row {spec['name']} of {limits_path} has samples but no tt corner")
+        if spec.get("samples") and spec.get("statistic") not in STATISTICS:
+            raise DatasheetError(f"row {spec['name']} of {limits_path} takes the statistic "
+                                 f"{spec.get('statistic')!r}, not one of {', '.join(STATISTICS)}")
         names = [typical[0]["name"]] if spec.get("samples") else [c["name"] for c in corners]
         rows.append(Row(
             name=spec["name"], cell=spec.get("cell"), figure=spec["figure"], about=spec.get("about", ""),
@@ -153,6 +171,25 @@ def worst(row, values):
     if not values:
         raise DatasheetError(f"row {row.name} has no measured value")
     return min(values, key=lambda item: row.margin(item[0]))
+
+
+def statistic(row, samples):
+    """The row's statistic of the samples, the value nearest a limit where it gives two."""
+    if row.statistic not in STATISTICS:
+        raise DatasheetError(f"row {row.name} takes the statistic {row.statistic!r}, not one of "
+                             f"{', '.join(STATISTICS)}")
+    if len(samples) < 2:
+        raise DatasheetError(f"row {row.name}: a statistic needs two samples or more, not {len(samples)}")
+    found = STATISTICS[row.statistic](statistics.fmean(samples), statistics.stdev(samples))
+    return worst(row, [(value, "") for value in found])[0]
+
+
+def check_statistic(row, samples, figure, tolerance, what):
+    """Fail unless a runner's figure is the row's statistic of the samples it ran."""
+    value = statistic(row, samples)
+    if not math.isclose(value, figure.value, rel_tol=1e-6, abs_tol=tolerance):
+        raise DatasheetError(f"row {row.name}: {what} gives {fmt(figure.value)} {row.unit}, but the "
+                             f"{row.statistic} of its {len(samples)} samples is {fmt(value)} {row.unit}")
 
 
 # signoff results
@@ -365,6 +402,42 @@ def latest_run(folder):
     return runs[-1]
 
 
+# ports and placement
+
+def read_ports(sheet, data, block_object):
+    """Port, direction and description of every pin in the CACE datasheet, in the block's order."""
+    pins = data.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise DatasheetError(f"{sheet} has no pins")
+    ports = []
+    for name, pin in pins.items():
+        if not isinstance(pin, dict):
+            raise DatasheetError(f"{sheet}: pin {name} is not a mapping")
+        for key in ("direction", "description"):
+            if not isinstance(pin.get(key), str) or not pin[key].strip():
+                raise DatasheetError(f"{sheet}: pin {name} has no {key}")
+        ports.append((str(name), pin["direction"].strip(), pin["description"].strip()))
+    names = [port[0] for port in ports]
+    if names != list(block_object.ports):
+        raise DatasheetError(f"{sheet} has the pins {', '.join(names)}, the block the ports "
+                             f"{', '.join(block_object.ports)}")
+    return ports
+
+
+def draw_placement(gds, block_object, image):
+    """Caption of the placement picture, which spangen.placement draws into image."""
+    try:
+        placement = importlib.import_module("spangen.placement")
+    except ImportError as error:
+        raise DatasheetError(f"no placement drawing: {error}") from None
+    caption = placement.draw(gds, block_object, image)
+    if not isinstance(caption, str) or not caption.strip():
+        raise DatasheetError(f"spangen.placement gave no caption for {gds}")
+    if not Path(image).is_file():
+        raise DatasheetError(f"spangen.placement wrote no picture at {image}")
+    return " ".join(caption.split())
+
+
 # runs
 
 def read_stamp(path, runner=None):
@@ -383,6 +456,12 @@ def read_stamp(path, runner=None):
     if missing:
         raise DatasheetError(f"{path} has no {', '.join(sorted(missing))}")
     return Run(record["runner"], record["command"], record["commit"])
+
+
+def check_stamp_age(stamp, results):
+    """Fail when a stamp predates the results it should name, as after a run outside make."""
+    if stamp.stat().st_mtime < results.stat().st_mtime:
+        raise DatasheetError(f"{stamp} is older than {results}, so it names another run")
 
 
 # page
@@ -420,6 +499,11 @@ def render(page):
     out = [f"# {page.block}", "",
            f"<!-- generated by {GENERATOR} from the signoff and CACE runs named below, do not edit -->", "",
            page.description, "",
+           "## Ports", "",
+           "| Port | Direction | Description |", "|---|---|---|"]
+    for name, direction, description in page.ports:
+        out.append(f"| {name} | {direction} | {description} |")
+    out += ["",
            "## Specification", "",
            "Every figure is the worst over the condition, taken after extraction unless the runner "
            "names the schematic. The margin is the distance to the nearest limit, negative when a limit "
@@ -442,6 +526,10 @@ def render(page):
         out += ["", f"## {histogram['title']}", "", histogram["text"], "",
                 f"![{histogram['title']}]({histogram['image']})"]
 
+    if page.placement:
+        out += ["", "## Placement", "", page.placement["caption"], "",
+                f"![Placement of {page.block}]({page.placement['image']})"]
+
     out += ["", "## Physical checks", "",
             "| Check | Runner | Status | Result |", "|---|---|---|---|"]
     for check, runner, status, result in page.checks:
@@ -457,8 +545,13 @@ def render(page):
 def histogram_text(row, series):
     parts = []
     for label, samples in series:
-        parts.append(f"{label} gives a mean of {fmt(statistics.mean(samples))} {row.unit} and a sigma of "
-                     f"{fmt(statistics.stdev(samples))} {row.unit} over {len(samples)} samples")
+        mean, sigma = statistics.mean(samples), statistics.stdev(samples)
+        part = (f"{label} gives a mean of {fmt(mean)} {row.unit} and a sigma of {fmt(sigma)} {row.unit} "
+                f"over {len(samples)} samples")
+        if row.statistic == "3sigma":
+            bound = statistic(row, samples)
+            part += f", which puts the 3 sigma bound nearest a limit at {fmt(bound)} {row.unit}"
+        parts.append(part)
     return (f"The histogram shows {row.quantity} of the {row.samples} fixed-seed mismatch samples "
             f"of row {row.name} at the typical corner. " + ", and ".join(parts) + ".")
 
@@ -493,9 +586,19 @@ def build_page(root, block, build="build", images=True):
     sheet = root / "blocks" / block / "cace" / f"{block}.yaml"
     if not sheet.is_file():
         raise DatasheetError(f"no CACE datasheet at {sheet}")
-    description = yaml.safe_load(sheet.read_text()).get("description")
+    try:
+        data = yaml.safe_load(sheet.read_text())
+    except yaml.YAMLError as error:
+        raise DatasheetError(f"{sheet} is not YAML: {error}") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{sheet} is not a CACE datasheet")
+    description = data.get("description")
     if not description:
         raise DatasheetError(f"{sheet} has no description")
+    make = blocks.BLOCKS.get(block)
+    if make is None:
+        raise DatasheetError(f"{block} is not a block of spangen.blocks")
+    block_object = make()
 
     # Signed-off figures and checks
     config_path, config = signoff_config(root, block)
@@ -507,8 +610,10 @@ def build_page(root, block, build="build", images=True):
     signoff_dir = build / "signoff" / name
     version, checks = signoff_checks(signoff_dir / "report.json", block)
     signoff_runner = f"signoff {version}"
-    page = Page(block, description, rows)
-    page.runs.append(read_stamp(build / "signoff" / f"{name}.run", signoff_runner))
+    page = Page(block, description, rows, ports=read_ports(sheet, data, block_object))
+    stamp = build / "signoff" / f"{name}.run"
+    page.runs.append(read_stamp(stamp, signoff_runner))
+    check_stamp_age(stamp, signoff_dir / "report.json")
     for row_name, figure in signoff_figures(signoff_dir / "spec", all_rows, rows, signoff_runner).items():
         page.figures.setdefault(row_name, []).append(figure)
     page.checks += [(check.upper(), signoff_runner, status, text) for check, status, text in checks]
@@ -516,11 +621,14 @@ def build_page(root, block, build="build", images=True):
     # CACE figures on both netlists
     cace_runs = {}
     for source in SOURCES:
-        run = read_stamp(build / "cace" / block / f"{source}.run")
+        stamp = build / "cace" / block / f"{source}.run"
+        run = read_stamp(stamp)
         page.runs.append(run)
         run_dir = latest_run(build / "cace" / block / source)
         cace_runs[source] = run_dir
         summary = run_dir / "summary.md"
+        if summary.is_file():
+            check_stamp_age(stamp, summary)
         found, figures = cace_figures(summary, rows, run.runner)
         if found != source:
             raise DatasheetError(f"{summary} ran on the {found} netlist, not {source}")
@@ -528,18 +636,33 @@ def build_page(root, block, build="build", images=True):
             page.figures.setdefault(row_name, []).append(figure)
         page.checks += cace_checks(summary, run.runner)
 
-    # Mismatch histograms
+    # Check each runner's mismatch figure against its own samples, and draw them
     for row in rows:
         if not row.samples:
             continue
+        figures = {figure.source: figure for figure in page.figures[row.name]}
         series = [("signoff", sample_values(signoff_dir / "spec", row))]
-        samples = cace_samples(cace_runs["rcx"], row)
-        series.append(("CACE, rcx", samples))
+        check_statistic(row, series[0][1], figures["signoff"], 0.0, "signoff")
+        for source in SOURCES:
+            samples = cace_samples(cace_runs[source], row)
+            check_statistic(row, samples, figures[source], CACE_ROUNDING, f"CACE on the {source} netlist")
+            if source == "rcx":
+                series.append(("CACE, rcx", samples))
         image = f"{row.name}_hist.png"
         if images:
             draw_histogram(root / "blocks" / block / image, row, series)
         page.histograms.append({"title": f"Mismatch of {row.name}", "image": image,
                                 "text": histogram_text(row, series)})
+
+    # Draw where a bank's units are placed
+    if hasattr(block_object, "groups"):
+        gds = build / "gds" / f"{block}.gds"
+        if not gds.is_file():
+            raise DatasheetError(f"no layout of {block} at {gds}; run make views")
+        if images:
+            image = "placement.png"
+            caption = draw_placement(gds, block_object, root / "blocks" / block / image)
+            page.placement = {"caption": caption, "image": image}
     return page
 
 

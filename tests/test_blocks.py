@@ -34,3 +34,19 @@ def test_datasheet_description_names_the_unit(polarity):
     unit = blocks.UNITS[polarity]
     depth = {2: "two", 3: "three", 4: "four"}[unit["n_stack"]]
     assert f"stack of {depth} W = {unit['w']:g} um, L = {unit['l']:g} um devices" in description
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_bank_datasheet_names_the_unit_and_cascode(polarity):
+    import yaml
+
+    sheet = blocks.CHOSEN.parents[2] / "blocks" / f"mirror_bank_{polarity}" / "cace" / f"mirror_bank_{polarity}.yaml"
+    description = yaml.safe_load(sheet.read_text())["description"]
+    print(f"test_blocks: {sheet.name}: {description}")
+    unit = blocks.chosen_units()[polarity]
+    cascode = blocks.CASCODES[polarity]
+    words = {1: "one", 2: "two", 3: "three", 4: "four"}
+    count = cascode["per_unit"]
+    assert f"stack of {words[unit['n_stack']]} W = {unit['w']:g} um, L = {unit['l']:g} um devices" in description
+    assert (f"under {words[count]} W = {cascode['w']:g} um, L = {cascode['l']:g} um "
+            f"cascode{'s' * (count > 1)}") in description

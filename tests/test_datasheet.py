@@ -1,30 +1,82 @@
 """Datasheet page tests"""
 
+import math
+import os
 import shutil
 import statistics
+import sys
+import time
+import types
 from pathlib import Path
 
 import pytest
 
-from spangen import datasheet
+from spangen import blocks, datasheet
 from spangen.datasheet import DatasheetError, Row
 
-CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+TESTS = Path(__file__).resolve().parent
+CASE = TESTS / "cases" / "datasheet"
 BLOCK = "case_pair"
+BANK = "case_bank"
 SIGNOFF = Path("results/signoff/cases")
 RCX = Path("results/cace/case_pair/rcx/RUN_2026-01-01_00-00-00")
+BANK_RCX = Path("results/cace/case_bank/rcx/RUN_2026-01-01_00-00-00")
+BANK_GDS = Path("results/gds/case_bank.gds")
+PNG = b"\x89PNG\r\n\x1a\n"
+STAMPED = time.time() + 3600
+
+
+class StandIn:
+    """A block of the case, with the ports its datasheet names."""
+
+    def __init__(self, name, ports, groups=None):
+        self.name = name
+        self.ports = ports
+        if groups is not None:
+            self.groups = groups
+
+
+@pytest.fixture(autouse=True)
+def case_blocks(monkeypatch):
+    # Register the case's blocks beside the project's own
+    monkeypatch.setitem(blocks.BLOCKS, BLOCK, lambda: StandIn(BLOCK, ("IN", "OUT", "VSS")))
+    monkeypatch.setitem(blocks.BLOCKS, BANK, lambda: StandIn(
+        BANK, ("IREF", "IBIAS", "OUT2", "OUT1", "VSS"), groups=(("ref", 4), ("out2", 2), ("out1", 1))))
+
+
+@pytest.fixture
+def placement(monkeypatch):
+    # Stand in for spangen.placement: record each call, write a PNG header and give a caption
+    module = types.ModuleType("spangen.placement")
+    module.calls = []
+    module.caption = ("Units of case_bank\n by group,   reference in grey.")
+
+    def draw(gds_path, block_object, png_path):
+        module.calls.append((Path(gds_path), block_object, Path(png_path)))
+        Path(png_path).write_bytes(PNG)
+        return module.caption
+
+    module.draw = draw
+    monkeypatch.setitem(sys.modules, "spangen.placement", module)
+    return module
 
 
 @pytest.fixture
 def case(tmp_path):
     root = tmp_path / "case"
     shutil.copytree(CASE, root)
+    (root / BANK_GDS).parent.mkdir(parents=True)
+    (root / BANK_GDS).write_bytes(b"stand-in layout, read only by the stand-in placement")
+
+    # Date every stamp after the results it records, as make does
+    for stamp in root.glob("results/**/*.run"):
+        os.utime(stamp, (STAMPED, STAMPED))
     return root
 
 
-def page_of(root, images=False):
-    print(f"datasheet: page of {BLOCK} from {root}")
-    return datasheet.render(datasheet.build_page(root, BLOCK, build="results", images=images))
+def page_of(root, images=False, block=BLOCK):
+    print(f"datasheet: page of {block} from {root}")
+    return datasheet.render(datasheet.build_page(root, block, build="results", images=images))
 
 
 def edit(path, old, new):
@@ -35,6 +87,10 @@ def edit(path, old, new):
 
 def test_case_page(case):
     assert page_of(case) == (CASE / "expected.md").read_text()
+
+
+def test_bank_page(case, placement):
+    assert page_of(case, images=True, block=BANK) == (CASE / "expected_bank.md").read_text()
 
 
 def test_case_hand_figures(case):
@@ -194,7 +250,7 @@ def test_cace_physical_check_skipped_on_rcx(case):
 
 
 def test_cace_row_skipped(case):
-    edit(case / RCX / "summary.md", "| 0.3 % | 0.180 % | Pass ✅ |", "| 0.3 % | \u200b | Skip 🟧 |")
+    edit(case / RCX / "summary.md", "| 0.3 % | 0.229 % | Pass ✅ |", "| 0.3 % | \u200b | Skip 🟧 |")
     with pytest.raises(DatasheetError, match="c_ratio_sigma: no measured value"):
         page_of(case)
 
@@ -223,6 +279,23 @@ def test_missing_stamp(case, stamp):
     (case / stamp).unlink()
     with pytest.raises(DatasheetError, match="no record of the run"):
         page_of(case)
+
+
+@pytest.mark.parametrize("stamp, results", [
+    ("results/signoff/cases.run", SIGNOFF / "report.json"),
+    ("results/cace/case_pair/rcx.run", RCX / "summary.md"),
+    ("results/cace/case_pair/schematic.run", "results/cace/case_pair/schematic/RUN_2026-01-01_00-00-00/summary.md"),
+])
+def test_stamp_older_than_results(case, stamp, results):
+    # A stamp one second older than its results names another run
+    os.utime(case / results, (STAMPED + 1, STAMPED + 1))
+    with pytest.raises(DatasheetError, match="is older than .*, so it names another run"):
+        page_of(case)
+
+
+def test_stamp_as_old_as_results(case):
+    os.utime(case / SIGNOFF / "report.json", (STAMPED, STAMPED))
+    page_of(case)
 
 
 def test_garbled_stamp(case):
@@ -256,7 +329,7 @@ def test_failing_row_said_plainly(case):
 
 
 def test_block_in_no_configuration(case):
-    edit(case / "signoff" / "cases.toml", '["case_pair"]', '["other_block"]')
+    edit(case / "signoff" / "cases.toml", '["case_pair", ', '["other_block", ')
     with pytest.raises(DatasheetError, match="cell of 0 signoff configurations"):
         page_of(case)
 
@@ -269,3 +342,244 @@ def test_mismatch_script_sigma():
     assert result["ratio_sigma"] == [pytest.approx((0.105e-4 / 2) ** 0.5)]
     with pytest.raises(ValueError, match="at least two samples"):
         namespace["postprocess"]({"ratio_err": [0.001]}, {})
+
+
+# 3sigma statistic
+
+def rewrite_bank_samples(root, samples, low, high, status="met"):
+    # Put one set of mismatch samples, and signoff's figures of them, into every signoff file
+    for k, value in enumerate(samples, start=1):
+        log = root / SIGNOFF / "spec" / "bank_k" / f"tt_sample_{k}" / "run.log"
+        log.write_text(f"weight_err_lsb = {value!r}\n")
+    edit(root / SIGNOFF / "spec" / "values.csv", "0.022522729151324805,", f"{low!r},")
+    edit(root / SIGNOFF / "spec" / "values.csv", "0.2974772708486752,", f"{high!r},")
+    edit(root / SIGNOFF / "spec" / "table.md", "| 0.29748 | LSB | tt, 3sigma of 3 samples | 0.022523 | 0.29748 | met |",
+         f"| {high:.5g} | LSB | tt, 3sigma of 3 samples | {low:.5g} | {high:.5g} | {status} |")
+
+
+def test_3sigma_row_just_past_limit_in_signoff(case, placement):
+    # Samples 0.1005, 0.2005 and 0.3005 LSB: mean 0.2005, sigma 0.1, mean + 3 sigma 0.5005
+    rewrite_bank_samples(case, [0.1005, 0.2005, 0.3005], -0.0995, 0.5005, "failed")
+    page = datasheet.build_page(case, BANK, build="results", images=False)
+    signed = [f for f in page.figures["k_mismatch"] if f.source == "signoff"][0]
+    assert signed.value == pytest.approx(0.5005)
+    assert signed.margin == pytest.approx(-0.0005)
+    assert "k_mismatch fails its limit in signoff by 0.0005 LSB." in datasheet.render(page)
+
+
+def test_3sigma_row_just_inside_limit_in_signoff(case, placement):
+    # Samples 0.0995, 0.1995 and 0.2995 LSB: mean + 3 sigma 0.4995
+    rewrite_bank_samples(case, [0.0995, 0.1995, 0.2995], -0.1005, 0.4995)
+    page = datasheet.build_page(case, BANK, build="results", images=False)
+    signed = [f for f in page.figures["k_mismatch"] if f.source == "signoff"][0]
+    assert signed.margin == pytest.approx(0.0005)
+    assert "k_mismatch fails" not in datasheet.render(page)
+
+
+def test_3sigma_row_just_past_limit_in_cace(case):
+    # CACE samples 0.101, 0.201 and 0.301 LSB give mean + 3 sigma 0.501, which CACE fails
+    for k, value in enumerate(["1.01e-01", "2.01e-01", "3.01e-01"]):
+        data = case / BANK_RCX / "parameters" / "k_mismatch" / "run_0" / f"run_{k}" / "bank_k_0.data"
+        data.write_text(f" {value}  {value}  {value}  4.0e-02 \n")
+    edit(case / BANK_RCX / "summary.md", "| 0.5 LSB | 0.292 LSB | Pass ✅ |", "| 0.5 LSB | 0.501 LSB | Fail ❌ |")
+    page = datasheet.build_page(case, BANK, build="results", images=False)
+    extracted = [f for f in page.figures["k_mismatch"] if f.source == "rcx"][0]
+    assert extracted.value == pytest.approx(0.501)
+    assert extracted.margin == pytest.approx(-0.001)
+    assert "| 0.501 | -0.001 | CACE 2.13.0 (rcx) |" in datasheet.render(page)
+
+
+THREE_SIGMA = Row("both", None, "b.x", "", "LSB", minimum=-0.5, maximum=0.5, statistic="3sigma")
+
+
+@pytest.mark.parametrize("samples, expected", [
+    # mean -0.1, sigma 0.1: bounds -0.4 and 0.2, the lower one nearer its limit
+    ([-0.2, -0.1, 0.0], -0.4),
+    # mean 0.1, sigma 0.1: bounds -0.2 and 0.4, the upper one nearer its limit
+    ([0.0, 0.1, 0.2], 0.4),
+])
+def test_3sigma_bound_nearest_limit_both_orders(samples, expected):
+    assert datasheet.statistic(THREE_SIGMA, samples) == pytest.approx(expected)
+    assert datasheet.statistic(THREE_SIGMA, list(reversed(samples))) == pytest.approx(expected)
+
+
+def test_sigma_statistic():
+    row = Row("s", None, "b.x", "", "%", maximum=0.3, statistic="sigma")
+    assert datasheet.statistic(row, [0.1, -0.2, 0.3]) == pytest.approx((0.19 / 3) ** 0.5)
+
+
+def test_statistic_of_one_sample():
+    with pytest.raises(DatasheetError, match="needs two samples or more, not 1"):
+        datasheet.statistic(THREE_SIGMA, [0.2])
+
+
+@pytest.mark.parametrize("old, new", [
+    ('statistic = "3sigma"\n', 'statistic = "2sigma"\n'),
+    ('statistic = "3sigma"\n', ""),
+])
+def test_unknown_statistic(case, old, new):
+    edit(case / "signoff" / "cases.limits.toml", old, new)
+    with pytest.raises(DatasheetError, match="k_mismatch .* takes the statistic"):
+        page_of(case)
+
+
+def test_signoff_figure_not_its_samples(case, placement):
+    edit(case / SIGNOFF / "spec" / "bank_k" / "tt_sample_3" / "run.log", "2.1e-01", "2.2e-01")
+    with pytest.raises(DatasheetError, match="signoff gives 0.2975 LSB, but the 3sigma of its 3 samples"):
+        page_of(case, block=BANK)
+
+
+@pytest.mark.parametrize("shown, fails", [("0.2924", False), ("0.2925", True)])
+def test_cace_figure_against_its_samples(case, shown, fails):
+    # The rcx samples give 0.29194; CACE rounds to three decimals, so 0.0005 is the most it may differ
+    edit(case / BANK_RCX / "summary.md", "| 0.292 LSB |", f"| {shown} LSB |")
+    if fails:
+        with pytest.raises(DatasheetError, match="CACE on the rcx netlist gives 0.2925 LSB, but the 3sigma"):
+            page_of(case, block=BANK)
+    else:
+        page_of(case, block=BANK)
+
+
+def test_cace_schematic_sample_missing(case):
+    shutil.rmtree(case / "results/cace/case_bank/schematic/RUN_2026-01-01_00-00-00/parameters/k_mismatch/run_0/run_1")
+    with pytest.raises(DatasheetError, match="CACE ran 2 samples of k_mismatch"):
+        page_of(case, block=BANK)
+
+
+def test_cace_sample_garbled(case):
+    data = case / BANK_RCX / "parameters" / "k_mismatch" / "run_0" / "run_0" / "bank_k_0.data"
+    data.write_text(" 1.1e-01  failed \n")
+    with pytest.raises(DatasheetError, match="'failed' is not a number"):
+        page_of(case, block=BANK)
+
+
+# ports
+
+def test_ports_table_from_yaml(case):
+    page = page_of(case, block=BANK)
+    table = ("## Ports\n\n| Port | Direction | Description |\n|---|---|---|\n"
+             "| IREF | inout | reference input |\n| IBIAS | inout | cascode bias input |\n"
+             "| OUT2 | inout | output of two units |\n| OUT1 | inout | output of one unit |\n"
+             "| VSS | inout | ground |\n")
+    assert table in page
+    assert page.index("A two-output mirror bank") < page.index("## Ports") < page.index("## Specification")
+
+
+def test_ports_without_pins(case):
+    sheet = case / "blocks" / BLOCK / "cace" / f"{BLOCK}.yaml"
+    sheet.write_text(sheet.read_text().split("\npins:")[0] + "\n")
+    with pytest.raises(DatasheetError, match="has no pins"):
+        page_of(case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    description: output unit drain\n", "", "pin OUT has no description"),
+    ("    description: output unit drain\n", "    description: ' '\n", "pin OUT has no description"),
+    ("    direction: inout\n", "", "pin IN has no direction"),
+    ("  OUT:\n", "  DRAIN:\n", "has the pins IN, DRAIN, VSS, the block the ports IN, OUT, VSS"),
+    ("  OUT:\n    description: output unit drain\n    type: signal\n    direction: inout\n", "",
+     "has the pins IN, VSS, the block the ports IN, OUT, VSS"),
+    ("  OUT:\n    description: output unit drain\n    type: signal\n    direction: inout\n", "  OUT: drain\n",
+     "pin OUT is not a mapping"),
+])
+def test_garbled_pins(case, old, new, message):
+    edit(case / "blocks" / BLOCK / "cace" / f"{BLOCK}.yaml", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        page_of(case)
+
+
+def test_datasheet_not_yaml(case):
+    (case / "blocks" / BLOCK / "cace" / f"{BLOCK}.yaml").write_text("name: [case_pair\n")
+    with pytest.raises(DatasheetError, match="is not YAML"):
+        page_of(case)
+
+
+def test_block_unknown_to_spangen(case, monkeypatch):
+    monkeypatch.delitem(blocks.BLOCKS, BLOCK)
+    with pytest.raises(DatasheetError, match="case_pair is not a block of spangen.blocks"):
+        page_of(case)
+
+
+# placement
+
+def test_placement_drawn(case, placement):
+    page = page_of(case, images=True, block=BANK)
+    [(gds, block, image)] = placement.calls
+    assert gds == case / BANK_GDS
+    assert block.name == BANK and hasattr(block, "groups")
+    assert image == case / "blocks" / BANK / "placement.png"
+    assert image.read_bytes() == PNG
+    section = ("## Placement\n\nUnits of case_bank by group, reference in grey.\n\n"
+               "![Placement of case_bank](placement.png)\n")
+    assert section in page
+    assert page.index("## Mismatch of k_mismatch") < page.index("## Placement") < page.index("## Physical checks")
+
+
+def test_placement_only_with_images(case, placement):
+    page = page_of(case, images=False, block=BANK)
+    assert placement.calls == []
+    assert "## Placement" not in page
+
+
+def test_no_placement_without_groups(case, placement):
+    page = page_of(case, images=True)
+    assert placement.calls == []
+    assert "## Placement" not in page
+
+
+def test_placement_needs_layout(case, placement):
+    (case / BANK_GDS).unlink()
+    for images in (False, True):
+        with pytest.raises(DatasheetError, match="no layout of case_bank at .*case_bank.gds"):
+            page_of(case, images=images, block=BANK)
+    assert placement.calls == []
+
+
+def test_placement_module_missing(case, monkeypatch):
+    monkeypatch.setitem(sys.modules, "spangen.placement", None)
+    with pytest.raises(DatasheetError, match="no placement drawing"):
+        page_of(case, images=True, block=BANK)
+
+
+@pytest.mark.parametrize("caption", ["", "  \n", None])
+def test_placement_without_caption(case, placement, caption):
+    placement.caption = caption
+    with pytest.raises(DatasheetError, match="gave no caption"):
+        page_of(case, images=True, block=BANK)
+
+
+def test_placement_without_picture(case, placement, monkeypatch):
+    monkeypatch.setattr(placement, "draw", lambda gds, block, image: "A caption.")
+    with pytest.raises(DatasheetError, match="wrote no picture"):
+        page_of(case, images=True, block=BANK)
+
+
+# CACE post-processing
+
+def load_script(name):
+    script = TESTS.parent / "cace" / name
+    namespace = {}
+    exec(compile(script.read_text(), str(script), "exec"), namespace)
+    return namespace["postprocess"]
+
+
+def test_three_sigma_script(capsys):
+    postprocess = load_script("three_sigma.py")
+    result = postprocess({"weight_err_lsb": [0.12, 0.15, 0.21], "err1": [0.01, 0.03, 0.02]}, {})
+    # mean 0.16, sigma sqrt(0.0021)
+    sigma = math.sqrt(0.0021)
+    assert result["weight_err_lsb_3sigma"] == [pytest.approx(0.16 - 3 * sigma), pytest.approx(0.16 + 3 * sigma)]
+    assert result["err1_3sigma"] == [pytest.approx(0.02 - 0.03), pytest.approx(0.02 + 0.03)]
+    # CACE 2.13 stops answering when a post-processing script prints
+    assert capsys.readouterr() == ("", "")
+
+
+@pytest.mark.parametrize("samples, message", [
+    ([0.1], "at least two samples, got 1"),
+    ([], "at least two samples, got 0"),
+    ([0.1, 0.1, 0.1], "all 3 samples of weight_err_lsb are equal"),
+    ([0.1, float("nan")], "not a finite number"),
+])
+def test_three_sigma_script_refuses(samples, message):
+    with pytest.raises(ValueError, match=message):
+        load_script("three_sigma.py")({"weight_err_lsb": samples}, {})

@@ -40,3 +40,22 @@ samples = 3
 unit = "%"
 cell = "case_pair"
 about = "sigma of the ratio error of the case pair"
+
+[[spec]]
+name = "k_weight_err"
+figure = "bank_k.weight_err_lsb"
+max = 0.1
+unit = "LSB"
+cell = "case_bank"
+about = "weight error of the case bank, nominal"
+at = {temp = [-40, 85]}
+
+[[spec]]
+name = "k_mismatch"
+figure = "bank_k.weight_err_lsb"
+max = 0.5
+statistic = "3sigma"
+samples = 3
+unit = "LSB"
+cell = "case_bank"
+about = "weight error of the case bank over mismatch samples"

@@ -1,4 +1,4 @@
 include = "signoff/cases.limits.toml"
 
 [library]
-cells = ["case_pair"]
+cells = ["case_pair", "case_bank"]

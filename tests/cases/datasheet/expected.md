@@ -4,6 +4,14 @@
 
 A unit pair written for the page generator's tests.
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | inout | input unit drain and shared gate |
+| OUT | inout | output unit drain |
+| VSS | inout | ground |
+
 ## Specification
 
 Every figure is the worst over the condition, taken after extraction unless the runner names the schematic. The margin is the distance to the nearest limit, negative when a limit is broken. CACE's summary gives its figures to three decimals.
@@ -14,11 +22,11 @@ Every figure is the worst over the condition, taken after extraction unless the 
 | c_ratio_mean | tt, ss at -40, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | 0.061 | 0.039 | CACE 2.13.0 (rcx) |  |
 | c_ratio_mean | tt, ss at -40, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | 0 | 0.1 | CACE 2.13.0 (schematic) |  |
 | c_ratio_sigma | tt, 27 C, sigma of 3 samples, VDD 3.3 V |  | | 0.3 | % | 0.2517 | 0.04834 | signoff 1.6c (layout) | tt, sigma of 3 samples |
-| c_ratio_sigma | tt, 27 C, sigma of 3 samples, VDD 3.3 V |  | | 0.3 | % | 0.18 | 0.12 | CACE 2.13.0 (rcx) |  |
+| c_ratio_sigma | tt, 27 C, sigma of 3 samples, VDD 3.3 V |  | | 0.3 | % | 0.229 | 0.071 | CACE 2.13.0 (rcx) |  |
 | c_ratio_sigma | tt, 27 C, sigma of 3 samples, VDD 3.3 V |  | | 0.3 | % | 0.15 | 0.15 | CACE 2.13.0 (schematic) |  |
 
 c_ratio_mean: signoff and CACE (rcx) differ by 0.001 %, inside the row's margin of 0.038 %.
-c_ratio_sigma: signoff reads 0.2517 % and CACE reads 0.18 %. They differ by 0.07166 %, more than the row's margin of 0.04834 %.
+c_ratio_sigma: signoff and CACE (rcx) differ by 0.02266 %, inside the row's margin of 0.04834 %.
 
 ## Mismatch of c_ratio_sigma
 
