@@ -27,9 +27,9 @@ SD_CONTACT_HALF_WIDTH_UM = 0.115
 GATE_STRIP_UM = (0.205, 0.435)
 GATE_LINE_UM = (0.16, 0.43)
 
-# A long gate gets a short poly contact at each end and a metal1 line along its top.
-# Contacts along the whole of a 20 um gate made 25,000 extracted resistors on the
-# gate net of one bank.
+# A long gate gets a short poly contact at each end and a metal1 line along its top,
+# because contacts along the whole of a 20 um gate fill its net with extracted
+# resistors.
 GATE_CONTACT_UM = 2.0
 POLY_END_UM = 0.485
 NWELL_END_UM = (0.325, 0.5)

@@ -17,9 +17,9 @@ BAND_UM = 0.29
 CUT_UM = 0.17
 CORNER_GAP_UM = 0.25
 
-# Contacts go in short patches along a tap band. A contact every 0.34 um along
-# metres of band gave the rail 130,000 extracted resistors, which ngspice could not
-# solve in the time a bench has.
+# Contacts go in short patches along a tap band. A contact every 0.34 um along the
+# bands of a bank gave the rail more extracted resistors than ngspice could solve in
+# the time a bench has.
 PATCH_UM = 1.0
 PATCH_PITCH_UM = 10.0
 

@@ -22,9 +22,9 @@ VIA_STEP_UM = 0.6
 BUS_UM = 0.5
 BUS_PITCH_UM = 1.2
 
-# Wide rail tracks and a rail bus under the ring keep the sources of every unit within
-# tens of microvolts of each other. With 0.3 um tracks fed through the ring's metal1,
-# the rail alone added 0.04 LSB to the 8-unit output of a bank.
+# Wide rail tracks and a rail bus under the ring keep the sources of every unit close
+# to one voltage. Narrow tracks fed through the ring's metal1 left IR drops that set a
+# bank's extracted weight error well above its schematic's.
 RAIL_TRACK_UM = 1.0
 RAIL_BUS_UM = 4.0
 RAIL_BUS_GAP_UM = 1.0

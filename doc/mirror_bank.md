@@ -42,8 +42,14 @@ um a unit) gave too little margin at ss, 85 C, so the pfet cascode is 20 um / 4 
 unit.
 
 The benches print the lowest unit drain-source voltage and its spread over the groups
-and the output sweep. In the run below the nfet units sit at 0.84 V and the pfet
-units at 1.04 V (tt, 27 C), and the spread is 1.2 mV and 2.5 mV.
+and the output sweep. In the run below it moves by less than 20 mV between the ss, tt
+and ff corners, because the bias stack tracks the units, and it rises with
+temperature.
+
+| Block | -40 C | 27 C | 85 C | Spread at 27 C | Spread at 85 C |
+|---|---|---|---|---|---|
+| mirror_bank_p | 0.877 to 0.891 V | 1.030 to 1.047 V | 1.146 to 1.162 V | 2.7 to 2.8 mV | 7.5 to 10.4 mV |
+| mirror_bank_n | 0.681 V | 0.839 to 0.843 V | 0.975 to 0.981 V | 3.1 mV | 4.8 to 5.3 mV |
 
 ## Layout
 
@@ -60,22 +66,22 @@ Two details keep the layout as accurate as the schematic. Every rail track is 1 
 metal3 and ends in a 4 um metal3 rail bus under the ring, with the rail's port label
 at the middle of the bus. IREF is labelled on its bus where the reference cascodes'
 riser meets it, so the reference current does not flow along the part of the bus that
-the unit gates tap. With 0.3 um rail tracks fed through the ring's metal1 and IREF
-labelled at the end of its bus, the nfet bank's extraction read 0.055 LSB at tt, 27 C
-against 0.017 LSB for its schematic.
+the unit gates tap. Without these, the IR drops of the rail and of the IREF bus set
+the extracted bank's weight error well above its schematic's.
 
 Contacts on the tap strips and the guard ring are drawn in 1 um patches about 10 um
 apart, and each long gate has a 2 um poly contact at each end with a metal1 line along
-its top. With contacts along their whole length, the rail and gate nets of one bank
-extracted into 160,000 resistors, which ngspice could not solve in the time a bench
-has. The benches also select KLU as ngspice's solver, which made a run on the
-extracted nfet bank 8 times faster with the same result.
+its top. With contacts along their whole length, signoff's extraction of
+mirror_bank_n held 161,806 resistors (`signoff run signoff/primitives.toml` at commit
+8679469), mostly on the rail and the unit gates, and ngspice could not solve it in the
+time a bench has. The benches also select KLU as ngspice's solver, which solves the
+extracted banks much faster than the default solver.
 
 The datasheet pages carry a placement picture drawn from the GDS.
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/primitives.toml` at commit 4092384,
+Every figure below comes from `signoff run signoff/primitives.toml` at commit a7aa7e2,
 on the extraction with R and C. The weight error is the largest |I_k - w_k I_ref/16|
 over the four outputs and over an output voltage swept from 1.1 to 1.95 V.
 
