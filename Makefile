@@ -10,7 +10,7 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 # Record the command and commit of a run beside its results
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
-.PHONY: all install views test signoff datasheets sizing clean
+.PHONY: all install views layoutcheck test signoff datasheets sizing clean
 
 all: install views signoff datasheets
 
@@ -20,6 +20,10 @@ install:
 views:
 	mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m spangen.views
+
+# Centroids, dummy rows and guard rings of every unit array, read from build/gds
+layoutcheck:
+	$(PYTHON) -m spangen.layoutcheck --build build
 
 test: install
 	mkdir -p $(HOME)/.xschem

@@ -83,11 +83,14 @@ exists.
      - The layout check prints its counts and fails on zero devices, on a count that
        differs from the group map, and on a missing, truncated or wrong-top-cell GDS.
        Degenerate data gives dnl = inl = 255 and linear_pass = 0.
-     - Partly. ``tests/test_guard_ring.py`` fails on a missing, truncated or
-       wrong-top-cell GDS and tells an open guard ring from a closed one. The layout
-       check (``spangen.layoutcheck``, brief:layoutcheck:centroid,
-       brief:layoutcheck:dummies, brief:layoutcheck:guard_rings) and the all-clipped
-       converter test (brief:linearity:synthetic) are not built yet.
+     - Partly. The layout check (``make layoutcheck``, ``spangen.layoutcheck``) prints
+       the units it found per group against the block's count, the dummies per side and
+       the rings before any finding. ``tests/test_layoutcheck.py`` fails it on a
+       missing, empty, truncated, garbled or wrong-top-cell GDS, on a cell with zero
+       devices, on a group whose count differs from the block's and on an open ring.
+       In ``signoff run signoff/primitives.toml`` the three planted faults
+       (``tests/faults/bank_*.patch``) each fail it with their line. The all-clipped
+       converter test comes with the linearity library (brief:linearity:synthetic).
    * - R6
      - The models bin the thick-oxide devices only up to L = 20 um, and a single-device
        pair at 3.125 uA then stays at 0.35 to 0.5 % sigma at any W, above the 0.30 %
@@ -249,9 +252,13 @@ exists.
      - Chains joined by private nets merge into one unit at their centroid, source and
        drain are interchangeable, and the group is keyed on the chain end that is not
        the rail. A clean stacked bank with mirrored columns must pass.
-     - Not built yet. The layout check comes with its tests
-       (brief:layoutcheck:centroid, brief:layoutcheck:dummies,
-       brief:layoutcheck:guard_rings).
+     - ``spangen.layoutcheck`` merges chains joined by private nets that share a gate
+       into units, takes source and drain as interchangeable and keys each unit on its
+       chain end off the rail. In ``tests/test_layoutcheck.py`` both drawn banks (three-
+       and two-device stacks, mirrored columns) pass, also with their drain labels
+       removed, a chain with swapped terminals merges, and the centroids read from the
+       GDS agree with those of the group map within 0.06 um, while twice the pitch or
+       swapped axes miss.
 
 Later cases
 ===========

@@ -109,6 +109,7 @@ class Page:
     histograms: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     placement: dict = None
+    layout_check: dict = None
 
 
 def number(text, what):
@@ -424,6 +425,22 @@ def read_ports(sheet, data, block_object):
     return ports
 
 
+def run_layout_check(gds, block_object, image):
+    """Findings of spangen.layoutcheck on gds, whose picture it draws into image."""
+    try:
+        layoutcheck = importlib.import_module("spangen.layoutcheck")
+    except ImportError as error:
+        raise DatasheetError(f"no layout check: {error}") from None
+    try:
+        report = layoutcheck.check(block_object, gds)
+    except ValueError as error:
+        raise DatasheetError(f"the layout check cannot read {gds}: {error}") from None
+    layoutcheck.draw(report, image)
+    if not Path(image).is_file():
+        raise DatasheetError(f"spangen.layoutcheck wrote no picture at {image}")
+    return [*report.errors, *report.findings]
+
+
 def draw_placement(gds, block_object, image):
     """Caption of the placement picture, which spangen.placement draws into image."""
     try:
@@ -529,6 +546,16 @@ def render(page):
     if page.placement:
         out += ["", "## Placement", "", page.placement["caption"], "",
                 f"![Placement of {page.block}]({page.placement['image']})"]
+
+    if page.layout_check:
+        findings = page.layout_check["findings"]
+        verdict = ("It reports no finding." if not findings else
+                   "It reports:\n\n" + "\n".join(f"- `{line}`" for line in findings))
+        out += ["", "## Layout check", "",
+                f"`python3 -m spangen.layoutcheck` found the units of {page.block} in Magic's extraction "
+                "of its GDS, grouped them by drain net and coloured each by the group it was found in, "
+                "with each group's centroid and the array centre marked. " + verdict, "",
+                f"![Layout check of {page.block}]({page.layout_check['image']})"]
 
     out += ["", "## Physical checks", "",
             "| Check | Runner | Status | Result |", "|---|---|---|---|"]
@@ -663,6 +690,9 @@ def build_page(root, block, build="build", images=True):
             image = "placement.png"
             caption = draw_placement(gds, block_object, root / "blocks" / block / image)
             page.placement = {"caption": caption, "image": image}
+            image = "layoutcheck.png"
+            findings = run_layout_check(gds, block_object, root / "blocks" / block / image)
+            page.layout_check = {"findings": findings, "image": image}
     return page
 
 

@@ -44,6 +44,10 @@ class Script:
         self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
         self.lines.append(f"paint {layer}")
 
+    def label(self, name, layer, x1, y1, x2, y2):
+        self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
+        self.lines.append(f"label {name} c {layer}")
+
     def port(self, name, layer, x1, y1, x2, y2, index):
         self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
         self.lines.append(f"label {name} c {layer}")

@@ -58,6 +58,22 @@ def placement(monkeypatch):
 
     module.draw = draw
     monkeypatch.setitem(sys.modules, "spangen.placement", module)
+
+    # Stand in for spangen.layoutcheck in the same way
+    check = types.ModuleType("spangen.layoutcheck")
+    check.calls = []
+    check.findings = []
+
+    def run(block_object, gds_path):
+        check.calls.append((block_object, Path(gds_path)))
+        return types.SimpleNamespace(errors=[], findings=list(check.findings))
+
+    def picture(report, png_path):
+        Path(png_path).write_bytes(PNG)
+
+    check.check, check.draw = run, picture
+    monkeypatch.setitem(sys.modules, "spangen.layoutcheck", check)
+    module.layoutcheck = check
     return module
 
 
@@ -583,3 +599,36 @@ def test_three_sigma_script(capsys):
 def test_three_sigma_script_refuses(samples, message):
     with pytest.raises(ValueError, match=message):
         load_script("three_sigma.py")({"weight_err_lsb": samples}, {})
+
+
+def test_layout_check_section(case, placement):
+    page = page_of(case, images=True, block=BANK)
+    [(block, gds)] = placement.layoutcheck.calls
+    assert gds == case / BANK_GDS and block.name == BANK
+    assert (case / "blocks" / BANK / "layoutcheck.png").read_bytes() == PNG
+    assert "It reports no finding." in page
+    assert "![Layout check of case_bank](layoutcheck.png)" in page
+    assert page.index("## Placement") < page.index("## Layout check") < page.index("## Physical checks")
+    print("datasheet: layout check section on the bank page")
+
+
+def test_layout_check_findings_listed(case, placement):
+    placement.layoutcheck.findings = ["centroid off: out8 -93.240 0.000", "dummy row missing: bottom"]
+    page = page_of(case, images=True, block=BANK)
+    assert "It reports:\n\n- `centroid off: out8 -93.240 0.000`\n- `dummy row missing: bottom`" in page
+    print("datasheet: layout check findings listed")
+
+
+def test_layout_check_unreadable(case, placement, monkeypatch):
+    def fail(block_object, gds_path):
+        raise ValueError("no top cell case_bank")
+
+    monkeypatch.setattr(placement.layoutcheck, "check", fail)
+    with pytest.raises(DatasheetError, match="the layout check cannot read .*no top cell case_bank"):
+        page_of(case, images=True, block=BANK)
+
+
+def test_layout_check_without_picture(case, placement, monkeypatch):
+    monkeypatch.setattr(placement.layoutcheck, "draw", lambda report, png_path: None)
+    with pytest.raises(DatasheetError, match="spangen.layoutcheck wrote no picture"):
+        page_of(case, images=True, block=BANK)

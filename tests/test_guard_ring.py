@@ -1,81 +1,42 @@
 """Guard ring tests"""
 
-import klayout.db as kdb
 import pytest
 
-from spangen.blocks import BLOCKS
-from spangen.primitives.guard_ring import TAP_GDS, ring_closed, tap_loops
-
-PAIRS = ("unit_pair_p", "unit_pair_n")
-GAP_UM = 1.0
+from spangen.primitives.guard_ring import BAND_UM, PATCH_PITCH_UM, PATCH_UM, GuardRing, patches
 
 
-def cut_bottom_gap(source, target, cell):
-    # Deliberate test fault, applied to a copy: open a 1 um gap across the middle of
-    # the bottom side of the ring's tap diffusion and write the copy to target.
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.cell(cell)
-    top.flatten(True)
-    tap = layout.find_layer(*TAP_GDS)
-    taps = kdb.Region(top.shapes(tap)).merged()
-
-    # Find the ring as the tap polygon with a hole
-    rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
-    assert len(rings) == 1
-    ring = rings[0]
-    outer = ring.bbox()
-    hole = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
-
-    # Cut the bottom side only, from its outer edge to the hole
-    half = round(GAP_UM / 2 / layout.dbu)
-    middle = outer.center().x
-    gap = kdb.Box(middle - half, outer.bottom, middle + half, hole.bottom)
-    top.shapes(tap).clear()
-    top.shapes(tap).insert(taps - kdb.Region(gap))
-    layout.write(str(target))
-    return gap.width() * layout.dbu
+def test_short_band_one_patch():
+    found = patches(0.0, PATCH_UM / 2)
+    print(f"guard_ring: a {PATCH_UM / 2:g} um band gives {found}")
+    assert found == [(0.0, PATCH_UM / 2)]
 
 
-@pytest.mark.parametrize("name", PAIRS)
-def test_ring_closed(name, pair_layouts):
-    gds = pair_layouts[name]
-    block = BLOCKS[name]()
-    loops = tap_loops(gds, name)
-    print(f"guard_ring: {name} tap loops {loops}")
-    assert len(loops) == 1
-    assert loops[0]["diffusion_total"] > 0
-    assert loops[0]["diffusion_inside"] == loops[0]["diffusion_total"]
-    assert loops[0]["diffusion_total"] == block.full_rows * block.full_cols
-    assert ring_closed(gds, name) is True
+def test_long_band_patches():
+    found = patches(0.0, 100.0)
+    steps = [b[0] - a[0] for a, b in zip(found, found[1:])]
+    print(f"guard_ring: a 100 um band gives {len(found)} patches, {steps[0]:.3f} um apart")
+    assert found[0][0] == 0.0
+    assert found[-1][1] == pytest.approx(100.0)
+    assert all(b - a == pytest.approx(PATCH_UM) for a, b in found)
+    assert all(step == pytest.approx(steps[0]) for step in steps)
+    assert steps[0] == pytest.approx(PATCH_PITCH_UM, rel=0.1)
 
 
-@pytest.mark.parametrize("name", PAIRS)
-def test_ring_with_gap_open(name, pair_layouts, tmp_path):
-    opened = tmp_path / f"{name}_gap.gds"
-    width = cut_bottom_gap(pair_layouts[name], opened, name)
-    print(f"guard_ring: {name} copy with a {width:g} um gap in {opened}")
-    assert width == pytest.approx(GAP_UM)
-    assert tap_loops(opened, name) == []
-    assert ring_closed(opened, name) is False
+def test_sides_frame_the_ring():
+    ring = GuardRing("n", 0.0, 0.0, 10.0, 5.0)
+    sides = ring.sides(BAND_UM)
+    print(f"guard_ring: sides of a 10 x 5 um ring {sides}")
+    assert sides["bottom"] == pytest.approx((-BAND_UM, -BAND_UM, 10.0 + BAND_UM, 0.0))
+    assert sides["top"] == pytest.approx((-BAND_UM, 5.0, 10.0 + BAND_UM, 5.0 + BAND_UM))
+    assert sides["left"] == pytest.approx((-BAND_UM, -BAND_UM, 0.0, 5.0 + BAND_UM))
+    assert sides["right"] == pytest.approx((10.0, -BAND_UM, 10.0 + BAND_UM, 5.0 + BAND_UM))
 
 
-def test_missing_gds(tmp_path):
-    missing = tmp_path / "absent.gds"
-    with pytest.raises(ValueError) as error:
-        ring_closed(missing, "unit_pair_p")
-    print(f"guard_ring: missing GDS gives: {error.value}")
-
-
-def test_truncated_gds(pair_layouts, tmp_path):
-    truncated = tmp_path / "truncated.gds"
-    truncated.write_bytes(pair_layouts["unit_pair_p"].read_bytes()[:100])
-    with pytest.raises(ValueError) as error:
-        ring_closed(truncated, "unit_pair_p")
-    print(f"guard_ring: truncated GDS gives: {error.value}")
-
-
-def test_wrong_top_cell(pair_layouts):
-    with pytest.raises(ValueError, match="unit_pair_x") as error:
-        ring_closed(pair_layouts["unit_pair_p"], "unit_pair_x")
-    print(f"guard_ring: wrong top cell gives: {error.value}")
+@pytest.mark.parametrize("args, message", [
+    (("x", 0.0, 0.0, 10.0, 5.0), "polarity"),
+    (("p", 0.0, 0.0, 0.5, 5.0), "too small"),
+])
+def test_bad_ring(args, message):
+    with pytest.raises(ValueError, match=message) as error:
+        GuardRing(*args)
+    print(f"guard_ring: {args} gives: {error.value}")

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 TAP_LAYERS = {
     "p": ("mvnsubdiff", "mvnsubdiffcont"),
     "n": ("mvpsubdiff", "mvpsubdiffcont"),
@@ -118,58 +116,3 @@ def tap_strip(script, polarity, x1, x2, y):
         script.paint(cont, a, y - CUT_UM / 2, b, y + CUT_UM / 2)
         script.paint("viali", a, y - CUT_UM / 2, b, y + CUT_UM / 2)
 
-
-def tap_loops(gds_path, cell):
-    """Closed loops of tap diffusion in a cell of a GDS file.
-
-    Returns one entry per merged tap polygon that has a hole, giving the hole's
-    bounding box in um and the number of diffusion shapes that lie inside it.
-    """
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise ValueError(f"cannot read {gds_path}: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise ValueError(f"{gds_path} has no cell {cell}")
-
-    def region(gds):
-        index = layout.find_layer(*gds)
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(top.begin_shapes_rec(index)).merged()
-
-    taps = region(TAP_GDS)
-    diffs = region(DIFF_GDS)
-    loops = []
-    for polygon in taps.each():
-        for hole in range(polygon.holes()):
-            inner = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole))))
-            inside = diffs & inner
-            box = inner.bbox()
-            loops.append({
-                "box_um": (box.left * layout.dbu, box.bottom * layout.dbu,
-                           box.right * layout.dbu, box.top * layout.dbu),
-                "diffusion_inside": inside.count(),
-                "diffusion_total": diffs.count(),
-            })
-    return loops
-
-
-def ring_closed(gds_path, cell):
-    """True when one closed tap loop holds every diffusion shape of the cell."""
-    loops = tap_loops(gds_path, cell)
-    total = loops[0]["diffusion_total"] if loops else _diffusion_count(gds_path, cell)
-    if total == 0:
-        raise ValueError(f"{cell} in {gds_path} has no diffusion")
-    return any(loop["diffusion_inside"] == total for loop in loops)
-
-
-def _diffusion_count(gds_path, cell):
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    index = layout.find_layer(*DIFF_GDS)
-    if index is None:
-        return 0
-    return kdb.Region(layout.cell(cell).begin_shapes_rec(index)).merged().count()

@@ -266,9 +266,13 @@ class UnitArray:
                 script.paint("metal3", x - TRACK_UM / 2, first - PAD_UM, x + TRACK_UM / 2, y_bus + BUS_UM / 2)
                 self._via(script, "via2", x, y_bus, VIA2_UM)
 
-        script.comment("ports")
+        # Name the drain nets that are not ports, so that an extraction names them too
+        script.comment("ports and drain labels")
         for index, net in enumerate(self.ports, start=1):
             script.port(net, *self.port_box(net), index)
+        for net in self.buses():
+            if net not in self.ports:
+                script.label(net, *self.port_box(net))
 
     def rail_bus(self):
         """Metal3 rail bus under the guard ring, which every rail track joins."""

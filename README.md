@@ -39,7 +39,10 @@ make test   # installs spangen and runs the tests
 ```
 
 `make views` draws the layouts (Magic writes `build/gds/` and `build/mag/`) and the
-schematic netlists (`build/xschem/`). The CI job is `.ci/run`. It works with an empty
+schematic netlists (`build/xschem/`). `make layoutcheck` then reads every unit array
+back from its GDS through Magic's extraction and fails when a group's centroid lies
+more than one grid pitch from the array centre, a side lacks its dummy row or a guard
+ring is open. It draws what it found into `build/layoutcheck/`. The CI job is `.ci/run`. It works with an empty
 HOME and has its own 60-minute time-out.
 
 ## Tools

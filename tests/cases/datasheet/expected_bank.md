@@ -42,6 +42,12 @@ Units of case_bank by group, reference in grey.
 
 ![Placement of case_bank](placement.png)
 
+## Layout check
+
+`python3 -m spangen.layoutcheck` found the units of case_bank in Magic's extraction of its GDS, grouped them by drain net and coloured each by the group it was found in, with each group's centroid and the array centre marked. It reports no finding.
+
+![Layout check of case_bank](layoutcheck.png)
+
 ## Physical checks
 
 | Check | Runner | Status | Result |
