@@ -16,6 +16,10 @@ Vsense1 hold out1 0
 
 .option klu
 
+* Start near the operating point. A start that needs gmin stepping can end
+* loosely converged: the signoff run at 22c20d9 read 0.52 LSB for 0.003 LSB at ss, 27 C.
+.nodeset v(iref)=1.9 v(ibias)=1.9
+
 .control
 dc vhold 1.1 1.95 0.025
 

@@ -16,6 +16,10 @@ Vsense1 out1 hold 0
 
 .option klu
 
+* Start near the operating point. A start that needs gmin stepping can end
+* loosely converged: the signoff run at 22c20d9 read 0.52 LSB for 0.003 LSB at ss, 27 C.
+.nodeset v(iref)=1.3 v(ibias)=0.75
+
 .control
 dc vhold 1.1 1.95 0.025
 

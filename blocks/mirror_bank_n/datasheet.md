@@ -22,15 +22,15 @@ Every figure is the worst over the condition, taken after extraction unless the 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Measured | Margin | Runner | Where |
 |---|---|---:|---:|---:|---|---:|---:|---|---|
-| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.04297 | 0.05703 | signoff 1.6c (layout) | ss temp=85 |
+| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.04296 | 0.05704 | signoff 1.6c (layout) | ss temp=85 |
 | bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.068 | 0.032 | CACE 2.13.0 (rcx) |  |
 | bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.064 | 0.036 | CACE 2.13.0 (schematic) |  |
 | bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.141 | 0.359 | signoff 1.6c (layout) | tt, 3sigma of 40 samples |
 | bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.137 | 0.363 | CACE 2.13.0 (rcx) |  |
 | bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.176 | 0.324 | CACE 2.13.0 (schematic) |  |
 
-bank_n_weight_err: signoff and CACE (rcx) differ by 0.02503 LSB, inside the row's margin of 0.05703 LSB.
-bank_n_mismatch: signoff and CACE (rcx) differ by 0.004038 LSB, inside the row's margin of 0.359 LSB.
+bank_n_weight_err: signoff and CACE (rcx) differ by 0.02504 LSB, inside the row's margin of 0.05704 LSB.
+bank_n_mismatch: signoff and CACE (rcx) differ by 0.004036 LSB, inside the row's margin of 0.359 LSB.
 
 ## Mismatch of bank_n_mismatch
 
@@ -44,13 +44,19 @@ Placement of mirror_bank_n, drawn from the device instances in mirror_bank_n.gds
 
 ![Placement of mirror_bank_n](placement.png)
 
+## Layout check
+
+`python3 -m spangen.layoutcheck` found the units of mirror_bank_n in Magic's extraction of its GDS, grouped them by drain net and coloured each by the group it was found in, with each group's centroid and the array centre marked. It reports no finding.
+
+![Layout check of mirror_bank_n](layoutcheck.png)
+
 ## Physical checks
 
 | Check | Runner | Status | Result |
 |---|---|---|---|
 | DRC | signoff 1.6c | pass | no violation |
 | LVS | signoff 1.6c | pass | 246 devices and 7 ports match |
-| PEX | signoff 1.6c | pass | 1473 fF and 23437 resistors of wiring in build/signoff/primitives/netlists/mirror_bank_n.spice |
+| PEX | signoff 1.6c | pass | 1473 fF and 23441 resistors of wiring in build/signoff/primitives/netlists/mirror_bank_n.spice |
 | Magic DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | KLayout DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | LVS | CACE 2.13.0 (rcx) | Pass | 0 |
@@ -59,6 +65,6 @@ Placement of mirror_bank_n, drawn from the device instances in mirror_bank_n.gds
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | a7aa7e2 |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s rcx -j 4 --run-path ../../build/cace/mirror_bank_n/rcx --max-runs 1 --no-progress-bar` | a7aa7e2 |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s schematic -j 4 --run-path ../../build/cace/mirror_bank_n/schematic --max-runs 1 --no-progress-bar` | a7aa7e2 |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 22c20d9 |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s rcx -j 4 --run-path ../../build/cace/mirror_bank_n/rcx --max-runs 1 --no-progress-bar` | 22c20d9 |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s schematic -j 4 --run-path ../../build/cace/mirror_bank_n/schematic --max-runs 1 --no-progress-bar` | 22c20d9 |
