@@ -48,8 +48,8 @@ temperature.
 
 | Block | -40 C | 27 C | 85 C | Spread at 27 C | Spread at 85 C |
 |---|---|---|---|---|---|
-| mirror_bank_p | 0.877 to 0.891 V | 1.030 to 1.047 V | 1.146 to 1.162 V | 2.7 to 2.8 mV | 7.5 to 10.4 mV |
-| mirror_bank_n | 0.681 V | 0.839 to 0.843 V | 0.975 to 0.981 V | 3.1 mV | 4.8 to 5.3 mV |
+| mirror_bank_p | 0.877 to 0.891 V | 1.030 to 1.047 V | 1.146 to 1.161 V | 3.0 to 3.1 mV | 7.9 to 10.7 mV |
+| mirror_bank_n | 0.683 V | 0.841 to 0.844 V | 0.975 to 0.981 V | 1.5 mV | 5.0 to 5.4 mV |
 
 ## Layout
 
@@ -75,19 +75,22 @@ its top. With contacts along their whole length, signoff's extraction of
 mirror_bank_n held 161,806 resistors (`signoff run signoff/primitives.toml` at commit
 8679469), mostly on the rail and the unit gates, and ngspice could not solve it in the
 time a bench has. The benches also select KLU as ngspice's solver, which solves the
-extracted banks much faster than the default solver.
+extracted banks much faster than the default solver, and they set the reference and
+bias nodes near their operating point before the sweep. A start that needed gmin
+stepping could end loosely converged, which at commit 22c20d9 read 0.52 LSB for a
+pfet bank that reads 0.003 LSB at that point.
 
 The datasheet pages carry a placement picture drawn from the GDS.
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/primitives.toml` at commit a7aa7e2,
+Every figure below comes from `signoff run signoff/primitives.toml` at commit f168d03,
 on the extraction with R and C. The weight error is the largest |I_k - w_k I_ref/16|
 over the four outputs and over an output voltage swept from 1.1 to 1.95 V.
 
 | Row | Limit | mirror_bank_p | mirror_bank_n |
 |---|---|---|---|
-| weight error, nominal, worst of tt, ss, ff at -40, 27, 85 C | 0.1 LSB | 0.0130 LSB (ss, 85 C) | 0.0430 LSB (ss, 85 C) |
+| weight error, nominal, worst of tt, ss, ff at -40, 27, 85 C | 0.1 LSB | 0.0131 LSB (ss, 85 C) | 0.0398 LSB (ss, 85 C) |
 | weight error, 3 sigma of 40 samples at tt, 27 C | 0.5 LSB | 0.263 LSB | 0.141 LSB |
 | area | | 36,594 um^2 | 39,039 um^2 |
 
