@@ -16,6 +16,10 @@ Vsense1 hold out1 0
 
 .option klu
 
+* Converge tightly. At the default reltol of 1e-3 some extractions settled 0.4 %
+* off in the reference, which reads as 0.5 LSB on the 8-unit output.
+.option reltol=1e-6
+
 * Start near the operating point. A start that needs gmin stepping can end
 * loosely converged: the signoff run at 22c20d9 read 0.52 LSB for 0.003 LSB at ss, 27 C.
 .nodeset v(iref)=1.9 v(ibias)=1.9
