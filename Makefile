@@ -10,16 +10,22 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 # Record the command and commit of a run beside its results
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
-.PHONY: all install views layoutcheck test signoff datasheets sizing clean
+.PHONY: all install views layoutcheck test signoff datasheets cace-smoke pagecheck sizing clean
 
 all: install views signoff datasheets
 
 install:
 	$(PYTHON) -m pip install --quiet --editable '.[test,datasheets]'
 
+# Draw every view. The stamp lets sign-off and the datasheets reuse views that are
+# newer than the generator, while the faults' builds call make views to redraw.
 views:
 	mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m spangen.views
+	touch build/views.done
+
+build/views.done: $(shell find spangen -name '*.py')
+	$(MAKE) --no-print-directory views
 
 # Centroids, dummy rows and guard rings of every unit array, read from build/gds
 layoutcheck:
@@ -29,7 +35,7 @@ test: install
 	mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m pytest -v tests
 
-signoff: views
+signoff: build/views.done
 	status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	    $(call stamp,$(SIGNOFF) run $$config,build/signoff/$$(basename $$config .toml).run); \
@@ -37,7 +43,7 @@ signoff: views
 
 # CACE leaves the working folder at the datasheet's root, blocks/BLOCK, so the run
 # path is given relative to it.
-datasheets: views
+datasheets: build/views.done
 	set -e; for sheet in $(DATASHEETS); do \
 	    block=$$(basename $$sheet .yaml); \
 	    for source in schematic rcx; do \
@@ -52,6 +58,14 @@ datasheets: views
 	set -e; for sheet in $(DATASHEETS); do \
 	    $(PYTHON) -m spangen.datasheet $$(basename $$sheet .yaml); \
 	done
+
+# One nominal parameter of each CACE datasheet on the schematic, for CI
+cace-smoke: build/views.done
+	$(PYTHON) -m spangen.cacesmoke --jobs $(JOBS)
+
+# Each committed datasheet page against the figures of the last sign-off run
+pagecheck:
+	$(PYTHON) -m spangen.pagecheck
 
 # The sizing study runs outside CI: 1,386 ngspice runs through signoff sim
 sizing: install

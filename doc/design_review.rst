@@ -17,7 +17,7 @@ made to the plan and the test or run that covers it. Severity is high when a sig
 converter could be wrong, medium when a gate could be void or the 60-minute CI bound
 could be missed, and low otherwise. If the covering test is not built yet, the row says
 so and names the pending row that holds the work. You will find the row
-brief:design_review in ``signoff/pending`` until every finding names a test that
+spangen:design_review in ``signoff/pending`` until every finding names a test that
 exists.
 
 .. list-table::
@@ -38,7 +38,7 @@ exists.
        NMOS weights), with the polarity folded in the conversion mirror. The circuit
        and the loop both clip the residue at 0 and at stage-2 full scale.
      - Not built yet. The negative and over-range residue test comes with the
-       linearity library (brief:linearity:synthetic), and the carry and codes benches
+       linearity library (spangen:linearity:synthetic), and the carry and codes benches
        come with adc8 (adc8:spec:carry_agreement, adc8:spec:missing_codes).
    * - R2
      - Eq. 20 of the histogram paper gives (n0 - n255)/3400 in volts of a 2 V full
@@ -49,7 +49,7 @@ exists.
        shift (n0 - n255 = 53). The transition-level reference uses the paper's
        mid-range definition.
      - Not built yet. The synthetic test with known nonzero gain and offset comes with
-       the linearity library (brief:linearity:synthetic).
+       the linearity library (spangen:linearity:synthetic).
    * - R3
      - The loop took every comparator as ideal, although a 3 sigma offset of 50 nA is
        0.26 LSB. A stuck stage-2 comparator could pass DNL, INL and carry_agreement.
@@ -90,7 +90,7 @@ exists.
        devices, on a group whose count differs from the block's and on an open ring.
        In ``signoff run signoff/primitives.toml`` the three planted faults
        (``tests/faults/bank_*.patch``) each fail it with their line. The all-clipped
-       converter test comes with the linearity library (brief:linearity:synthetic).
+       converter test comes with the linearity library (spangen:linearity:synthetic).
    * - R6
      - The models bin the thick-oxide devices only up to L = 20 um, and a single-device
        pair at 3.125 uA then stays at 0.35 to 0.5 % sigma at any W, above the 0.30 %
@@ -123,8 +123,8 @@ exists.
        count past the limit, must fail, and the 1.76 LSB code stays as a listed miss.
        The exact transition-level DNL and INL are printed beside the histogram's.
      - Not built yet. The histogram tests come with the linearity library
-       (brief:linearity:histogram, brief:linearity:synthetic), and dnl_exact_lsb with
-       the converter datasheet (brief:release:datasheet).
+       (spangen:linearity:histogram, spangen:linearity:synthetic), and dnl_exact_lsb with
+       the converter datasheet (spangen:release:datasheet).
    * - R8
      - Primitive mismatch rows at every corner and temperature cost 360 runs a row,
        and the ``.lib tt_mm`` form spends several seconds loading models in each run.

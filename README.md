@@ -42,8 +42,13 @@ make test   # installs spangen and runs the tests
 schematic netlists (`build/xschem/`). `make layoutcheck` then reads every unit array
 back from its GDS through Magic's extraction and fails when a group's centroid lies
 more than one grid pitch from the array centre, a side lacks its dummy row or a guard
-ring is open. It draws what it found into `build/layoutcheck/`. The CI job is `.ci/run`. It works with an empty
-HOME and has its own 60-minute time-out.
+ring is open. It draws what it found into `build/layoutcheck/`. `make signoff` and
+`make datasheets` reuse the views when they are newer than the generator, and `make
+views` always draws them again.
+
+The CI job is `.ci/run`. It works with an empty HOME and has its own 60-minute
+time-out. It runs the tests, draws the views once, runs the layout check and both
+sign-off configurations, and then the two datasheet checks described below.
 
 ## Tools
 
@@ -89,6 +94,19 @@ and then writes the page with `spangen.datasheet`. The page lists every locked r
 the block as signoff and CACE measured it, with its margin, and says plainly where the
 two runners differ by more than the row's margin. Its last table names the command and
 commit of each run. The pages are generated files, so do not edit them.
+
+The full CACE runs repeat what signoff has just simulated, so they are not part of CI.
+Run `make datasheets` before a release and whenever a block's figures move, and
+commit the pages. CI runs two cheaper checks instead:
+
+| Target | Check |
+|---|---|
+| `make cace-smoke` | runs the first nominal parameter of each CACE datasheet on the schematic and fails unless CACE measures it and it passes, so a broken datasheet or wrapper fails |
+| `make pagecheck` | compares the signoff figure of every row on each committed page with the last `make signoff` run, and fails when one differs by more than 0.1 % (or one unit of its fourth significant digit), when a row has no fresh figure, or when a page is missing or garbled |
+
+A sign-off run repeats its figures exactly for a fixed netlist and seed, so a page
+fails `make pagecheck` only when the blocks, their benches or the tools have changed
+since the page was written.
 
 The CACE testbench (`cace/pair_p.sch` and the like) is an xschem wrapper that
 includes the same bench deck that signoff runs and sets the corner, temperature, VDD
