@@ -6,8 +6,8 @@ The plan for the spangen primitives and the 8-bit converter had one design revie
 before any work was filed. It looked for failures in normal operation, at limits,
 errors and mode changes, and against the flow budgets. A later review of the next
 primitives (mirror banks, layout check, comparator and linearity library) and their
-seams added R14 to R18. Every finding changed the plan, and no requirement or limit was
-eased.
+seams added R14 to R18, and a review of the flow budgets after the mirror banks added
+R19 to R23. Every finding changed the plan, and no requirement or limit was eased.
 
 Findings
 ========
@@ -107,7 +107,7 @@ exists.
        models and rejects L > 20 um in the kit check and in unit_array.
        ``tests/test_mirror_bank.py`` checks the stacks and L <= 20 um for every device
        of both mirror banks, and LVS matches their 155 (pfet) and 246 (nfet) devices
-       in ``signoff run signoff/primitives.toml`` at commit f168d03. In
+       in ``signoff run signoff/primitives.toml`` at commit fde0245. In
        ``signoff run signoff/primitives.toml`` LVS matches all 36 devices of
        unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1909 %) and
        p_ratio_sigma (0.2027 %) pass. The sizing run (``make sizing``) simulates every
@@ -186,7 +186,7 @@ exists.
      - The plan carries an area estimate. Each polarity of stage 1 is one
        common-centroid array with one dummy ring, and the unit uses the smallest W
        that headroom allows.
-     - Partly. ``signoff run signoff/primitives.toml`` at commit f168d03 records the
+     - Partly. ``signoff run signoff/primitives.toml`` at commit fde0245 records the
        area of each mirror bank with its cascodes, bias, buses and rail bus
        (mirror_bank_p 36,594 um^2, mirror_bank_n 39,039 um^2). The adc8.area_um2
        stretch row is recorded once adc8 has a layout. It has no pending row because
@@ -211,8 +211,8 @@ exists.
        from its own IBIAS pin, one unit of current that never comes from IREF, and
        ``tests/test_mirror_bank.py`` checks that the bias stack runs from the rail to
        IBIAS with every gate on IBIAS. In ``signoff run signoff/primitives.toml`` at
-       commit f168d03, on the extraction with R and C, bank_n_weight_err reads at
-       most 0.0398 LSB and bank_p_weight_err at most 0.0131 LSB (both at ss, 85 C)
+       commit fde0245, on the extraction with R and C, bank_n_weight_err reads at
+       most 0.0430 LSB and bank_p_weight_err at most 0.0130 LSB (both at ss, 85 C)
        over 1.1 to 1.95 V at nine corner-temperatures, and the mismatch rows read
        0.141 LSB and 0.263 LSB against 0.5 LSB. The comparator that keeps its summing
        node inside the window, the keep-alive and the speed bench come with the
@@ -259,6 +259,64 @@ exists.
        removed, a chain with swapped terminals merges, and the centroids read from the
        GDS agree with those of the group map within 0.06 um, while twice the pitch or
        swapped axes miss.
+   * - R19
+     - A bit with hysteresis is a step, so a trip cannot be interpolated between sweep
+       points. Ten windows of at least 10.2 LSB in about 32 points leave 0.32 LSB a
+       step, and each trip is then known to 0.16 LSB against carry_agreement's 0.1 LSB.
+       A dense sweep to 0.01 LSB needs about 510 points (7,500 Newton iterations).
+     - high
+     - Trips are located to 0.01 LSB by a search that resolves a step cheaply, such as
+       one slow ramp transient with ``meas ... when`` on each bit, and the search is
+       shown once against a dense sweep.
+     - Not built yet. The search comes with the simulation cost study and the 4-bit
+       stage, and the row it protects with adc8 (adc8:spec:carry_agreement).
+   * - R20
+     - A stale-page check with a tolerance of a tenth of the row's margin fails every
+       row whose margin is negative, such as an unmet stretch row, even on a current
+       page. Far inside a two-sided row the tolerance grows so large that a figure of
+       the wrong sign passes.
+     - medium
+     - A page's signoff figure must agree with the fresh one within 0.1 % (or one unit
+       of its last printed digit), whatever its margin, and a page row with no fresh
+       figure fails.
+     - ``make pagecheck`` (``spangen.pagecheck``) in ``.ci/run`` compares every page
+       with the job's own sign-off run. ``tests/test_pagecheck.py`` fails it just past
+       0.1 % and passes it just inside, on both sides and for a row whose page figure
+       breaks its limit, reports the same worst row when two rows are off by unequal
+       amounts in either order, and fails it on a missing page, a missing values file,
+       a page row with no fresh figure, a locked row missing from the page and garbled
+       page rows.
+   * - R21
+     - The cost table was measured without signoff's start-up lines (``ngbehavior=hsa``
+       and ``ng_nomodcheck``). Without them the same seeds draw other mismatch samples
+       (seed 4 of bank_n reads 0.0509 LSB with them and 0.1517 LSB without), every
+       figure moves and the load time grows with the square of the device count.
+     - medium
+     - Costs are measured in signoff's mode, and a change of simulator settings is a
+       design change made in both configurations at once, with the sizing and every
+       met row run again.
+     - Not built yet. The cost study (``make cost``) and a test that both
+       configurations carry the same simulator settings come with the simulation cost
+       work, ahead of the 4-bit stage.
+   * - R22
+     - A codes sweep of 1,024 points at 14.7 Newton iterations a point is about 15,000
+       iterations, about 73 s at 4.8 ms an iteration for 2,500 devices, against a
+       budget of 40 s.
+     - medium
+     - The codes and speed benches are timed beside the linearity bench on the
+       extracted stages, and the codes budget is 60 s a run.
+     - Not built yet. The timing comes with the cost study and the 4-bit stage, and
+       the rows with adc8 (adc8:spec:missing_codes, adc8:spec:sample_rate).
+   * - R23
+     - The review run used 1.81 cores on average, so 110 core-minutes take about 61
+       minutes on 2 cores, and the serial steps (install, pytest, views, layout check)
+       use one core however many there are.
+     - medium
+     - The budget is kept in wall-minutes on 2 cores with about 10 % in hand (54.3
+       minutes), and a linearity run is budgeted at 6 s.
+     - Partly. ``.ci/run`` prints the time of each step, and R9 records them for a
+       clean clone under ``taskset -c 0,1``. The converter's rows, which hold most of
+       the budget, come with adc8.
 
 Later cases
 ===========

@@ -53,9 +53,9 @@ def test_current_pages_pass(case, capsys):
     assert "case_bank: 2 signoff figures compared" in out
 
 
-@pytest.mark.parametrize("factor, status", [(1.00102, 1), (1.00098, 0), (0.99898, 1), (0.99902, 0)])
+@pytest.mark.parametrize("factor, status", [(1.00102, 1), (1.00098, 0), (0.99898, 1), (0.99902, 0), (-1.0, 1)])
 def test_relative_bound(case, capsys, factor, status):
-    # The page reads 0.062, so the fresh figure sits just past or inside 0.1 % of it
+    # The page reads 0.062, so the fresh figure sits just past or inside 0.1 % of it, or swaps sign
     fresh(case, mean=0.062 / factor)
     assert check(case, capsys, "case_pair")[0] == status
 

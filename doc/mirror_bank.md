@@ -49,7 +49,7 @@ temperature.
 | Block | -40 C | 27 C | 85 C | Spread at 27 C | Spread at 85 C |
 |---|---|---|---|---|---|
 | mirror_bank_p | 0.877 to 0.891 V | 1.030 to 1.047 V | 1.146 to 1.161 V | 3.0 to 3.1 mV | 7.9 to 10.7 mV |
-| mirror_bank_n | 0.683 V | 0.841 to 0.844 V | 0.975 to 0.981 V | 1.5 mV | 5.0 to 5.4 mV |
+| mirror_bank_n | 0.683 V | 0.841 to 0.844 V | 0.975 to 0.981 V | 1.5 mV | 5.0 to 5.5 mV |
 
 ## Layout
 
@@ -84,13 +84,13 @@ The datasheet pages carry a placement picture drawn from the GDS.
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/primitives.toml` at commit f168d03,
+Every figure below comes from `signoff run signoff/primitives.toml` at commit fde0245,
 on the extraction with R and C. The weight error is the largest |I_k - w_k I_ref/16|
 over the four outputs and over an output voltage swept from 1.1 to 1.95 V.
 
 | Row | Limit | mirror_bank_p | mirror_bank_n |
 |---|---|---|---|
-| weight error, nominal, worst of tt, ss, ff at -40, 27, 85 C | 0.1 LSB | 0.0131 LSB (ss, 85 C) | 0.0398 LSB (ss, 85 C) |
+| weight error, nominal, worst of tt, ss, ff at -40, 27, 85 C | 0.1 LSB | 0.0130 LSB (ss, 85 C) | 0.0430 LSB (ss, 85 C) |
 | weight error, 3 sigma of 40 samples at tt, 27 C | 0.5 LSB | 0.263 LSB | 0.141 LSB |
 | area | | 36,594 um^2 | 39,039 um^2 |
 
