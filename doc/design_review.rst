@@ -107,7 +107,7 @@ exists.
        models and rejects L > 20 um in the kit check and in unit_array.
        ``tests/test_mirror_bank.py`` checks the stacks and L <= 20 um for every device
        of both mirror banks, and LVS matches their 155 (pfet) and 246 (nfet) devices
-       in ``signoff run signoff/primitives.toml`` at commit fde0245. In
+       in ``signoff run signoff/primitives.toml`` at commit c20eb5e. In
        ``signoff run signoff/primitives.toml`` LVS matches all 36 devices of
        unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1909 %) and
        p_ratio_sigma (0.2027 %) pass. The sizing run (``make sizing``) simulates every
@@ -186,7 +186,7 @@ exists.
      - The plan carries an area estimate. Each polarity of stage 1 is one
        common-centroid array with one dummy ring, and the unit uses the smallest W
        that headroom allows.
-     - Partly. ``signoff run signoff/primitives.toml`` at commit fde0245 records the
+     - Partly. ``signoff run signoff/primitives.toml`` at commit c20eb5e records the
        area of each mirror bank with its cascodes, bias, buses and rail bus
        (mirror_bank_p 36,594 um^2, mirror_bank_n 39,039 um^2). The adc8.area_um2
        stretch row is recorded once adc8 has a layout. It has no pending row because
@@ -211,7 +211,7 @@ exists.
        from its own IBIAS pin, one unit of current that never comes from IREF, and
        ``tests/test_mirror_bank.py`` checks that the bias stack runs from the rail to
        IBIAS with every gate on IBIAS. In ``signoff run signoff/primitives.toml`` at
-       commit fde0245, on the extraction with R and C, bank_n_weight_err reads at
+       commit c20eb5e, on the extraction with R and C, bank_n_weight_err reads at
        most 0.0430 LSB and bank_p_weight_err at most 0.0130 LSB (both at ss, 85 C)
        over 1.1 to 1.95 V at nine corner-temperatures, and the mismatch rows read
        0.141 LSB and 0.263 LSB against 0.5 LSB. The comparator that keeps its summing

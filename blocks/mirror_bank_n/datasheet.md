@@ -22,15 +22,15 @@ Every figure is the worst over the condition, taken after extraction unless the 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Measured | Margin | Runner | Where |
 |---|---|---:|---:|---:|---|---:|---:|---|---|
-| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.03983 | 0.06017 | signoff 1.6c (layout) | ss temp=85 |
-| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.065 | 0.035 | CACE 2.13.0 (rcx) |  |
-| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.061 | 0.039 | CACE 2.13.0 (schematic) |  |
+| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.04296 | 0.05704 | signoff 1.6c (layout) | ss temp=85 |
+| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.068 | 0.032 | CACE 2.13.0 (rcx) |  |
+| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.064 | 0.036 | CACE 2.13.0 (schematic) |  |
 | bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.141 | 0.359 | signoff 1.6c (layout) | tt, 3sigma of 40 samples |
 | bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.137 | 0.363 | CACE 2.13.0 (rcx) |  |
 | bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.176 | 0.324 | CACE 2.13.0 (schematic) |  |
 
-bank_n_weight_err: signoff and CACE (rcx) differ by 0.02517 LSB, inside the row's margin of 0.06017 LSB.
-bank_n_mismatch: signoff and CACE (rcx) differ by 0.004037 LSB, inside the row's margin of 0.359 LSB.
+bank_n_weight_err: signoff and CACE (rcx) differ by 0.02504 LSB, inside the row's margin of 0.05704 LSB.
+bank_n_mismatch: signoff and CACE (rcx) differ by 0.004038 LSB, inside the row's margin of 0.359 LSB.
 
 ## Mismatch of bank_n_mismatch
 
@@ -65,6 +65,6 @@ Placement of mirror_bank_n, drawn from the device instances in mirror_bank_n.gds
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | f168d03 |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_n/rcx --max-runs 1 --no-progress-bar` | f168d03 |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_n/schematic --max-runs 1 --no-progress-bar` | f168d03 |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | c20eb5e |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_n/rcx --max-runs 1 --no-progress-bar` | c20eb5e |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_n/schematic --max-runs 1 --no-progress-bar` | c20eb5e |
