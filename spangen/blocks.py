@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from .primitives.comparator_pair import Comparator
 from .primitives.mirror_bank import mirror_bank
 from .primitives.unit_array import UnitArray
 
@@ -58,4 +59,5 @@ BLOCKS = {
     "unit_pair_n": lambda: unit_pair("n"),
     "mirror_bank_p": lambda: bank("p"),
     "mirror_bank_n": lambda: bank("n"),
+    "comparator": Comparator,
 }

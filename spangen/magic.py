@@ -1,6 +1,7 @@
 """Magic Tcl writer"""
 
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import tech
@@ -30,26 +31,42 @@ class Script:
     def __init__(self, cell):
         self.cell = cell
         self.lines = ["box 0 0 0 0", PLACE_PROC, f"load {cell}"]
+        self.dx = self.dy = 0.0
+
+    @contextmanager
+    def shifted(self, dx, dy):
+        """Draw what follows moved by (dx, dy) um, as a part placed in a larger cell."""
+        saved = self.dx, self.dy
+        self.dx, self.dy = self.dx + dx, self.dy + dy
+        try:
+            yield self
+        finally:
+            self.dx, self.dy = saved
+
+    def box(self, x1, y1, x2, y2):
+        x1, x2 = x1 + self.dx, x2 + self.dx
+        y1, y2 = y1 + self.dy, y2 + self.dy
+        return f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}"
 
     def device(self, polarity, name, cx, cy, w, l, polycov=100):
         self.lines.append(
-            f"place_device sky130::{tech.device_name(polarity)} {name} {tech.snap(cx):.3f} "
-            f"{tech.snap(cy):.3f} w {w:g} l {l:g} nf 1 m 1 guard 0 full_metal 1 polycov {polycov:g} "
+            f"place_device sky130::{tech.device_name(polarity)} {name} {tech.snap(cx + self.dx):.3f} "
+            f"{tech.snap(cy + self.dy):.3f} w {w:g} l {l:g} nf 1 m 1 guard 0 full_metal 1 polycov {polycov:g} "
             f"viagate {polycov:g}")
 
     def edit_top(self):
         self.lines += ["select clear", "edit"]
 
     def paint(self, layer, x1, y1, x2, y2):
-        self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
+        self.lines.append(self.box(x1, y1, x2, y2))
         self.lines.append(f"paint {layer}")
 
     def label(self, name, layer, x1, y1, x2, y2):
-        self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
+        self.lines.append(self.box(x1, y1, x2, y2))
         self.lines.append(f"label {name} c {layer}")
 
     def port(self, name, layer, x1, y1, x2, y2, index):
-        self.lines.append(f"box {um(min(x1, x2))} {um(min(y1, y2))} {um(max(x1, x2))} {um(max(y1, y2))}")
+        self.lines.append(self.box(x1, y1, x2, y2))
         self.lines.append(f"label {name} c {layer}")
         self.lines.append(f"port make {index}")
         self.lines.append("port use signal" if name not in ("VDD", "VSS") else

@@ -38,7 +38,9 @@ class UnitArray:
 
     grid lists the active rows from the bottom, each a sequence of group names; a
     None entry is an inner dummy. drains maps each group to its drain net, and gate
-    names the net shared by every active gate.
+    names the net shared by every active gate. A differential pair gives each group
+    its own gate net in gates and names the shared source net in source; by default
+    every gate is on gate and every source on the rail.
     """
 
     name: str
@@ -50,6 +52,8 @@ class UnitArray:
     l: float
     n_stack: int = 2
     ports: tuple = ()
+    gates: dict = None
+    source: str = None
     rail: str = field(init=False)
 
     def __post_init__(self):
@@ -67,8 +71,20 @@ class UnitArray:
         if missing:
             raise ValueError(f"groups without a drain net: {sorted(missing)}")
         self.rail = "VDD" if self.polarity == "p" else "VSS"
+        if self.gates is None:
+            self.gates = {group: self.gate for group in self.drains}
+        missing = used - set(self.gates)
+        if missing:
+            raise ValueError(f"groups without a gate net: {sorted(missing)}")
+        if self.source is None:
+            self.source = self.rail
         if not self.ports:
-            self.ports = tuple(dict.fromkeys([*self.drains.values(), self.gate, self.rail]))
+            self.ports = tuple(dict.fromkeys([*self.drains.values(), *self.gate_nets(), self.rail]))
+
+    def gate_nets(self):
+        """Gate nets of the active groups, the shared gate first."""
+        used = [g for row in self.grid for g in row if g is not DUMMY]
+        return list(dict.fromkeys([self.gate, *(self.gates[g] for g in used)]))
 
     # grid
 
@@ -155,26 +171,52 @@ class UnitArray:
 
     def buses(self):
         """Signal nets, each with a horizontal bus above the guard ring."""
-        return [net for net in dict.fromkeys([self.gate, *self.drains.values()]) if net != self.rail]
+        nets = [*self.gate_nets(), self.source, *self.drains.values()]
+        return [net for net in dict.fromkeys(nets) if net != self.rail]
 
     def bus_y(self, net):
         top = self.ring().outer[3]
         return top + BUS_PITCH_UM + BUS_PITCH_UM * self.buses().index(net)
 
-    def column_tracks(self, col):
-        """Track x positions of a grid column: rail, gate, then one per drain group."""
-        x0 = col * self.pitch_x
-        tracks = {"rail": x0, "gate": x0 + tech.SD_CONTACT_OFFSET_UM + TRACK_INSET_UM}
+    def column_groups(self, col):
         groups = []
         for row in range(self.full_rows):
             group = self.group_at(row, col)
             if group is not DUMMY and group not in groups:
                 groups.append(group)
+        return groups
+
+    def column_tracks(self, col):
+        """Track x positions of a grid column.
+
+        The rail comes first, then the gate, or one gate track a group where the
+        groups have gates of their own, then the source where it is not the rail, and
+        one track a drain group from the right.
+        """
+        x0 = col * self.pitch_x
+        groups = self.column_groups(col)
+        x = x0 + tech.SD_CONTACT_OFFSET_UM + TRACK_INSET_UM
+        tracks = {"rail": x0}
+        if self.shared_gate():
+            tracks["gate"] = x
+        else:
+            for k, group in enumerate(groups):
+                tracks[("gate", group)] = x + TRACK_PITCH_UM * k
+        if self.source != self.rail:
+            gate_tracks = 1 if self.shared_gate() else len(groups)
+            tracks["source"] = x + TRACK_PITCH_UM * gate_tracks
+        left = max((v for k, v in tracks.items() if k != "rail"), default=x)
         for k, group in enumerate(groups):
             tracks[group] = x0 + self.drain_x - TRACK_INSET_UM - TRACK_PITCH_UM * k
-        if len(groups) and tracks[groups[-1]] < tracks["gate"] + TRACK_PITCH_UM:
+        if len(groups) and tracks[groups[-1]] < left + TRACK_PITCH_UM:
             raise ValueError(f"column {col} has more drain groups than tracks")
         return tracks
+
+    def shared_gate(self):
+        return len(set(self.gates.values())) == 1 and self.gate in self.gates.values()
+
+    def gate_track(self, tracks, group):
+        return tracks["gate"] if self.shared_gate() else tracks[("gate", group)]
 
     # layout
 
@@ -188,7 +230,8 @@ class UnitArray:
                     script.device(self.polarity, f"u{row}_{col}_{k}", cx, y0, self.w, self.l,
                                   polycov=tech.polycov(self.l))
 
-    def draw(self, script):
+    def draw(self, script, ports=True):
+        """Draw the array; with ports False, as a part of a larger cell, its nets get labels only."""
         half_w = self.w / 2
         strip_mid = half_w + sum(tech.GATE_STRIP_UM) / 2
 
@@ -216,7 +259,14 @@ class UnitArray:
                 x0, y0 = self.origin(row, col)
                 tracks = self.column_tracks(col)
                 group = self.group_at(row, col)
-                self._via_stack(script, x0, y0, y0 + VIA_STEP_UM)
+                if group is DUMMY or self.source == self.rail:
+                    self._via_stack(script, x0, y0, y0 + VIA_STEP_UM)
+                else:
+                    # Keep the source off the rail track that passes over it
+                    source = tracks["source"]
+                    self._via(script, "via1", x0, y0, VIA1_UM)
+                    script.paint("metal2", x0 - PAD_UM / 2, y0 - PAD_UM / 2, source + PAD_UM / 2, y0 + PAD_UM / 2)
+                    self._via(script, "via2", source, y0, VIA2_UM)
                 if group is DUMMY:
                     script.paint("metal1", x0 - tech.SD_CONTACT_HALF_WIDTH_UM, y0 + half_w - 0.3,
                                  x0 + self.drain_x + tech.SD_CONTACT_HALF_WIDTH_UM,
@@ -225,7 +275,7 @@ class UnitArray:
                 script.paint("metal1", x0 + 2 * tech.SD_CONTACT_OFFSET_UM, y0 + half_w + tech.GATE_LINE_UM[0],
                              x0 + self.drain_x - 2 * tech.SD_CONTACT_OFFSET_UM,
                              y0 + half_w + tech.GATE_LINE_UM[1])
-                gx, gy = tracks["gate"], y0 + strip_mid
+                gx, gy = self.gate_track(tracks, group), y0 + strip_mid
                 self._via_stack(script, gx, gy, gy - VIA_STEP_UM)
                 dx, track = x0 + self.drain_x, tracks[group]
                 self._via(script, "via1", dx, y0, VIA1_UM)
@@ -251,14 +301,22 @@ class UnitArray:
             if not rows:
                 continue
             lowest = self.origin(rows[0], col)[1]
-            gate_y = self.bus_y(self.gate) if self.gate != self.rail else None
-            if gate_y is not None:
-                x = tracks["gate"]
-                y_start = lowest + strip_mid - VIA_STEP_UM - PAD_UM
+            for group in (self.column_groups(col)[:1] if self.shared_gate() else self.column_groups(col)):
+                net = self.gates[group]
+                if net == self.rail:
+                    continue
+                x = self.gate_track(tracks, group)
+                first = min(self.origin(r, col)[1] for r in rows if self.shared_gate() or self.group_at(r, col) == group)
+                y_start = first + strip_mid - VIA_STEP_UM - PAD_UM
+                gate_y = self.bus_y(net)
                 script.paint("metal3", x - TRACK_UM / 2, y_start, x + TRACK_UM / 2, gate_y + BUS_UM / 2)
                 self._via(script, "via2", x, gate_y, VIA2_UM)
+            if self.source != self.rail:
+                x, y_bus = tracks["source"], self.bus_y(self.source)
+                script.paint("metal3", x - TRACK_UM / 2, lowest - PAD_UM, x + TRACK_UM / 2, y_bus + BUS_UM / 2)
+                self._via(script, "via2", x, y_bus, VIA2_UM)
             for group, x in tracks.items():
-                if group in ("rail", "gate"):
+                if group in ("rail", "gate", "source") or isinstance(group, tuple):
                     continue
                 net = self.drains[group]
                 first = min(self.origin(r, col)[1] for r in rows if self.group_at(r, col) == group)
@@ -269,7 +327,10 @@ class UnitArray:
         # Name the drain nets that are not ports, so that an extraction names them too
         script.comment("ports and drain labels")
         for index, net in enumerate(self.ports, start=1):
-            script.port(net, *self.port_box(net), index)
+            if ports:
+                script.port(net, *self.port_box(net), index)
+            else:
+                script.label(net, *self.port_box(net))
         for net in self.buses():
             if net not in self.ports:
                 script.label(net, *self.port_box(net))
@@ -318,9 +379,9 @@ class UnitArray:
             if group is DUMMY:
                 d = g = s = self.rail
             else:
-                s = self.rail if k == 0 else f"{unit}_m{k}"
+                s = self.source if k == 0 else f"{unit}_m{k}"
                 d = self.drains[group] if k == self.n_stack - 1 else f"{unit}_m{k + 1}"
-                g = self.gate
+                g = self.gates[group]
             devices.append(xschem.Device(f"M{unit}_{k}", d, g, s, self.rail, self.w, self.l))
         return devices
 
