@@ -27,7 +27,8 @@ views:
 build/views.done: $(shell find spangen -name '*.py')
 	$(MAKE) --no-print-directory views
 
-# Centroids, dummy rows and guard rings of every unit array, read from build/gds
+# Centroids, dummy rows and guard rings of every unit array and of the comparator quad,
+# read from build/gds
 layoutcheck:
 	$(PYTHON) -m spangen.layoutcheck --build build
 

@@ -19,6 +19,8 @@ from .primitives.unit_array import UnitArray
 POLY_GDS = (66, 20)
 SIDES = ("bottom", "top", "left", "right")
 MOS_CLASS = "msubckt"
+RESISTOR_CLASS = "rsubckt"
+RESISTOR_PREFIX = "sky130_fd_pr__res_"
 MAGIC_DONE = "LAYOUTCHECK FINISHED"
 MAGIC_TIMEOUT_S = 600
 
@@ -85,10 +87,18 @@ class Device:
 
 
 @dataclass
+class Resistor:
+    model: str
+    ends: tuple
+    line: int
+
+
+@dataclass
 class Extraction:
     unit_um: float
     devices: list
     ports: set
+    resistors: list = field(default_factory=list)
 
 
 @dataclass
@@ -104,6 +114,7 @@ class Unit:
     drain: object
     x: float
     y: float
+    gate: str = None
 
     @property
     def dummy(self):
@@ -164,6 +175,7 @@ class Ring:
 class Report:
     block: object
     gds: Path
+    array: object = None
     lines: list = field(default_factory=list)
     findings: list = field(default_factory=list)
     errors: list = field(default_factory=list)
@@ -250,15 +262,19 @@ def _diffusion_count(gds_path, cell):
     return layer_region(layout, layout.cell(cell), DIFF_GDS).count()
 
 
-def rings(layout, top):
+def rings(layout, top, window=None):
     """Every tap ring of a cell and whether it closes around the diffusion within it.
 
     A ring is a merged tap polygon whose bounding box holds diffusion, so that a ring
     with a gap is still found. It is closed when one of its holes holds all of that
     diffusion. Diffusion outside every ring gives a ring named none, which is open.
+    A window (a box in database units) limits the rings and diffusion to that box.
     """
     taps = layer_region(layout, top, TAP_GDS)
     diffs = layer_region(layout, top, DIFF_GDS)
+    if window is not None:
+        taps &= kdb.Region(window)
+        diffs &= kdb.Region(window)
     if diffs.is_empty():
         raise LayoutError(f"{top.name} has no diffusion on {DIFF_GDS[0]}/{DIFF_GDS[1]}")
 
@@ -337,7 +353,7 @@ def parse_ext(path, magic_unit_um=None):
     """Read the devices, their nets and the ports of a flat .ext file."""
     path = Path(path)
     unit_um = None
-    devices, ports, aliases = [], set(), {}
+    devices, resistors, ports, aliases = [], [], set(), {}
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.strip()
         if not line:
@@ -364,7 +380,8 @@ def parse_ext(path, magic_unit_um=None):
                 raise LayoutError(f"{where}: unparsed equiv line: {line}")
             aliases[parts[2][0]] = parts[1][0]
         elif keyword in ("device", "fet"):
-            devices.append(parse_device(line, number, where))
+            found = parse_device(line, number, where)
+            (resistors if isinstance(found, Resistor) else devices).append(found)
         else:
             raise LayoutError(f"{where}: unparsed line: {line}")
 
@@ -388,17 +405,26 @@ def parse_ext(path, magic_unit_um=None):
         device.l *= unit_um
         device.w *= unit_um
         device.marker = tuple(value * unit_um for value in device.marker)
-    return Extraction(unit_um, devices, {name(port) for port in ports})
+    for resistor in resistors:
+        resistor.ends = tuple(name(net) for net in resistor.ends)
+    return Extraction(unit_um, devices, {name(port) for port in ports}, resistors)
 
 
 def parse_device(line, number, where):
-    """One MOS device line: class, model, gate tile box, l= and w=, then the substrate,
-    gate and two diffusion terminals, each terminal a quoted net, a length and attributes."""
+    """One MOS or kit resistor device line.
+
+    The line holds the class, model, a tile box and the parameters, then the substrate
+    and three terminals, each a quoted net, a length and attributes. A MOS device has
+    l= and w= and its terminals are the gate and two diffusions. A resistor's are its
+    body and two ends, and only its ends are kept.
+    """
     parts = tokens(line)
     try:
-        if parts[0][0] != "device" or parts[1][0] != MOS_CLASS:
-            raise ValueError("not a MOS subcircuit device")
+        if parts[0][0] != "device" or parts[1][0] not in (MOS_CLASS, RESISTOR_CLASS):
+            raise ValueError("neither a MOS nor a resistor subcircuit device")
         model = parts[2][0]
+        if parts[1][0] == RESISTOR_CLASS and not model.startswith(RESISTOR_PREFIX):
+            raise ValueError(f"{model} is not a kit resistor")
         marker = tuple(int(value) for value, _ in parts[3:7])
         index = 7
         params = {}
@@ -416,6 +442,8 @@ def parse_device(line, number, where):
             if not terminals[k][1]:
                 raise ValueError(f"terminal {terminals[k][0]} is not a quoted net")
             int(terminals[k + 1][0])
+        if parts[1][0] == RESISTOR_CLASS:
+            return Resistor(model, (terminals[3][0], terminals[6][0]), number)
         return Device(model, marker, float(params["l"]), float(params["w"]), terminals[0][0],
                       (terminals[3][0], terminals[6][0]), bulk, number)
     except (IndexError, KeyError, ValueError) as error:
@@ -445,14 +473,15 @@ def place_devices(devices, layout, top):
 
 # units
 
-def chains(devices, rail, ports):
+def chains(devices, rail, ports, named=()):
     """Merge devices joined by private nets into chains.
 
     A private net is touched by exactly two diffusion terminals of two devices and by
-    nothing else. The devices are joined only when they share a gate net, because a
-    one-cascode bank joins a single unit to its cascode through such a net.
+    nothing else, and is neither a port nor one of the named nets. The devices are
+    joined only when they share a gate net, because a one-cascode bank joins a single
+    unit to its cascode through such a net.
     """
-    touches, others = Counter(), set(ports) | {rail}
+    touches, others = Counter(), set(ports) | {rail} | set(named)
     owners = {}
     for index, device in enumerate(devices):
         for net in device.ends:
@@ -505,30 +534,80 @@ def common_gate(chains_found, rail):
     return ranked[0][0]
 
 
+def is_unit(chain, source, gates):
+    return chain.gate in gates and list(chain.ends).count(source) == 1
+
+
+def unit_gates(chains_found, source, gate_nets):
+    """The gate nets, in the order given, that drive chains starting at the source."""
+    counts = Counter(chain.gate for chain in chains_found if is_unit(chain, source, gate_nets))
+    if not counts:
+        try:
+            hint = f"; most chains from {source} have their gate on {common_gate(chains_found, source)}"
+        except LayoutError:
+            hint = ""
+        raise LayoutError(f"no chain of devices starts at {source} with its gate on "
+                          f"{' or '.join(gate_nets)}{hint}")
+    return [gate for gate in gate_nets if gate in counts]
+
+
+def is_dummy(chain, rail):
+    return chain.gate == rail and chain.ends == (rail, rail)
+
+
 def centroid(devices):
     count = len(devices)
     return (sum(d.centre[0] for d in devices) / count, sum(d.centre[1] for d in devices) / count)
 
 
-def grid_units(chains_found, rail, gate, islands):
+def grid_units(chains_found, rail, source, gates, islands, within=None):
     """Units of the grid and the chains left out of it.
 
+    A unit is a chain from the source with one of the gates, keyed on its other end.
     A dummy unit's devices have every terminal on the rail, so no private net joins
     them. They are merged by the diffusion island (islands(device) gives its index)
-    they share instead.
+    they share instead. Where within is given, dummies are kept only when within(device)
+    holds for each of their devices.
     """
     units, left_out, dummies = [], [], {}
     for chain in chains_found:
-        if chain.gate == rail and chain.ends == (rail, rail):
+        if is_dummy(chain, rail) and (within is None or all(within(d) for d in chain.devices)):
             dummies.setdefault(islands(chain.devices[0]), []).extend(chain.devices)
-        elif chain.gate == gate and list(chain.ends).count(rail) == 1:
-            drain = chain.ends[0] if chain.ends[1] == rail else chain.ends[1]
-            units.append(Unit(chain.devices, drain, *centroid(chain.devices)))
+        elif is_unit(chain, source, gates):
+            drain = chain.ends[0] if chain.ends[1] == source else chain.ends[1]
+            units.append(Unit(chain.devices, drain, *centroid(chain.devices), chain.gate))
         else:
             left_out.append(chain)
     for members in dummies.values():
         units.append(Unit(members, None, *centroid(members)))
     return units, left_out
+
+
+def array_window(layout, top, devices):
+    """Box of the smallest merged tap polygon around the given devices, in database units.
+
+    An array drawn inside a larger cell is checked within this box, its guard ring's
+    outer edge, so that the devices, dummies and rings of the rest of the cell stay out
+    of its check. A ring with a gap still bounds its array.
+    """
+    dbu = layout.dbu
+    x1, y1 = min(d.box[0] for d in devices), min(d.box[1] for d in devices)
+    x2, y2 = max(d.box[2] for d in devices), max(d.box[3] for d in devices)
+    span = kdb.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu))
+    around = [polygon.bbox() for polygon in layer_region(layout, top, TAP_GDS).each()
+              if polygon.bbox().contains(span.p1) and polygon.bbox().contains(span.p2)]
+    if not around:
+        raise LayoutError(f"no tap ring around the units from ({x1:.3f}, {y1:.3f}) to "
+                          f"({x2:.3f}, {y2:.3f}) um")
+    return min(around, key=lambda box: (box.area(), box.left, box.bottom))
+
+
+def window_test(window, dbu):
+    """A function that tells whether a device's centre lies within a box in database units."""
+    def within(device):
+        return window.contains(kdb.Point(round(device.centre[0] / dbu), round(device.centre[1] / dbu)))
+
+    return within
 
 
 def island_lookup(layout, top):
@@ -590,9 +669,9 @@ def count_errors(match, found, expected, leftover):
     for group, (_, count) in expected.items():
         units = found.get(match.get(group), 0)
         if units != count:
-            errors.append(f"group {group} has {units} units, {count} expected")
+            errors.append(f"group {group} has {plural(units)}, {count} expected")
     for net in leftover:
-        errors.append(f"{found[net]} units drain into {net}, which matches no group")
+        errors.append(f"{plural(found[net])} with the drain on {net}, which matches no group")
     return errors
 
 
@@ -666,33 +745,59 @@ def findings(offsets, sides, rings_found):
 # block check
 
 def check(block, gds_path):
-    """Check one block's GDS and return the report."""
-    report = Report(block, Path(gds_path))
-    layout = read_layout(gds_path, block.name)
-    group_cells = block.group_map()
-    expected = {group: (net, len(group_cells[group])) for group, net in block.drains.items()
+    """Check one block's GDS and return the report.
+
+    block is a unit array, drawn as the top cell of its own name, or a block that holds
+    one as its quad, drawn inside the block's top cell. The array's expectations
+    (group map, drains, gates, source and rail) are checked against that cell.
+    """
+    array = getattr(block, "quad", block)
+    cell = block.name
+    report = Report(block, Path(gds_path), array)
+    layout = read_layout(gds_path, cell)
+    group_cells = array.group_map()
+    expected = {group: (net, len(group_cells[group])) for group, net in array.drains.items()
                 if group in group_cells}
 
     with tempfile.TemporaryDirectory(prefix="layoutcheck_") as folder:
-        flat = Path(folder) / f"{block.name}.gds"
-        top = flatten(layout, block.name, flat)
-        ext, magic_unit = run_magic(flat, block.name, folder)
+        flat = Path(folder) / f"{cell}.gds"
+        top = flatten(layout, cell, flat)
+        ext, magic_unit = run_magic(flat, cell, folder)
         extraction = parse_ext(ext, magic_unit)
     if not extraction.devices:
-        raise LayoutError(f"{gds_path}: Magic found no MOS devices in {block.name}")
+        raise LayoutError(f"{gds_path}: Magic found no MOS devices in {cell}")
     place_devices(extraction.devices, layout, top)
-    if block.rail not in extraction.ports:
-        raise LayoutError(f"{gds_path}: the rail {block.rail} is not a port of {block.name}")
+    if array.rail not in extraction.ports:
+        raise LayoutError(f"{gds_path}: the rail {array.rail} is not a port of {cell}")
 
-    # Merge chains and keep the unit grid
-    found_chains = chains(extraction.devices, block.rail, extraction.ports)
-    gate = common_gate(found_chains, block.rail)
-    units, left_out = grid_units(found_chains, block.rail, gate, island_lookup(layout, top))
+    # Keep the array's own nets out of the private ones. In a larger cell its drains
+    # may carry labels only, and two units of a group would merge through their drain.
+    named = {*array.drains.values(), *array.gate_nets(), array.source, array.rail}
+    found_chains = chains(extraction.devices, array.rail, extraction.ports, named)
+    gates = unit_gates(found_chains, array.source, array.gate_nets())
+
+    # Find the array's ring when the array is a part of the cell
+    window = within = None
+    if cell != array.name:
+        members = [device for chain in found_chains if is_unit(chain, array.source, gates)
+                   for device in chain.devices]
+        window = array_window(layout, top, members)
+        within = window_test(window, layout.dbu)
+
+    # Keep the unit grid
+    units, left_out = grid_units(found_chains, array.rail, array.source, gates, island_lookup(layout, top),
+                                 within)
     report.units = units
     active = [unit for unit in units if not unit.dummy]
     report.say(f"{len(extraction.devices)} devices, {len(units)} grid units ({len(units) - len(active)} "
-               f"dummies), unit gate {gate}, {sum(len(c.devices) for c in left_out)} devices in "
-               f"{len(left_out)} chains outside the grid")
+               f"dummies), unit gate{'s' if len(gates) > 1 else ''} {', '.join(gates)}, "
+               f"{sum(len(c.devices) for c in left_out)} devices in {len(left_out)} chains outside the grid")
+    if extraction.resistors:
+        report.say(f"{plural(len(extraction.resistors), 'resistor')} outside the grid")
+    if window is not None:
+        x1, y1, x2, y2 = um_box(window, layout.dbu)
+        report.say(f"array {array.name} checked within the tap ring around its units, "
+                   f"({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}) um")
 
     # Group the active units by drain
     by_net = {}
@@ -700,15 +805,23 @@ def check(block, gds_path):
         by_net.setdefault(unit.drain, []).append(unit)
     counts = {net: len(members) for net, members in by_net.items()}
     match, leftover = match_groups(counts, expected)
+    own_gates = not array.shared_gate()
     for group, (net, count) in expected.items():
         found_net = match.get(group)
         members = by_net.get(found_net, [])
         how = "" if found_net is None else " by name" if found_net == net else " by count"
-        report.say(f"group {group}: net {found_net or 'none'}{how}, "
+        on = sorted({unit.gate for unit in members})
+        gate_text = f", gate {', '.join(on)}" if own_gates and members else ""
+        report.say(f"group {group}: net {found_net or 'none'}{how}{gate_text}, "
                    f"{plural(sum(len(u.devices) for u in members), 'device')} in {plural(len(members))}, "
                    f"{count} expected")
         if members:
             report.groups[group] = members
+        wrong = [unit for unit in members if unit.gate != array.gates[group]]
+        if wrong:
+            report.errors.append(f"group {group} has {plural(len(wrong))} with the gate on "
+                                 f"{', '.join(sorted({unit.gate for unit in wrong}))}, "
+                                 f"{array.gates[group]} expected")
     for net in leftover:
         report.say(f"group none: net {net}, {plural(len(by_net[net]))}")
         report.groups[net] = by_net[net]
@@ -738,7 +851,7 @@ def check(block, gds_path):
         report.say(f"worst centroid: {report.offsets[0].group}")
     sides = dummy_sides(lattice, cells)
     report.say("dummies " + ", ".join(f"{side} {sides[side][0]}/{sides[side][1]}" for side in SIDES))
-    rings_found = rings(layout, top)
+    rings_found = rings(layout, top, window)
     for ring in rings_found:
         x1, y1, x2, y2 = ring.box_um
         report.say(f"{ring.name} ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}) um "
@@ -759,7 +872,6 @@ def draw(report, png_path):
 
     from .placement import DUMMY_COLOUR, PALETTE
 
-    block = report.block
     names = list(report.groups)
     palette = {name: PALETTE[k % len(PALETTE)] for k, name in enumerate(names)}
     colour_of = {}
@@ -806,7 +918,7 @@ def draw(report, png_path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.tick_params(labelsize=8)
-    axes.set_title(f"{block.name}: unit grid extracted from {report.gds.name}", fontsize=10)
+    axes.set_title(f"{report.block.name}: unit grid extracted from {report.gds.name}", fontsize=10)
     figure.legend(handles=handles, loc="center left", bbox_to_anchor=(0.77, 0.5), fontsize=8, frameon=False)
     Path(png_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png_path, metadata={"Software": None})
@@ -851,21 +963,30 @@ def run_block(block, build, out=print):
     return report.passed
 
 
+def checkable(block):
+    return isinstance(block, UnitArray) or isinstance(getattr(block, "quad", None), UnitArray)
+
+
+def default_blocks():
+    return [name for name in BLOCKS if checkable(BLOCKS[name]())]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="check unit grids, dummies and guard rings in the GDS")
-    parser.add_argument("blocks", nargs="*", help="blocks to check (default: every unit array)")
+    parser.add_argument("blocks", nargs="*", help="blocks to check (default: every unit array and every "
+                        "block with a quad)")
     parser.add_argument("--build", default="build", help="build folder that holds gds/")
     args = parser.parse_args(argv)
 
-    names = args.blocks or [name for name in BLOCKS if isinstance(BLOCKS[name](), UnitArray)]
+    names = args.blocks or default_blocks()
     unknown = [name for name in names if name not in BLOCKS]
     if unknown:
         parser.error(f"unknown blocks: {', '.join(unknown)}")
     results = {}
     for name in names:
         block = BLOCKS[name]()
-        if not isinstance(block, UnitArray):
-            print(f"layoutcheck: {name} fail: not a unit array", flush=True)
+        if not checkable(block):
+            print(f"layoutcheck: {name} fail: neither a unit array nor a block with a quad", flush=True)
             results[name] = False
             continue
         results[name] = run_block(block, args.build, lambda text: print(text, flush=True))

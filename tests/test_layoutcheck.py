@@ -5,13 +5,15 @@ import dataclasses
 import klayout.db as kdb
 import pytest
 
-from spangen import centroid, layoutcheck, views
+from spangen import centroid, layoutcheck, tech, views
 from spangen.blocks import BLOCKS
 from spangen.layoutcheck import (LayoutError, Lattice, centroid_offsets, check, common_gate, count_errors,
                                  dummy_sides, find_lattice, findings, match_groups, read_layout, ring_closed,
-                                 tap_loops)
+                                 tap_loops, unit_gates)
 from spangen.placement import NAME_PROPERTY
-from spangen.primitives.guard_ring import TAP_GDS
+from spangen.primitives.comparator_pair import Comparator, pair_quad
+from spangen.primitives.guard_ring import BAND_UM, TAP_GDS
+from spangen.primitives.unit_array import BUS_UM, M1_PAD_UM, PAD_UM, VIA1_UM, UnitArray
 
 PAIRS = ("unit_pair_p", "unit_pair_n")
 BANKS = ("mirror_bank_n", "mirror_bank_p")
@@ -63,7 +65,7 @@ def edit_copy(source, target, cell, edit):
     return target
 
 
-def delete_units(source, target, block, cells):
+def delete_units(source, target, block, cells, cell=None):
     # Deliberate test fault, applied to a copy: delete every device of the given
     # units, found by the instance names the generator gives them
     names = {f"u{row}_{col}_{k}" for row, col in cells for k in range(block.n_stack)}
@@ -74,7 +76,7 @@ def delete_units(source, target, block, cells):
         for inst in doomed:
             inst.delete()
 
-    return edit_copy(source, target, block.name, edit)
+    return edit_copy(source, target, cell or block.name, edit)
 
 
 def delete_labels(source, target, cell, suffix):
@@ -192,6 +194,23 @@ def test_common_gate_tie():
     print(f"layoutcheck: tied gates give: {error.value}")
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unit_gates_from_the_source(reverse):
+    found = [chain("IN", ("tail", "a")), chain("rpl", ("b", "tail")), chain("rpl", ("tail", "b")),
+             chain("IN", ("x", "VSS")), chain("B", ("tail", "VSS")), chain("VSS", ("VSS", "VSS"))]
+    gates = unit_gates(found[::-1] if reverse else found, "tail", ["IN", "rpl", "spare"])
+    print(f"layoutcheck: unit gates {gates}")
+    assert gates == ["IN", "rpl"]
+
+
+def test_unit_gates_none_from_the_source():
+    found = [chain("IN", ("x", "VSS")), chain("B", ("tail", "VSS")), chain("B", ("a", "tail"))]
+    message = "no chain of devices starts at tail with its gate on IN or rpl; most chains from tail have"
+    with pytest.raises(LayoutError, match=f"{message} their gate on B") as error:
+        unit_gates(found, "tail", ["IN", "rpl"])
+    print(f"layoutcheck: no unit gate gives: {error.value}")
+
+
 EXPECTED = {"ref": ("ref_mid", 16), "out8": ("out8_mid", 8), "out1": ("out1_mid", 1)}
 
 
@@ -242,6 +261,17 @@ def test_chain_stops_at_gate_change():
     print(f"layoutcheck: chains {[(c.gate, c.ends, len(c.devices)) for c in found]}")
     assert sorted((c.gate, c.ends, len(c.devices)) for c in found) == [
         ("B", ("mid", "OUT"), 1), ("G", ("VDD", "mid"), 2)]
+
+
+def test_chain_keeps_named_nets_apart():
+    # Two units of one group whose source and drain are labelled but not ports
+    devices = [device("IN", ("tail", "a"), 0.0), device("IN", ("a", "tail"), 1.0)]
+    with pytest.raises(LayoutError, match="0 free ends") as error:
+        layoutcheck.chains(devices, "VSS", set())
+    print(f"layoutcheck: without the array's nets: {error.value}")
+    found = layoutcheck.chains(devices, "VSS", set(), {"tail", "a"})
+    print(f"layoutcheck: chains {[(c.gate, c.ends, len(c.devices)) for c in found]}")
+    assert sorted((c.gate, c.ends) for c in found) == [("IN", ("a", "tail")), ("IN", ("tail", "a"))]
 
 
 def test_chain_swapped_terminals():
@@ -304,6 +334,33 @@ def test_ext_garbled(line, message, tmp_path):
     ext = tmp_path / "cell.ext"
     ext.write_text(EXT_HEAD + line + "\n")
     with pytest.raises(LayoutError, match=message) as error:
+        layoutcheck.parse_ext(ext, 0.005)
+    print(f"layoutcheck: {error.value}")
+
+
+RESISTOR = ('device rsubckt sky130_fd_pr__res_xhigh_po_0p35 6042 4316 6043 4317 l=968 "VSS" '
+            '"a_6042_4316#" 0 0 "a_1_2#" 70 30240,1004 "VSS_2" 70 30240,1004')
+
+
+def test_ext_resistor(tmp_path):
+    ext = tmp_path / "cell.ext"
+    ext.write_text(EXT_HEAD + DEVICE + "\n" + RESISTOR + "\n")
+    extraction = layoutcheck.parse_ext(ext, 0.005)
+    print(f"layoutcheck: parsed {extraction.resistors}")
+    assert len(extraction.devices) == 1
+    assert [(r.model, r.ends) for r in extraction.resistors] == [
+        ("sky130_fd_pr__res_xhigh_po_0p35", ("a_1_2#", "VSS"))]
+
+
+@pytest.mark.parametrize("line", [
+    RESISTOR.rsplit(" ", 3)[0],
+    RESISTOR.replace("res_xhigh_po_0p35", "nfet_g5v0d10v5"),
+    RESISTOR.replace(' "a_1_2#"', " a_1_2#"),
+])
+def test_ext_resistor_garbled(line, tmp_path):
+    ext = tmp_path / "cell.ext"
+    ext.write_text(EXT_HEAD + line + "\n")
+    with pytest.raises(LayoutError, match="unparsed device line") as error:
         layoutcheck.parse_ext(ext, 0.005)
     print(f"layoutcheck: {error.value}")
 
@@ -534,3 +591,295 @@ def test_centroids_agree_with_group_map(name, bank_reports):
     lattice = report.lattice
     assert abs(lattice.pitch_x - block.pitch_x) <= tolerance
     assert abs(lattice.pitch_y - block.pitch_y) <= tolerance
+
+
+# comparator quad
+
+QUAD_SHIFT_UM = (40.0, 10.0)
+EXTRA_W_UM, EXTRA_L_UM = 2.0, 1.0
+QUAD_DUMMIES = 12
+
+# Devices beside the quad as (name, x left of the ring, y above the quad's origin): a
+# tail source, a device on the IN gate that starts at VSS and a dummy on VSS
+EXTRAS = (("xt", 10.0, 0.0), ("xi", 5.0, 3.0), ("xd", 5.0, 7.0))
+RESISTOR_SITE_UM = (8.0, 14.0)
+
+# The in unit at the top right moved to the top-left corner of rpl, whose unit takes
+# its place
+QUAD_MOVED_GRID = (("in", "rpl"), ("in", "rpl"))
+
+
+@dataclasses.dataclass
+class QuadHost:
+    """A small stand-in for the comparator's top cell: the quad, drawn without ports,
+    beside three nfets and a resistor that are not units."""
+
+    name: str = "comparator"
+    quad: UnitArray = dataclasses.field(default_factory=pair_quad)
+
+    def draw(self, script):
+        quad = self.quad
+        dx, dy = QUAD_SHIFT_UM
+        ring = quad.ring()
+        left = ring.outer[0] + dx
+        band = ring.x1 - BAND_UM / 2 + dx
+        sites = {name: (left - x, dy + y) for name, x, y in EXTRAS}
+
+        # Place the gencells first, so that the quad's edit of the top cell covers them
+        for name, (x, y) in sites.items():
+            script.device("n", name, x, y, EXTRA_W_UM, EXTRA_L_UM)
+        rx, ry = RESISTOR_SITE_UM
+        script.lines.append(f"place_device sky130::sky130_fd_pr__res_xhigh_po_0p35 xr {left - rx:.3f} "
+                            f"{dy + ry:.3f} w 0.35 l 5 guard 0")
+        with script.shifted(dx, dy):
+            quad.draw(script, ports=False)
+
+        script.comment("extra devices")
+        half_w = EXTRA_W_UM / 2
+        top = half_w + tech.GATE_STRIP_UM[1]
+        for name, (cx, cy) in sites.items():
+            x0 = cx - EXTRA_L_UM / 2 - tech.SD_CONTACT_OFFSET_UM
+            x1 = x0 + EXTRA_L_UM + 2 * tech.SD_CONTACT_OFFSET_UM
+            if name == "xd":
+                script.paint("metal1", x0 - tech.SD_CONTACT_HALF_WIDTH_UM, cy + half_w - 0.3, band, cy + top)
+                continue
+
+            # Tie the right column to the ring and take the left column or the gate to a bus
+            script.paint("metal1", x1, cy - 0.15, band, cy + 0.15)
+            gate_y = cy + half_w + sum(tech.GATE_STRIP_UM) / 2
+            if name == "xt":
+                net, (x, y) = "tail", (x0, cy)
+                script.label("xbias", "metal1", cx - 0.1, gate_y - 0.05, cx + 0.1, gate_y + 0.05)
+            else:
+                net, (x, y) = "IN", (cx, gate_y)
+                script.label("xo", "metal1", x0 - 0.05, cy - 0.05, x0 + 0.05, cy + 0.05)
+            bus_y = quad.bus_y(net) + dy
+            script.paint("metal1", x - M1_PAD_UM / 2, y - M1_PAD_UM / 2, x + M1_PAD_UM / 2, y + M1_PAD_UM / 2)
+            script.paint("via1", x - VIA1_UM / 2, y - VIA1_UM / 2, x + VIA1_UM / 2, y + VIA1_UM / 2)
+            script.paint("metal2", x - PAD_UM / 2, y - PAD_UM / 2, x + PAD_UM / 2, bus_y + BUS_UM / 2)
+            script.paint("metal2", x - PAD_UM / 2, bus_y - BUS_UM / 2, left, bus_y + BUS_UM / 2)
+
+        script.comment("ports")
+        x1, y1, _, y2 = quad.rail_bus()
+        box = (x1 + dx, y1 + dy, x1 + dx + 1.0, y2 + dy)
+        script.paint("metal3", *box)
+        script.port("VSS", "metal3", *box, 1)
+
+
+@pytest.fixture(scope="module")
+def quad_layouts(tmp_path_factory):
+    build = tmp_path_factory.mktemp("quad")
+    layouts = {}
+    for where, block in (("alone", pair_quad()), ("inside", QuadHost())):
+        print(f"layoutcheck: drawing {block.name} into {build}")
+        layouts[where] = (block, views.write_layout(block, build))
+    return layouts
+
+
+@pytest.fixture(scope="module")
+def quad_reports(quad_layouts):
+    reports = {}
+    for where, (block, gds) in quad_layouts.items():
+        print(f"layoutcheck: checking the quad {where}")
+        reports[where] = check(block, gds)
+    return reports
+
+
+def show(report):
+    print("\n".join(f"layoutcheck: {line}" for line in report.lines + report.errors + report.findings))
+
+
+@pytest.mark.parametrize("where", ["alone", "inside"])
+def test_clean_quad_passes(where, quad_reports):
+    report = quad_reports[where]
+    quad = report.array
+    show(report)
+    assert report.passed, report.findings + report.errors
+    devices = 16 if where == "alone" else 19
+    assert report.lines[0].startswith(f"{devices} devices, 16 grid units (12 dummies), unit gates IN, rpl, ")
+    assert set(report.groups) == {"in", "rpl"}
+    for group, members in report.groups.items():
+        assert len(members) == len(quad.group_map()[group])
+        assert {unit.drain for unit in members} == {quad.drains[group]}
+        assert {unit.gate for unit in members} == {quad.gates[group]}
+    assert sum(1 for unit in report.units if unit.dummy) == QUAD_DUMMIES == len(quad.dummies())
+    assert [offset.pitches for offset in report.offsets] == pytest.approx([0.0, 0.0])
+
+
+def test_quad_inside_leaves_the_rest_out(quad_reports):
+    report = quad_reports["inside"]
+    show(report)
+    assert report.lines[0].endswith(", 3 devices in 3 chains outside the grid")
+    assert "1 resistor outside the grid" in report.lines
+    assert sum(1 for line in report.lines if line.startswith("ring")) == 1
+
+
+@pytest.mark.parametrize("where", ["alone", "inside"])
+def test_quad_picture(where, quad_reports, tmp_path):
+    png = tmp_path / f"{where}.png"
+    layoutcheck.draw(quad_reports[where], png)
+    print(f"layoutcheck: picture {png}, {png.stat().st_size} bytes")
+    assert png.stat().st_size > 0
+
+
+def test_quad_unit_moved(tmp_path):
+    block = dataclasses.replace(pair_quad(), grid=QUAD_MOVED_GRID)
+    gds = views.write_layout(block, tmp_path)
+    report = check(block, gds)
+    show(report)
+    assert not report.errors
+    assert any(line.startswith("centroid off: in ") for line in report.findings), report.findings
+
+
+@pytest.mark.parametrize("where", ["alone", "inside"])
+def test_quad_dummy_deleted(where, quad_layouts, tmp_path):
+    block, gds = quad_layouts[where]
+    quad = getattr(block, "quad", block)
+    edited = delete_units(gds, tmp_path / gds.name, quad, [(0, 1)], block.name)
+    report = check(block, edited)
+    show(report)
+    assert report.findings == ["dummy row missing: bottom"]
+    assert not report.errors
+
+
+@pytest.mark.parametrize("where", ["alone", "inside"])
+@pytest.mark.parametrize("gap_um", [GAP_UM, GRID_UM])
+def test_quad_ring_opened(where, gap_um, quad_layouts, tmp_path):
+    block, gds = quad_layouts[where]
+    opened = tmp_path / gds.name
+    width = cut_bottom_gap(gds, opened, block.name, gap_um)
+    report = check(block, opened)
+    show(report)
+    assert width == pytest.approx(gap_um)
+    assert report.findings == ["guard ring open: ring0"]
+
+
+@pytest.mark.parametrize("where", ["alone", "inside"])
+def test_quad_unit_deleted(where, quad_layouts, tmp_path):
+    block, gds = quad_layouts[where]
+    quad = getattr(block, "quad", block)
+    edited = delete_units(gds, tmp_path / gds.name, quad, [quad.group_map()["in"][0]], block.name)
+    report = check(block, edited)
+    show(report)
+    assert report.errors == ["group in has 1 unit, 2 expected"]
+    assert not report.passed
+
+
+@pytest.mark.parametrize("where", ["alone", "inside"])
+def test_quad_map_has_fewer_units(where, quad_layouts):
+    block, gds = quad_layouts[where]
+    quad = dataclasses.replace(pair_quad(), grid=(("in", None), ("rpl", "in")))
+    expected = quad if where == "alone" else QuadHost(quad=quad)
+    report = check(expected, gds)
+    show(report)
+    assert report.errors == ["group rpl has 2 units, 1 expected"]
+    assert not report.passed
+
+
+def test_quad_gates_swapped(tmp_path):
+    block = dataclasses.replace(pair_quad(), gates={"in": "rpl", "rpl": "IN"})
+    gds = views.write_layout(block, tmp_path)
+    report = check(pair_quad(), gds)
+    show(report)
+    assert report.errors == ["group in has 2 units with the gate on rpl, IN expected",
+                             "group rpl has 2 units with the gate on IN, rpl expected"]
+
+
+def test_quad_without_ring(quad_layouts, tmp_path):
+    block, gds = quad_layouts["inside"]
+
+    def edit(layout, top):
+        top.flatten(True)
+        top.shapes(layout.find_layer(*TAP_GDS)).clear()
+
+    edited = edit_copy(gds, tmp_path / gds.name, block.name, edit)
+    with pytest.raises(LayoutError, match="no tap ring around the units") as error:
+        check(block, edited)
+    print(f"layoutcheck: a quad without its ring gives: {error.value}")
+
+
+def ring_shapes(layout, top, inner_um, band_um):
+    # A closed square band of tap diffusion whose hole is inner_um
+    x1, y1, x2, y2 = (round(value / DBU_UM) for value in inner_um)
+    band = round(band_um / DBU_UM)
+    tap = layout.layer(*TAP_GDS)
+    outer = kdb.Region(kdb.Box(x1 - band, y1 - band, x2 + band, y2 + band))
+    top.shapes(tap).insert(outer - kdb.Region(kdb.Box(x1, y1, x2, y2)))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_array_window_takes_the_inner_ring(reverse):
+    layout = kdb.Layout()
+    layout.dbu = DBU_UM
+    top = layout.create_cell("host")
+    rings = [((0.0, 0.0, 20.0, 10.0), 0.3), ((-5.0, -5.0, 25.0, 15.0), 0.3)]
+    for inner, band in rings[::-1] if reverse else rings:
+        ring_shapes(layout, top, inner, band)
+    unit = layoutcheck.Device("m", (0.0, 0.0), 1.0, 1.0, "IN", ("tail", "a"), "VSS", 0, (5.0, 5.0),
+                              (4.0, 4.0, 16.0, 6.0))
+    window = layoutcheck.array_window(layout, top, [unit])
+    print(f"layoutcheck: window {window}")
+    assert window == kdb.Box(-300, -300, 20300, 10300)
+
+    # Take a device outside the inner ring, which only the outer one holds
+    stray = dataclasses.replace(unit, box=(21.0, 4.0, 22.0, 6.0))
+    assert layoutcheck.array_window(layout, top, [unit, stray]) == kdb.Box(-5300, -5300, 25300, 15300)
+    outside = dataclasses.replace(unit, box=(26.0, 4.0, 27.0, 6.0))
+    with pytest.raises(LayoutError, match="no tap ring around the units") as error:
+        layoutcheck.array_window(layout, top, [unit, outside])
+    print(f"layoutcheck: a unit outside every ring gives: {error.value}")
+
+
+def test_quad_missing_gds(tmp_path):
+    with pytest.raises(LayoutError, match="no such GDS file") as error:
+        check(QuadHost(), tmp_path / "comparator.gds")
+    print(f"layoutcheck: missing GDS gives: {error.value}")
+
+
+@pytest.mark.parametrize("where", ["alone", "inside"])
+def test_quad_truncated_gds(where, quad_layouts, tmp_path):
+    block, gds = quad_layouts[where]
+    truncated = tmp_path / gds.name
+    data = gds.read_bytes()
+    truncated.write_bytes(data[:len(data) // 2])
+    with pytest.raises(LayoutError, match="not a readable GDS") as error:
+        check(block, truncated)
+    print(f"layoutcheck: truncated GDS gives: {error.value}")
+
+
+@pytest.mark.parametrize("where, other, cell", [("alone", "inside", "comparator_quad"),
+                                                ("inside", "alone", "comparator")])
+def test_quad_wrong_top_cell(where, other, cell, quad_layouts):
+    block, _ = quad_layouts[where]
+    _, gds = quad_layouts[other]
+    with pytest.raises(LayoutError, match=f"no top cell {cell} ") as error:
+        check(block, gds)
+    print(f"layoutcheck: wrong top cell gives: {error.value}")
+
+
+def test_default_blocks_take_the_comparator():
+    names = layoutcheck.default_blocks()
+    print(f"layoutcheck: default blocks {names}")
+    assert names == ["unit_pair_p", "unit_pair_n", "mirror_bank_p", "mirror_bank_n", "comparator"]
+    assert BLOCKS["comparator"]().quad == pair_quad()
+
+
+def test_command_fails_on_missing_comparator_gds(tmp_path, capsys):
+    code = layoutcheck.main(["--build", str(tmp_path), "comparator"])
+    out = capsys.readouterr().out
+    print(out)
+    assert code != 0
+    assert "no such GDS file" in out and "layoutcheck: comparator fail" in out
+
+
+def test_command_passes_comparator_quad(quad_layouts, capsys):
+    # The stand-in cell is named comparator, so the command reads it as the block's GDS
+    block, gds = quad_layouts["inside"]
+    assert isinstance(BLOCKS[block.name](), Comparator)
+    build = gds.parent.parent
+    code = layoutcheck.main(["--build", str(build), "comparator"])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0
+    assert "layoutcheck: comparator pass" in out
+    assert (build / "layoutcheck" / "comparator.png").stat().st_size > 0

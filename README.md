@@ -42,9 +42,11 @@ make test   # installs spangen and runs the tests
 schematic netlists (`build/xschem/`). `make layoutcheck` then reads every unit array
 back from its GDS through Magic's extraction and fails when a group's centroid lies
 more than one grid pitch from the array centre, a side lacks its dummy row or a guard
-ring is open. It draws what it found into `build/layoutcheck/`. `make signoff` and
-`make datasheets` reuse the views when they are newer than the generator, and `make
-views` always draws them again.
+ring is open. It also checks the input quad of the comparator in the comparator's own
+GDS. There the check is limited to the tap ring around the quad's units, so the other
+devices and rings of the cell are left to sign-off. It draws what it found into
+`build/layoutcheck/`. `make signoff` and `make datasheets` reuse the views when they
+are newer than the generator, and `make views` always draws them again.
 
 The CI job is `.ci/run`. It works with an empty HOME and has its own 60-minute
 time-out. It runs the tests, draws the views once, runs the layout check and both
