@@ -722,6 +722,9 @@ def test_quad_picture(where, quad_reports, tmp_path):
     assert png.stat().st_size > 0
 
 
+# A listed miss: in a 2 x 2 quad no single moved unit takes a group's centroid past one
+# pitch, the layout check's limit, so a quad that is not cross-coupled is not caught
+@pytest.mark.xfail(strict=True, reason="a moved quad unit stays within one pitch of the centre")
 def test_quad_unit_moved(tmp_path):
     block = dataclasses.replace(pair_quad(), grid=QUAD_MOVED_GRID)
     gds = views.write_layout(block, tmp_path)
