@@ -20,9 +20,9 @@ GENERATOR = "spangen.datasheet"
 SOURCES = ("rcx", "schematic")
 CACE_COLUMNS = 10
 
-# CACE data files hold SI values, so a percentage is a fraction. CACE passes a unit it
-# does not know, such as LSB, through unscaled.
-CACE_SCALE = {"%": 100.0, "LSB": 1.0}
+# CACE data files hold SI values, so a percentage is a fraction, and currents and times
+# are in A and s. CACE passes a unit it does not know, such as LSB, through unscaled.
+CACE_SCALE = {"%": 100.0, "LSB": 1.0, "nA": 1e9, "uA": 1e6, "us": 1e6}
 
 # CACE's summary rounds its figures to three decimals
 CACE_ROUNDING = 5e-4
@@ -34,9 +34,43 @@ STATISTICS = {
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# wrdata writes a time column before each vector, so three vectors take six columns
+SWEEP_COLUMNS = 6
+
+# A sweep half with fewer points is no curve, and one that ends further than this
+# fraction of the input span from where the sweep began was cut short.
+SWEEP_MIN_POINTS = 8
+SWEEP_CLOSURE = 0.01
+
 
 class DatasheetError(RuntimeError):
     """An input of the page is missing, garbled or disagrees with another."""
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """A rising and falling input sweep that a bench writes into its signoff run folder."""
+
+    bench: str
+    corner: str
+    temp: int
+    file: str
+    turn: float
+    image: str
+
+    @property
+    def where(self):
+        return f"{self.corner} temp={self.temp}"
+
+    def folder(self):
+        # signoff names a run folder after its point, with every other character as _
+        return re.sub(r"[^\w.+-]", "_", self.where)
+
+
+# The comparator bench feeds IN with 1 nA per volt of v(drive) and turns the sweep at 500 us
+SWEEPS = {
+    "comparator": Sweep("cmp", "tt", 27, "cmp_sweep.txt", 500e-6, "cmp_sweep.png"),
+}
 
 
 @dataclass
@@ -110,6 +144,7 @@ class Page:
     ports: list = field(default_factory=list)
     placement: dict = None
     layout_check: dict = None
+    sweep: dict = None
 
 
 def number(text, what):
@@ -299,6 +334,57 @@ def signoff_checks(report_path, block):
             raise DatasheetError(f"{report_path}: {len(items)} {check} items for {block}, not one")
         checks.append((check, items[0]["status"], items[0]["text"]))
     return report["version"], checks
+
+
+def read_sweep(path, turn):
+    """wrdata's file of v(drive), v(out) and v(in) as the rising and the falling sweep.
+
+    Each sweep is a list of (input current in nA, OUT in V), split at the time turn.
+    """
+    if not path.is_file():
+        raise DatasheetError(f"no sweep file at {path}; run make signoff first")
+    rising, falling = [], []
+    last = None
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        what = f"{path}:{line_number}"
+        if len(fields) != SWEEP_COLUMNS:
+            raise DatasheetError(f"{what}: {len(fields)} columns, not {SWEEP_COLUMNS} (a time column "
+                                 f"before each of v(drive), v(out) and v(in))")
+        values = [number(field, what) for field in fields]
+        time = values[0]
+        if values[2] != time or values[4] != time:
+            raise DatasheetError(f"{what}: the time columns differ: {fields[0]}, {fields[2]}, {fields[4]}")
+        if last is not None and time <= last:
+            raise DatasheetError(f"{what}: the time {fields[0]} does not follow {last:g}")
+        last = time
+        (rising if time < turn else falling).append((values[1], values[3]))
+
+    # Check that both halves are there and the sweep comes back to where it began
+    for name, points in (("rising", rising), ("falling", falling)):
+        if len(points) < SWEEP_MIN_POINTS:
+            raise DatasheetError(f"{path} is short: the {name} sweep has {len(points)} points, "
+                                 f"fewer than {SWEEP_MIN_POINTS}")
+    if rising[-1][0] <= rising[0][0] or falling[-1][0] >= falling[0][0]:
+        raise DatasheetError(f"{path}: the input current does not rise before {turn:g} s and fall after it")
+    drives = [drive for drive, _ in rising + falling]
+    span = max(drives) - min(drives)
+    start, end = rising[0][0], falling[-1][0]
+    if abs(end - start) > SWEEP_CLOSURE * span:
+        raise DatasheetError(f"{path} is short: the falling sweep ends at {fmt(end)} nA, not back at the "
+                             f"{fmt(start)} nA where the rising sweep began")
+    return rising, falling
+
+
+def sweep_netlists(values, rows, sweep):
+    """Netlists that signoff ran the sweep's bench on at the sweep's point."""
+    found = {netlist for row in rows if row.bench == sweep.bench
+             for _, where, _, netlist in values.get(row.name, []) if where == sweep.where}
+    if not found:
+        raise DatasheetError(f"signoff measured no row of bench {sweep.bench} at {sweep.where}")
+    return sorted(found)
 
 
 # CACE results
@@ -543,6 +629,10 @@ def render(page):
         out += ["", f"## {histogram['title']}", "", histogram["text"], "",
                 f"![{histogram['title']}]({histogram['image']})"]
 
+    if page.sweep:
+        out += ["", "## Input sweep", "", page.sweep["text"], "",
+                f"![Input sweep of {page.block}]({page.sweep['image']})"]
+
     if page.placement:
         out += ["", "## Placement", "", page.placement["caption"], "",
                 f"![Placement of {page.block}]({page.placement['image']})"]
@@ -601,6 +691,32 @@ def draw_histogram(path, row, series):
     axes.set_xlabel(f"{row.quantity} ({row.unit})")
     axes.set_ylabel("samples")
     axes.set_title(f"{row.name}: {row.samples} samples")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def sweep_text(sweep, rising, falling, source, netlists):
+    return (f"The plot shows OUT against the input current into IN at {sweep.corner}, {sweep.temp} C, for "
+            f"the rising sweep ({len(rising)} points before {sweep.turn * 1e6:g} us) and the falling sweep "
+            f"({len(falling)} points after it). Bench {sweep.bench} wrote the curve into `{source}` with "
+            f"wrdata in the signoff run named under Runs, on the {' and '.join(netlists)} netlist.")
+
+
+def draw_sweep(path, sweep, rising, falling):
+    # Import matplotlib here, so that pages without images need only the base install
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for label, points, style in (("rising", rising, "-"), ("falling", falling, "--")):
+        axes.plot([drive for drive, _ in points], [out for _, out in points], style, label=label)
+    axes.set_xlabel("input current into IN (nA)")
+    axes.set_ylabel("OUT (V)")
+    axes.set_title(f"bench {sweep.bench}: {sweep.corner}, {sweep.temp} C")
+    axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
@@ -680,6 +796,17 @@ def build_page(root, block, build="build", images=True):
             draw_histogram(root / "blocks" / block / image, row, series)
         page.histograms.append({"title": f"Mismatch of {row.name}", "image": image,
                                 "text": histogram_text(row, series)})
+
+    # Plot the input sweep that the block's bench wrote
+    sweep = SWEEPS.get(block)
+    if sweep:
+        path = signoff_dir / "spec" / sweep.bench / sweep.folder() / sweep.file
+        rising, falling = read_sweep(path, sweep.turn)
+        netlists = sweep_netlists(read_values(signoff_dir / "spec" / "values.csv"), rows, sweep)
+        if images:
+            draw_sweep(root / "blocks" / block / sweep.image, sweep, rising, falling)
+        page.sweep = {"image": sweep.image,
+                      "text": sweep_text(sweep, rising, falling, path.relative_to(root).as_posix(), netlists)}
 
     # Draw where a bank's units are placed
     if hasattr(block_object, "groups"):

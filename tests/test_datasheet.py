@@ -632,3 +632,164 @@ def test_layout_check_without_picture(case, placement, monkeypatch):
     monkeypatch.setattr(placement.layoutcheck, "draw", lambda report, png_path: None)
     with pytest.raises(DatasheetError, match="spangen.layoutcheck wrote no picture"):
         page_of(case, images=True, block=BANK)
+
+
+# input sweep
+
+SWEEP_FILE = SIGNOFF / "spec" / "pair_c" / "tt_temp_-40" / "c_sweep.txt"
+CASE_SWEEP = datasheet.Sweep("pair_c", "tt", -40, "c_sweep.txt", 11.5e-6, "c_sweep.png")
+
+
+@pytest.fixture
+def sweep(monkeypatch):
+    # Give the case pair a sweep as the comparator has one: 12 rising and 12 falling points
+    monkeypatch.setitem(datasheet.SWEEPS, BLOCK, CASE_SWEEP)
+    return CASE_SWEEP
+
+
+def sweep_lines(root):
+    return (root / SWEEP_FILE).read_text().splitlines()
+
+
+def write_sweep(root, lines):
+    (root / SWEEP_FILE).write_text("".join(f"{line}\n" for line in lines))
+
+
+def test_sweep_read(case):
+    rising, falling = datasheet.read_sweep(case / SWEEP_FILE, CASE_SWEEP.turn)
+    assert (len(rising), len(falling)) == (12, 12)
+    assert rising[0] == (-10.0, 0.0) and rising[-1] == (10.0, 3.3)
+    assert falling[0] == (10.0, 3.3) and falling[-1] == (-10.0, 0.0)
+
+
+def test_sweep_section(case, sweep):
+    page = page_of(case)
+    section = ("## Input sweep\n\nThe plot shows OUT against the input current into IN at tt, -40 C, for the "
+               "rising sweep (12 points before 11.5 us) and the falling sweep (12 points after it). Bench "
+               "pair_c wrote the curve into `results/signoff/cases/spec/pair_c/tt_temp_-40/c_sweep.txt` with "
+               "wrdata in the signoff run named under Runs, on the layout netlist.\n\n"
+               "![Input sweep of case_pair](c_sweep.png)\n")
+    assert section in page
+    assert page.index("## Mismatch of c_ratio_sigma") < page.index("## Input sweep") < page.index("## Physical checks")
+    print("datasheet: input sweep section on the case page")
+
+
+def test_sweep_drawn(case, sweep):
+    page_of(case, images=True)
+    image = case / "blocks" / BLOCK / "c_sweep.png"
+    print(f"datasheet: sweep plot {image}")
+    assert image.read_bytes()[:8] == PNG
+
+
+def test_no_sweep_without_entry(case):
+    assert "## Input sweep" not in page_of(case, images=True)
+    assert not (case / "blocks" / BLOCK / "c_sweep.png").exists()
+
+
+def test_sweep_missing(case, sweep):
+    (case / SWEEP_FILE).unlink()
+    for images in (False, True):
+        with pytest.raises(DatasheetError, match="no sweep file at .*tt_temp_-40/c_sweep.txt; run make signoff"):
+            page_of(case, images=images)
+
+
+@pytest.mark.parametrize("keep, message", [
+    # eight points a half, the fewest that make a curve
+    (lambda lines: lines[:1] + lines[5:13] + lines[17:], None),
+    (lambda lines: lines[:1] + lines[6:13] + lines[17:], "the rising sweep has 7 points, fewer than 8"),
+    (lambda lines: lines[:1] + lines[5:13] + lines[18:], "the falling sweep has 7 points, fewer than 8"),
+    (lambda lines: lines[:12], "the falling sweep has 0 points"),
+    (lambda lines: [], "the rising sweep has 0 points"),
+    # cut after eight falling points, at -2.727 nA
+    (lambda lines: lines[:20], "the falling sweep ends at -2.727 nA, not back at the -10 nA"),
+])
+def test_sweep_short(case, sweep, keep, message):
+    write_sweep(case, keep(sweep_lines(case)))
+    if message is None:
+        page_of(case)
+    else:
+        with pytest.raises(DatasheetError, match=f"c_sweep.txt is short: {message}"):
+            page_of(case)
+
+
+@pytest.mark.parametrize("end, fails", [("-9.81", False), ("-9.79", True)])
+def test_sweep_closure_at_limit(case, sweep, end, fails):
+    # The sweep spans 20 nA, so the falling end may lie 0.2 nA from the -10 nA start
+    lines = sweep_lines(case)
+    lines[-1] = lines[-1].replace("-1.00000000e+01", end)
+    write_sweep(case, lines)
+    if fails:
+        with pytest.raises(DatasheetError, match="the falling sweep ends at -9.79 nA, not back at the -10 nA"):
+            page_of(case)
+    else:
+        page_of(case)
+
+
+@pytest.mark.parametrize("edit_line, message", [
+    (lambda line: line.replace("3.30000000e+00", "failed"), "'failed' is not a number"),
+    (lambda line: line.replace("3.30000000e+00", "nan"), "'nan' is not a finite number"),
+    (lambda line: " ".join(line.split()[:2] + line.split()[3:4] + line.split()[5:]),
+     "4 columns, not 6 \\(a time column before each of v\\(drive\\), v\\(out\\) and v\\(in\\)\\)"),
+    (lambda line: " ".join(line.split()[:4] + ["1.00000001e-05"] + line.split()[5:]),
+     "the time columns differ: 1.00000000e-05, 1.00000000e-05, 1.00000001e-05"),
+])
+def test_sweep_garbled_line(case, sweep, edit_line, message):
+    # Garble the line at 10 us, on the rising sweep's high side
+    lines = sweep_lines(case)
+    lines[10] = edit_line(lines[10])
+    write_sweep(case, lines)
+    with pytest.raises(DatasheetError, match=f"c_sweep.txt:11: {message}"):
+        page_of(case)
+
+
+def test_sweep_time_goes_back(case, sweep):
+    lines = sweep_lines(case)
+    lines[3], lines[4] = lines[4], lines[3]
+    write_sweep(case, lines)
+    with pytest.raises(DatasheetError, match="c_sweep.txt:5: the time 3.00000000e-06 does not follow 4e-06"):
+        page_of(case)
+
+
+def test_sweep_in_wrong_direction(case, sweep):
+    # The input current negated, so it falls first and rises after the turn
+    lines = sweep_lines(case)
+    for k, line in enumerate(lines):
+        fields = line.split()
+        fields[1] = repr(-float(fields[1]))
+        lines[k] = " ".join(fields)
+    write_sweep(case, lines)
+    with pytest.raises(DatasheetError, match="the input current does not rise before 1.15e-05 s and fall after it"):
+        page_of(case)
+
+
+def test_sweep_without_signoff_row(case, sweep):
+    edit(case / SIGNOFF / "spec" / "values.csv", "c_ratio_mean,tt temp=-40,-0.045,%,layout\n", "")
+    with pytest.raises(DatasheetError, match="signoff measured no row of bench pair_c at tt temp=-40"):
+        page_of(case)
+
+
+def test_comparator_sweep_folder():
+    sweep = datasheet.SWEEPS["comparator"]
+    assert (sweep.bench, sweep.folder(), sweep.file) == ("cmp", "tt_temp_27", "cmp_sweep.txt")
+
+
+# CACE data files in SI units
+
+@pytest.mark.parametrize("unit, data, expected", [
+    ("nA", ["1.2e-08", "-3.5e-09"], [12.0, -3.5]),
+    ("us", ["1.25e-06", "9.0e-07"], [1.25, 0.9]),
+    ("uA", ["1.88e-06", "2.5e-06"], [1.88, 2.5]),
+])
+def test_cace_samples_scaled(tmp_path, unit, data, expected):
+    row = Row("r", None, "b.x", "", unit, maximum=1.0, statistic="3sigma", samples=2)
+    for k, value in enumerate(data):
+        folder = tmp_path / "parameters" / "r" / "run_0" / f"run_{k}"
+        folder.mkdir(parents=True)
+        (folder / "b_0.data").write_text(f"{value} {value} 0\n")
+    assert datasheet.cace_samples(tmp_path, row) == pytest.approx(expected)
+
+
+def test_cace_samples_unknown_unit(tmp_path):
+    row = Row("r", None, "b.x", "", "mV", maximum=1.0, statistic="3sigma", samples=2)
+    with pytest.raises(DatasheetError, match="no scale from CACE's data files to 'mV'"):
+        datasheet.cace_samples(tmp_path, row)

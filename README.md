@@ -95,6 +95,13 @@ the block as signoff and CACE measured it, with its margin, and says plainly whe
 two runners differ by more than the row's margin. Its last table names the command and
 commit of each run. The pages are generated files, so do not edit them.
 
+The comparator's page also plots OUT against the input current for the rising and the
+falling sweep at tt, 27 C. The plot is drawn from `cmp_sweep.txt`, which bench cmp
+writes with wrdata into its signoff run folder
+(`build/signoff/primitives/spec/cmp/tt_temp_27/`), and the page names that file. A
+missing or garbled file, or one that stops before the sweep has come back to its start,
+fails the page.
+
 The full CACE runs repeat what signoff has just simulated, so they are not part of CI.
 Run `make datasheets` before a release and whenever a block's figures move, and
 commit the pages. CI runs two cheaper checks instead:
@@ -108,11 +115,12 @@ A sign-off run repeats its figures exactly for a fixed netlist and seed, so a pa
 fails `make pagecheck` only when the blocks, their benches or the tools have changed
 since the page was written.
 
-The CACE testbench (`cace/pair_p.sch` and the like) is an xschem wrapper that
-includes the same bench deck that signoff runs and sets the corner, temperature, VDD
-and I_ref that CACE enumerates. Magic's rcx extraction in CACE leaves the well node
-with capacitors only, which makes the DC solve singular, so the wrapper adds a 1e15 ohm
-shunt to every node (`.option rshunt`), which draws 1 fA per volt a node. Its effect
-shows on each page as the difference between CACE (rcx) and signoff on the nominal
-ratio row. CACE 2.13 stopped responding here when a post-processing script printed,
-so `cace/mismatch.py` prints nothing.
+The CACE testbench (`cace/pair_p.sch` and the like) is an xschem wrapper that includes
+the same bench deck that signoff runs and sets the corner, temperature, VDD and I_ref
+that CACE enumerates. CACE scales the SI values of its data files into the unit that a
+spec names, so a wrapper writes A and s where the bench prints nA and us. Magic's rcx
+extraction in CACE leaves the well node with capacitors only, which makes the DC solve
+singular, so the wrapper adds a 1e15 ohm shunt to every node (`.option rshunt`), which
+draws 1 fA per volt a node. Its effect shows on each page as the difference between CACE
+(rcx) and signoff on the nominal ratio row. CACE 2.13 stopped responding here when a
+post-processing script printed, so `cace/mismatch.py` prints nothing.
