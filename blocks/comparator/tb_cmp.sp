@@ -11,8 +11,10 @@ Cin in 0 1p
 Gin 0 in drive 0 1n
 Vdrive drive 0 dc -100 pwl(0 -100 20u -100 50u -40 450u 40 480u 100 500u 100 530u 40 930u -40 960u -100 980u -100)
 
-* opens the hysteresis loop for the noise analysis only
-Vforce force 0 3.3
+* opens the hysteresis loop for the noise analysis only. OUTB is held low, so the
+* nfet switch is off, because the kit gives a fully-on nfet_g5v0d10v5 negative
+* thermal noise.
+Vforce force 0 0
 Rforce outb force 1e12
 
 .option klu
@@ -140,11 +142,11 @@ foreach v $step_in_max $held_in_max $fs_in_high
   end
 end
 
-* input-referred noise at the rising trip, the hysteresis loop held open by Rforce;
-* ngspice has no noise analysis with KLU
+* input-referred noise at the falling trip, where OUTB is low, with the hysteresis
+* loop held open by Rforce; ngspice has no noise analysis with KLU
 option sparse
 alter rforce = 1
-alter @vdrive[dc] = $i_rise_mid
+alter @vdrive[dc] = $i_fall_mid
 alter @vdrive[acmag] = 1
 ac dec 1 100 100
 let transfer = abs(v(xdut.b))

@@ -119,7 +119,7 @@ A sign-off run repeats its figures exactly for a fixed netlist and seed, so a pa
 fails `make pagecheck` only when the blocks, their benches or the tools have changed
 since the page was written.
 
-The CACE testbench (`cace/pair_p.sch` and the like) is an xschem wrapper that includes
+The CACE testbench (`blocks/unit_pair_p/cace/pair_p.sch` and the like) is an xschem wrapper that includes
 the same bench deck that signoff runs and sets the corner, temperature, VDD and I_ref
 that CACE enumerates. CACE scales the SI values of its data files into the unit that a
 spec names, so a wrapper writes A and s where the bench prints nA and us. Magic's rcx
