@@ -20,6 +20,22 @@ proc place_device {type name cx cy args} {
 }
 """
 
+# Places a gencell turned by 90 degrees, centred like place_device
+TURNED_PROC = """\
+proc place_turned {type name cx cy args} {
+    box 0 0 0 0
+    magic::gencell $type $name {*}$args
+    select cell $name
+    rotate 90
+    set bb [select bbox]
+    set grid [cif scale out]
+    set dx [expr {round($cx / $grid) - ([lindex $bb 0] + [lindex $bb 2]) / 2}]
+    set dy [expr {round($cy / $grid) - ([lindex $bb 1] + [lindex $bb 3]) / 2}]
+    move ${dx}i ${dy}i
+    select clear
+}
+"""
+
 
 def um(value):
     return f"{tech.snap(value):.3f}um"
@@ -53,6 +69,14 @@ class Script:
             f"place_device sky130::{tech.device_name(polarity)} {name} {tech.snap(cx + self.dx):.3f} "
             f"{tech.snap(cy + self.dy):.3f} w {w:g} l {l:g} nf 1 m 1 guard 0 full_metal 1 polycov {polycov:g} "
             f"viagate {polycov:g}")
+
+    def resistor(self, name, cx, cy, l, model="res_xhigh_po_0p35"):
+        """A kit poly resistor of one leg along x, its contact heads at the left and right."""
+        if TURNED_PROC not in self.lines:
+            self.lines.insert(self.lines.index(PLACE_PROC) + 1, TURNED_PROC)
+        self.lines.append(
+            f"place_turned sky130::sky130_fd_pr__{model} {name} {tech.snap(cx + self.dx):.3f} "
+            f"{tech.snap(cy + self.dy):.3f} l {l:g} nx 1 snake 0 guard 0 m 1")
 
     def edit_top(self):
         self.lines += ["select clear", "edit"]

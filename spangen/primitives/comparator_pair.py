@@ -142,5 +142,10 @@ class Comparator:
     def schematic(self, generator):
         return xschem.schematic(self.columns(), "n", self.ports, generator)
 
+    def draw(self, script):
+        # Import here, so the netlist view loads without the layout module
+        from .comparator_layout import draw
+        draw(self, script)
+
     def symbol(self, generator):
         return xschem.symbol(self.ports, ["VDD", "VSS"], generator)

@@ -1,0 +1,334 @@
+"""Comparator layout tests"""
+
+import dataclasses
+import math
+from collections import Counter
+
+import pytest
+
+from spangen import tech, xschem
+from spangen.blocks import BLOCKS
+from spangen.magic import Script
+from spangen.primitives.comparator_layout import PROBED, Divider, Layout
+from spangen.primitives.comparator_pair import Part
+from spangen.primitives.unit_array import M3_PAD_UM, TRACK_PITCH_UM
+
+# The kit's latch-up distance from any diffusion to a tap of its own well
+LATCH_UP_UM = 15.0
+DIFF_END_UM = 2 * tech.SD_CONTACT_OFFSET_UM
+TAPS = {"n": "mvpsubdiff", "p": "mvnsubdiff"}
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+
+# Kit spacing of metal3 (m3.2), which the via pads of neighbouring risers keep
+M3_SPACING_UM = 0.3
+
+
+class Recorder(Script):
+    """A Magic script that also keeps its gencells, painted boxes, labels and ports in top-cell um."""
+
+    def __init__(self, cell):
+        super().__init__(cell)
+        self.placed = []
+        self.resistors = []
+        self.boxes = []
+        self.labels = []
+        self.ports = []
+
+    def shift(self, x1, y1, x2, y2):
+        return (min(x1, x2) + self.dx, min(y1, y2) + self.dy, max(x1, x2) + self.dx, max(y1, y2) + self.dy)
+
+    def device(self, polarity, name, cx, cy, w, l, polycov=100):
+        super().device(polarity, name, cx, cy, w, l, polycov)
+        self.placed.append((name, polarity, cx + self.dx, cy + self.dy, w, l))
+
+    def resistor(self, name, cx, cy, l, model="res_xhigh_po_0p35"):
+        super().resistor(name, cx, cy, l, model)
+        self.resistors.append((name, cx + self.dx, cy + self.dy, l, model))
+
+    def paint(self, layer, x1, y1, x2, y2):
+        super().paint(layer, x1, y1, x2, y2)
+        self.boxes.append((layer, *self.shift(x1, y1, x2, y2)))
+
+    def label(self, name, layer, x1, y1, x2, y2):
+        super().label(name, layer, x1, y1, x2, y2)
+        self.labels.append((name, layer, self.shift(x1, y1, x2, y2)))
+
+    def port(self, name, layer, x1, y1, x2, y2, index):
+        super().port(name, layer, x1, y1, x2, y2, index)
+        self.ports.append((name, layer, index, self.shift(x1, y1, x2, y2)))
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    block = BLOCKS["comparator"]()
+    script = Recorder(block.name)
+    block.draw(script)
+    print(f"comparator_layout: {len(script.placed)} MOS gencells, {len(script.resistors)} resistors, "
+          f"{len(script.boxes)} boxes, {len(script.lines)} Tcl lines")
+    return block, script, Layout(block)
+
+
+def distance(point, box):
+    """Distance from a point to a box, zero inside it."""
+    x, y = point
+    x1, y1, x2, y2 = box
+    return math.hypot(max(x1 - x, 0.0, x - x2), max(y1 - y, 0.0, y - y2))
+
+
+def diffusion(placed):
+    _, _, cx, cy, w, l = placed
+    return (cx - l / 2 - DIFF_END_UM, cy - w / 2, cx + l / 2 + DIFF_END_UM, cy + w / 2)
+
+
+def farthest_from(box, taps, step=0.25):
+    """Largest distance from a point of box to its nearest tap box."""
+    x1, y1, x2, y2 = box
+    nx, ny = max(1, math.ceil((x2 - x1) / step)), max(1, math.ceil((y2 - y1) / step))
+    worst = 0.0
+    for i in range(nx + 1):
+        for j in range(ny + 1):
+            point = (x1 + (x2 - x1) * i / nx, y1 + (y2 - y1) * j / ny)
+            worst = max(worst, min(distance(point, tap) for tap in taps))
+    return worst
+
+
+def covered(box, boxes):
+    x1, y1, x2, y2 = box
+    return any(a <= x1 + 1e-9 and b <= y1 + 1e-9 and c >= x2 - 1e-9 and d >= y2 - 1e-9 for a, b, c, d in boxes)
+
+
+# gencells
+
+def test_one_gencell_for_every_device(drawn):
+    block, script, _ = drawn
+    devices = {device.name: device for device in block.devices()}
+
+    # Name quad units as the netlist does, which prefixes the gencell name with M
+    placed = Counter(name if name.startswith("M") else f"M{name}" for name, *_ in script.placed)
+    print(f"comparator_layout: {sum(placed.values())} MOS gencells for {len(devices)} devices")
+    assert placed == Counter(device.name for device in block.devices())
+    for name, polarity, _, _, w, l in script.placed:
+        device = devices[name if name.startswith("M") else f"M{name}"]
+        assert (w, l) == (device.w, device.l), name
+        assert polarity == (device.polarity or block.quad.polarity), name
+
+
+def test_one_gencell_for_every_resistor(drawn):
+    block, script, _ = drawn
+    resistors = block.resistors()
+    print(f"comparator_layout: resistor gencells {[name for name, *_ in script.resistors]}")
+    assert [name for name, *_ in script.resistors] == [r.name for r in resistors]
+    assert [(l, model) for *_, l, model in script.resistors] == [(r.l, r.model) for r in resistors]
+    assert sum(line.startswith("place_turned ") for line in script.lines) == len(resistors)
+    assert sum(line.startswith("proc place_turned ") for line in script.text().splitlines()) == 1
+
+
+def test_divider_legs_alike_and_in_series(drawn):
+    block, script, layout = drawn
+    resistors = block.resistors()
+    xs = {round(cx, 6) for _, cx, _, _, _ in script.resistors}
+    steps = {round(b[2] - a[2], 6) for a, b in zip(script.resistors, script.resistors[1:])}
+    print(f"comparator_layout: divider legs at x {xs}, pitch {steps}")
+    assert len(xs) == 1 and len(steps) == 1 and steps.pop() > 0
+
+    # Join each leg to the next at alternate ends on the schematic's node
+    joints = layout.divider.joints()
+    assert len(joints) == len(resistors) - 1
+    for leg, end, net in joints:
+        assert net == resistors[leg].minus == resistors[leg + 1].plus
+        assert end == (1 if leg % 2 == 0 else -1)
+    risers = {riser.net: riser for riser in layout.divider.risers()}
+    assert set(risers) == {resistors[0].plus, "rep"}
+    assert risers[resistors[0].plus].x < layout.divider.cx
+    assert layout.divider.free_end() == -joints[-1][1]
+    assert layout.divider.nets == ["VDD", "rep", "VSS"]
+
+
+# ports and labels
+
+def test_ports_in_order_once(drawn):
+    block, script, _ = drawn
+    print(f"comparator_layout: ports {[(name, index) for name, _, index, _ in script.ports]}")
+    assert [(name, index) for name, _, index, _ in script.ports] == [
+        (net, index) for index, net in enumerate(block.ports, start=1)]
+    assert sum(line.startswith("port make") for line in script.lines) == len(block.ports)
+
+    # Keep every port on top-cell metal of its own layer
+    for name, layer, _, box in script.ports:
+        assert layer in METALS, name
+        assert covered(box, [b[1:] for b in script.boxes if b[0] == layer]), f"{name} is off its metal"
+
+
+def test_probed_nets_labelled_once(drawn):
+    _, script, _ = drawn
+    labels = Counter(name for name, _, _ in script.labels)
+    print(f"comparator_layout: labels {dict(labels)}")
+    for net in PROBED:
+        assert labels[net] == 1, f"{net} is labelled {labels[net]} times"
+    for name, layer, box in script.labels:
+        assert layer in METALS, name
+        assert covered(box, [b[1:] for b in script.boxes if b[0] == layer]), f"label {name} is off its metal"
+
+
+# quad
+
+def test_quad_drawn_intact(drawn):
+    block, script, layout = drawn
+    alone = Recorder(block.quad.name)
+    block.quad.draw(alone, ports=False)
+    expected = {name: (cx + layout.quad_dx, cy + layout.quad_dy) for name, _, cx, cy, _, _ in alone.placed}
+    found = {name: (cx, cy) for name, _, cx, cy, _, _ in script.placed if name in expected}
+    print(f"comparator_layout: quad moved by ({layout.quad_dx:.3f}, {layout.quad_dy:.3f}) um, "
+          f"{len(found)} of {len(expected)} units found")
+    assert found.keys() == expected.keys()
+    for name, (x, y) in expected.items():
+        assert found[name] == pytest.approx((x, y), abs=1e-9), name
+
+
+def test_quad_keeps_its_common_centroid(drawn):
+    block, script, _ = drawn
+    quad = block.quad
+    centres = {name: (cx, cy) for name, _, cx, cy, _, _ in script.placed if name.startswith("u")}
+    units = [centres[f"u{row}_{col}_0"] for row in range(quad.full_rows) for col in range(quad.full_cols)]
+    middle = (sum(x for x, _ in units) / len(units), sum(y for _, y in units) / len(units))
+    for group, cells in quad.group_map().items():
+        points = [centres[f"u{row}_{col}_0"] for row, col in cells]
+        centroid = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+        print(f"comparator_layout: quad group {group} centroid {centroid} against {middle}")
+        assert centroid == pytest.approx(middle, abs=1e-6)
+
+
+# rows
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_clamps_side_by_side_alike(drawn, polarity):
+    _, _, layout = drawn
+    prefix = polarity.upper()
+    groups = {f"{prefix}{kind}": [] for kind in "CRB"}
+    for row in layout.rows():
+        for index, slot in enumerate(row.slots):
+            for group, members in groups.items():
+                if slot.device.name.startswith(f"M{group}_"):
+                    members.append((row.title, index, slot))
+    rows = {title for members in groups.values() for title, _, _ in members}
+    indices = sorted(index for members in groups.values() for _, index, _ in members)
+    print(f"comparator_layout: {polarity} clamps and stack in {rows} at {indices}")
+    assert len(rows) == 1
+    assert indices == list(range(indices[0], indices[0] + len(indices)))
+
+    # Give every device the same size, centre line and source side
+    slots = [slot for members in groups.values() for _, _, slot in members]
+    assert len({(slot.device.w, slot.device.l, slot.cy) for slot in slots}) == 1
+    assert all(slot.source_x < slot.drain_x for slot in slots)
+    centroids = {group: sum(slot.cx for _, _, slot in members) / len(members) for group, members in groups.items()}
+    print(f"comparator_layout: {polarity} centroids {centroids}")
+    assert max(centroids.values()) - min(centroids.values()) < 1e-6
+
+
+def test_risers_apart(drawn):
+    _, _, layout = drawn
+    for row in layout.rows():
+        xs = sorted(riser.x for riser in row.risers())
+        closest = min(b - a for a, b in zip(xs, xs[1:]))
+        print(f"comparator_layout: {row.title} has {len(xs)} risers, closest {closest:.3f} um apart")
+        assert closest >= M3_PAD_UM + M3_SPACING_UM - 1e-9
+        assert not set(round(x, 6) for x in xs) & set(round(x, 6) for x in layout.spine_x.values())
+
+
+def test_tracks_apart(drawn):
+    _, _, layout = drawn
+    tracks = layout.tracks()
+    bands = Counter((band, net) for band, net, *_ in tracks)
+    assert max(bands.values()) == 1
+    ys = sorted(y for _, _, y, _, _ in tracks)
+    closest = min(b - a for a, b in zip(ys, ys[1:]))
+    print(f"comparator_layout: {len(tracks)} tracks, closest {closest:.3f} um apart")
+    assert closest >= TRACK_PITCH_UM - 1e-9
+    assert len(set(layout.spine_x.values())) == len(layout.spine_x)
+
+
+# wells and taps
+
+def test_distance_helper():
+    tap = (0.0, 0.0, 1.0, 1.0)
+    assert distance((16.0, 0.5), tap) == pytest.approx(15.0)
+    assert distance((0.5, 0.5), tap) == 0.0
+    assert farthest_from((16.0, 0.0, 16.005, 1.0), [tap]) > LATCH_UP_UM
+
+
+def test_latch_up_distance(drawn):
+    _, script, _ = drawn
+    wells = [box[1:] for box in script.boxes if box[0] == "nwell"]
+    worst = {}
+    for placed in script.placed:
+        name, polarity = placed[:2]
+        taps = [box[1:] for box in script.boxes if box[0] == TAPS[polarity]]
+        box = diffusion(placed)
+        worst[name] = farthest_from(box, taps)
+
+        # Keep pfets inside the nwell and nfets out of it
+        assert covered(box, wells) == (polarity == "p"), name
+    name = max(worst, key=worst.get)
+    print(f"comparator_layout: farthest diffusion from its tap is {name}, {worst[name]:.3f} um")
+    assert worst[name] < LATCH_UP_UM
+
+
+def test_rail_tracks_tied_to_their_rings(drawn):
+    _, script, layout = drawn
+    vias = [box[1:] for box in script.boxes if box[0] == "via1"]
+    for region in (layout.nfet, layout.pfet):
+        x = region.ring.x2 + tech.snap(0.29 / 2)
+        for row in region.rows:
+            y = row.track_y[region.rail]
+            assert any(a < x < c and b < y < d for a, b, c, d in vias), f"{row.title}: {region.rail} untied"
+    print(f"comparator_layout: rail tracks tied in {len(layout.rows())} rows")
+
+
+# bad inputs
+
+def test_part_missing_from_the_rows_fails():
+    block = BLOCKS["comparator"]()
+    spare = ("spare", (Part("X", "n", "a", "b", "VSS", 1.0, 0.5),))
+    extra = dataclasses.replace(block, sections=block.sections + (spare,))
+    with pytest.raises(ValueError, match=r"missing \['MX'\], unknown \[\]") as error:
+        Layout(extra)
+    print(f"comparator_layout: an extra part gives: {error.value}")
+
+
+def test_row_without_its_part_fails():
+    block = BLOCKS["comparator"]()
+    fewer = dataclasses.replace(block, sections=block.sections[:-1])
+    with pytest.raises(ValueError, match=r"missing \[\], unknown \['MHN1'") as error:
+        Layout(fewer)
+    print(f"comparator_layout: a dropped section gives: {error.value}")
+
+
+def test_unequal_divider_legs_fail():
+    resistors = BLOCKS["comparator"]().resistors()
+    resistors[3] = resistors[3]._replace(l=resistors[3].l + tech.GRID_UM)
+    with pytest.raises(ValueError, match="divider legs differ in length") as error:
+        Divider(resistors, 0.0)
+    print(f"comparator_layout: a longer leg gives: {error.value}")
+
+
+@pytest.mark.parametrize("tap, message", [("div_7", r"found \[\]"), (None, r"found \['mid', 'rep'\]")])
+def test_divider_needs_one_named_tap(tap, message):
+    resistors = BLOCKS["comparator"]().resistors()
+    if tap is None:
+        resistors[2] = resistors[2]._replace(minus="mid")
+        resistors[3] = resistors[3]._replace(plus="mid")
+    else:
+        resistors[6] = resistors[6]._replace(minus=tap)
+        resistors[7] = resistors[7]._replace(plus=tap)
+    with pytest.raises(ValueError, match=message) as error:
+        Divider(resistors, 0.0)
+    print(f"comparator_layout: divider gives: {error.value}")
+
+
+def test_resistor_model_in_the_script():
+    script = Script("probe")
+    script.resistor("R0", 1.0, 2.0, 43.75)
+    line = script.lines[-1]
+    print(f"comparator_layout: {line}")
+    assert line.startswith("place_turned sky130::sky130_fd_pr__res_xhigh_po_0p35 R0 1.000 2.000 l 43.75 ")
+    assert xschem.Resistor("R0", "a", "b", "VSS", 43.75).model == "res_xhigh_po_0p35"
