@@ -244,7 +244,17 @@ def test_tracks_apart(drawn):
     closest = min(b - a for a, b in zip(ys, ys[1:]))
     print(f"comparator_layout: {len(tracks)} tracks, closest {closest:.3f} um apart")
     assert closest >= TRACK_PITCH_UM - 1e-9
-    assert len(set(layout.spine_x.values())) == len(layout.spine_x)
+
+    # Let spines share a column only where their spans leave a gap
+    for net, x in layout.spine_x.items():
+        low, high = layout.spine_span(net)
+        for other, other_x in layout.spine_x.items():
+            if other != net and other_x == x:
+                other_low, other_high = layout.spine_span(other)
+                gap = max(other_low - high, low - other_high)
+                assert gap >= M3_PAD_UM + M3_SPACING_UM, f"spines {net} and {other} at x {x}"
+    columns = Counter(layout.spine_x.values())
+    print(f"comparator_layout: {len(layout.spine_x)} spines in {len(columns)} columns")
 
 
 # wells and taps

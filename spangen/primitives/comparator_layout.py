@@ -18,6 +18,7 @@ QUAD_GAP_UM = 1.5
 NWELL_GAP_UM = 1.0
 REGION_GAP_UM = 2.0
 SPINE_GAP_UM = 1.5
+SPINE_END_GAP_UM = 1.0
 LABEL_UM = 1.0
 
 # The kit's xhrpoly gencell draws the body 0.16 um shorter than L, because Magic
@@ -367,8 +368,22 @@ class Layout:
         others = [net for net in self.spine_nets if net not in sense]
         for k, net in enumerate(sense):
             self.spine_x[net] = tech.snap(left - M3_PAD_UM / 2 - k * TRACK_PITCH_UM)
-        for k, net in enumerate(others):
-            self.spine_x[net] = tech.snap(right + M3_PAD_UM / 2 + k * TRACK_PITCH_UM)
+        for k, nets in enumerate(self.spine_columns(others)):
+            for net in nets:
+                self.spine_x[net] = tech.snap(right + M3_PAD_UM / 2 + k * TRACK_PITCH_UM)
+
+    def spine_columns(self, nets):
+        """Nets sharing each spine column, taken lowest first, where their spans leave a gap."""
+        columns = []
+        for net in sorted(nets, key=lambda net: self.spine_span(net)):
+            low = self.spine_span(net)[0]
+            for column in columns:
+                if self.spine_span(column[-1])[1] + SPINE_END_GAP_UM < low:
+                    column.append(net)
+                    break
+            else:
+                columns.append([net])
+        return columns
 
     def quad_ring(self):
         ring = self.block.quad.ring()
