@@ -52,7 +52,8 @@ def interleaved(prefix, count):
 # devices. Every device on IN sits at the left end of its row, beside the spine of IN.
 NFET_ROWS = (
     ("hysteresis sink", "above", ("MHN1", "MHN2")),
-    ("nfet clamps and bias", "above", ("MHNS",) + interleaved("N", 2) + ("MT", "MB0", "MBN", "MSL", "MSTN",
+    ("nfet clamps and bias", "above", ("MHNS",) + interleaved("N", 2) + ("MT_0", "MT_1", "MT_2", "MT_3", "MB0", "MBN",
+                                                                           "MSL_0", "MSL_1", "MSTN",
                                                                            "MI1N", "MI2N")),
 )
 PFET_ROWS = (

@@ -58,13 +58,13 @@ SECTIONS = (
         Part("B0", "n", "IBIAS", "IBIAS", "VSS", 8.0, 4.0),
         Part("BN", "n", "pbias", "IBIAS", "VSS", 8.0, 4.0),
         Part("BP", "p", "pbias", "pbias", "VDD", 8.0, 4.0),
-        Part("T", "n", TAIL, "IBIAS", "VSS", 16.0, 4.0),
+        Part("T", "n", TAIL, "IBIAS", "VSS", 16.0, 4.0, 4),
     )),
     ("load and second stage", (
-        Part("L1", "p", "a", "a", "VDD", 2.0, 20.0),
-        Part("L2", "p", "b", "a", "VDD", 2.0, 20.0),
+        Part("L1", "p", "a", "a", "VDD", 2.0, 10.0),
+        Part("L2", "p", "b", "a", "VDD", 2.0, 10.0),
         Part("S", "p", "c", "b", "VDD", 2.0, 1.0),
-        Part("SL", "n", "c", "IBIAS", "VSS", 8.0, 4.0),
+        Part("SL", "n", "c", "IBIAS", "VSS", 8.0, 2.0, 2),
     )),
     ("output inverters", (
         Part("I1N", "n", "OUT", "c", "VSS", 1.0, 0.5),
