@@ -57,6 +57,7 @@ class Sweep:
     file: str
     turn: float
     image: str
+    clamp: bool = False
 
     @property
     def where(self):
@@ -69,8 +70,11 @@ class Sweep:
 
 # The comparator bench feeds IN with 1 nA per volt of v(drive) and turns the sweep at 500 us
 SWEEPS = {
-    "comparator": Sweep("cmp", "tt", 27, "cmp_sweep.txt", 500e-6, "cmp_sweep.png"),
+    "comparator": Sweep("cmp", "tt", 27, "cmp_sweep.txt", 500e-6, "cmp_sweep.png", clamp=True),
 }
+
+# Figures of the full-scale step that the comparator bench prints in the sweep's run
+CLAMP_FIGURES = ("fs_in_low_v", "fs_in_high_v", "fs_supply_ua", "i_q_ua")
 
 
 @dataclass
@@ -378,6 +382,31 @@ def read_sweep(path, turn):
     return rising, falling
 
 
+def run_figures(log, names):
+    """Figures printed once each as 'name = value' in a run log."""
+    if not log.is_file():
+        raise DatasheetError(f"no run log at {log}; run make signoff first")
+    text = log.read_text(errors="replace")
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise DatasheetError(f"{log}: {len(values)} values of {name}, not one")
+        found[name] = number(values[0], f"{log}: {name}")
+    return found
+
+
+def clamp_text(figures, sweep):
+    """What one clamp carries at the full-scale imbalance of a stage-1 summing node."""
+    drawn = figures["fs_supply_ua"] - figures["i_q_ua"]
+    return (f"At {sweep.corner}, {sweep.temp} C the bench draws 25 uA out of IN, the imbalance of a "
+            f"stage-1 summing node at full scale. The nfet clamp then supplies it from VDD, which "
+            f"raises the supply current from {fmt(figures['i_q_ua'])} uA to "
+            f"{fmt(figures['fs_supply_ua'])} uA ({fmt(drawn)} uA more), and IN sits at "
+            f"{fmt(figures['fs_in_low_v'])} V. With 25 uA fed into IN the pfet clamp sinks it to VSS "
+            f"and IN sits at {fmt(figures['fs_in_high_v'])} V.")
+
+
 def sweep_netlists(values, rows, sweep):
     """Netlists that signoff ran the sweep's bench on at the sweep's point."""
     found = {netlist for row in rows if row.bench == sweep.bench
@@ -632,6 +661,8 @@ def render(page):
     if page.sweep:
         out += ["", "## Input sweep", "", page.sweep["text"], "",
                 f"![Input sweep of {page.block}]({page.sweep['image']})"]
+        if page.sweep.get("clamp"):
+            out += ["", "## Full-scale clamp current", "", page.sweep["clamp"]]
 
     if page.placement:
         out += ["", "## Placement", "", page.placement["caption"], "",
@@ -807,6 +838,9 @@ def build_page(root, block, build="build", images=True):
             draw_sweep(root / "blocks" / block / sweep.image, sweep, rising, falling)
         page.sweep = {"image": sweep.image,
                       "text": sweep_text(sweep, rising, falling, path.relative_to(root).as_posix(), netlists)}
+        if sweep.clamp:
+            figures = run_figures(path.parent / "run.log", CLAMP_FIGURES)
+            page.sweep["clamp"] = clamp_text(figures, sweep)
 
     # Draw where a bank's units are placed
     if hasattr(block_object, "groups"):

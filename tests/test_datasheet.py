@@ -1,5 +1,6 @@
 """Datasheet page tests"""
 
+import dataclasses
 import math
 import os
 import shutil
@@ -793,3 +794,49 @@ def test_cace_samples_unknown_unit(tmp_path):
     row = Row("r", None, "b.x", "", "mV", maximum=1.0, statistic="3sigma", samples=2)
     with pytest.raises(DatasheetError, match="no scale from CACE's data files to 'mV'"):
         datasheet.cace_samples(tmp_path, row)
+
+
+# full-scale clamp current, read from the run log beside the sweep
+
+CLAMP_LOG = SIGNOFF / "spec" / "pair_c" / "tt_temp_-40" / "run.log"
+CLAMP_LINES = ["fs_in_low_v = 1.29158", "fs_in_high_v = 1.78164", "fs_supply_ua = 27.8009",
+               "i_q_ua = 2.85399"]
+
+
+@pytest.fixture
+def clamp(monkeypatch, case):
+    monkeypatch.setitem(datasheet.SWEEPS, BLOCK, dataclasses.replace(CASE_SWEEP, clamp=True))
+    (case / CLAMP_LOG).write_text("some ngspice output\n" + "\n".join(CLAMP_LINES) + "\n")
+    return case / CLAMP_LOG
+
+
+def test_clamp_section(case, clamp):
+    page = page_of(case)
+    section = ("## Full-scale clamp current\n\nAt tt, -40 C the bench draws 25 uA out of IN, the imbalance "
+               "of a stage-1 summing node at full scale. The nfet clamp then supplies it from VDD, which "
+               "raises the supply current from 2.854 uA to 27.8 uA (24.95 uA more), and IN sits at 1.292 V. "
+               "With 25 uA fed into IN the pfet clamp sinks it to VSS and IN sits at 1.782 V.\n")
+    assert section in page
+    assert page.index("## Input sweep") < page.index("## Full-scale clamp current")
+
+
+def test_no_clamp_section_without_entry(case, sweep):
+    assert "## Full-scale clamp current" not in page_of(case)
+
+
+def test_clamp_log_missing(case, clamp):
+    clamp.unlink()
+    with pytest.raises(DatasheetError, match="no run log at .*tt_temp_-40/run.log"):
+        page_of(case)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (CLAMP_LINES[1:], "0 values of fs_in_low_v, not one"),
+    (CLAMP_LINES + CLAMP_LINES[:1], "2 values of fs_in_low_v, not one"),
+    (["fs_in_low_v = 1.2x9"] + CLAMP_LINES[1:], "fs_in_low_v: '1.2x9' is not a number"),
+    (CLAMP_LINES[:3] + ["i_q_ua = nan"], "i_q_ua: 'nan' is not a finite number"),
+])
+def test_clamp_log_garbled(case, clamp, lines, message):
+    clamp.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        page_of(case)
