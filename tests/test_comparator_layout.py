@@ -9,9 +9,11 @@ import pytest
 from spangen import tech, xschem
 from spangen.blocks import BLOCKS
 from spangen.magic import Script
-from spangen.primitives.comparator_layout import PROBED, Divider, Layout
+from spangen.primitives.comparator_layout import (LEFT_NETS, PROBED, SHIELDED, SPINE_END_GAP_UM, STAGE_BUSES,
+                                                  SUPPLIES, SWINGING, Divider, Layout, Row, channel_order)
 from spangen.primitives.comparator_pair import Part
-from spangen.primitives.unit_array import M3_PAD_UM, TRACK_PITCH_UM
+from spangen.primitives.guard_ring import GuardRing
+from spangen.primitives.unit_array import M3_PAD_UM, PAD_UM, TRACK_PITCH_UM
 
 # The kit's latch-up distance from any diffusion to a tap of its own well
 LATCH_UP_UM = 15.0
@@ -21,6 +23,9 @@ METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 
 # Kit spacing of metal3 (m3.2), which the via pads of neighbouring risers keep
 M3_SPACING_UM = 0.3
+
+# Bias nets, which no net that swings as OUT switches may run beside
+BIAS_NETS = ("vgn", "vgp", "rep", "IBIAS", "pbias", "tail")
 
 
 class Recorder(Script):
@@ -286,12 +291,210 @@ def test_latch_up_distance(drawn):
 def test_rail_tracks_tied_to_their_rings(drawn):
     _, script, layout = drawn
     vias = [box[1:] for box in script.boxes if box[0] == "via1"]
-    for region in (layout.nfet, layout.pfet):
+    for region in layout.regions():
         x = region.ring.x2 + tech.snap(0.29 / 2)
         for row in region.rows:
             y = row.track_y[region.rail]
             assert any(a < x < c and b < y < d for a, b, c, d in vias), f"{row.title}: {region.rail} untied"
     print(f"comparator_layout: rail tracks tied in {len(layout.rows())} rows")
+
+
+def test_quad_ring_tied_to_the_second_stage_ring(drawn):
+    _, script, layout = drawn
+    y, x1, x2 = layout.quad_tie()
+    quad, stage = layout.quad_ring(), layout.stage_nfet.ring
+    print(f"comparator_layout: quad ring tied at y {y:.3f} from x {x1:.3f} to {x2:.3f}")
+    assert x1 == pytest.approx(quad.x2 + tech.snap(0.29 / 2))
+    assert x2 == pytest.approx(stage.x1 - tech.snap(0.29 / 2))
+    assert max(quad.y1, stage.y1) < y < min(quad.y2, stage.y2)
+    vias = [box[1:] for box in script.boxes if box[0] == "via1"]
+    for x in (x1, x2):
+        assert any(a < x < c and b < y < d for a, b, c, d in vias), f"no via at x {x:.3f}"
+    assert covered((x1, y - 0.1, x2, y + 0.1), [box[1:] for box in script.boxes if box[0] == "metal2"])
+
+    # Keep the link's pads off the tap strips of both rings
+    strips = [row.strips for row in layout.stage_nfet.rows]
+    assert all(abs(y - strip) > PAD_UM for pair in strips for strip in pair)
+
+
+def moved_stage_ring(low, high):
+    """A layout whose second-stage nfet ring spans y from low to high."""
+    layout = Layout(BLOCKS["comparator"]())
+    ring = layout.stage_nfet.ring
+    layout.stage_nfet = dataclasses.replace(layout.stage_nfet, ring=GuardRing("n", ring.x1, low, ring.x2, high))
+    return layout
+
+
+def test_quad_tie_needs_a_shared_side():
+    top = Layout(BLOCKS["comparator"]()).quad_ring().y2
+    for overlap in (-10.0, 2 * PAD_UM - 0.01):
+        layout = moved_stage_ring(top - overlap, top - overlap + 10.0)
+        with pytest.raises(ValueError, match="share no side") as error:
+            layout.quad_tie()
+        print(f"comparator_layout: rings sharing {overlap:.2f} um give: {error.value}")
+    y, _, _ = moved_stage_ring(top - 2 * PAD_UM - 0.01, top + 10.0).quad_tie()
+    assert top - 2 * PAD_UM - 0.01 < y < top
+
+
+@pytest.mark.parametrize("half, fails", [(PAD_UM - 0.01, True), (PAD_UM + 0.01, False)])
+def test_quad_tie_clear_of_strips(half, fails):
+    block = BLOCKS["comparator"]()
+    layout = Layout(block)
+    quad = block.quad
+    strip = layout.quad_dy + quad.origin(quad.full_rows - 2, 0)[1] + quad.pitch_y / 2
+    layout = moved_stage_ring(strip - 2 * half, strip + 2 * half)
+    if fails:
+        with pytest.raises(ValueError, match="no gap between strips") as error:
+            layout.quad_tie()
+        print(f"comparator_layout: gaps of {2 * half:.2f} um beside a strip give: {error.value}")
+    else:
+        y, _, _ = layout.quad_tie()
+        print(f"comparator_layout: gaps of {2 * half:.2f} um beside a strip give a link at y {y:.3f}")
+        assert abs(y - strip) == pytest.approx(half, abs=tech.GRID_UM)
+
+
+# second stage
+
+def test_second_stage_beside_the_quad(drawn):
+    _, _, layout = drawn
+    quad = layout.quad_ring().outer
+    buses = layout.bands["quad buses"]
+    for region in (layout.stage_nfet, layout.stage_pfet):
+        x1, y1, x2, y2 = region.outer()
+        print(f"comparator_layout: second-stage {region.polarity} region at ({x1:.3f}, {y1:.3f}, {x2:.3f}, {y2:.3f})")
+        assert x1 > quad[2]
+        assert y2 < min(buses[net] for net in STAGE_BUSES)
+    assert layout.stage_nfet.outer()[3] < layout.stage_pfet.outer()[1]
+    assert layout.nfet.outer()[3] < layout.stage_nfet.outer()[1]
+    assert layout.stage_pfet.outer()[3] < layout.pfet.outer()[1]
+    names = {slot.device.name for row in layout.stage_pfet.rows + layout.stage_nfet.rows for slot in row.slots}
+    assert names == {"ML1", "ML2", "MS", "MI1P", "MI2P", "MSL_0", "MSL_1", "MI1N", "MI2N"}
+
+
+def test_drain_buses_run_on_to_the_second_stage(drawn):
+    _, _, layout = drawn
+    quad_right = layout.quad_ring().outer[2]
+    tracks = {(band, net): (y, x1, x2) for band, net, y, x1, x2 in layout.tracks()}
+    row, = layout.stage_pfet.rows
+    for net in STAGE_BUSES:
+        y, x1, x2 = tracks[(row.title, net)]
+        xs = [riser.x for riser in row.risers() if riser.net == net]
+        print(f"comparator_layout: {net} runs on from the quad at y {y:.3f} to x {x2:.3f}, risers {xs}")
+        assert net not in layout.spine_x
+        assert net not in row.nets
+        assert y == pytest.approx(layout.bands["quad buses"][net])
+        assert x1 < quad_right < min(xs)
+        assert x2 == pytest.approx(max(xs) + PAD_UM / 2)
+        assert all(net not in nets for band, nets in layout.bands.items() if band != "quad buses")
+
+
+def test_joined_net_needs_a_bus():
+    block = BLOCKS["comparator"]()
+    devices = {device.name: (device, part.polarity) for part in block.parts() for device in part.devices()}
+    row = Row("loads", "below", ("ML1", "ML2"), "VDD", joined=("a", "b")).place(devices, 0.0, 0.0)
+    assert row.nets == ["VDD"]
+    with pytest.raises(ValueError, match="no bus for joined net b") as error:
+        row.join({"a": 10.0})
+    print(f"comparator_layout: a joined net without its bus gives: {error.value}")
+
+
+# coupling onto the bias nets
+
+def beside_bias(pairs):
+    return [(a, b) for a, b in pairs if {a, b} & set(BIAS_NETS) and {a, b} & set(SWINGING)]
+
+
+def test_swinging_tracks_apart_from_bias_tracks(drawn):
+    _, _, layout = drawn
+    for row in layout.rows():
+        print(f"comparator_layout: {row.title} channel {row.nets}")
+        assert not beside_bias(zip(row.nets, row.nets[1:])), row.title
+
+
+def test_swinging_spines_apart_from_bias_spines(drawn):
+    _, _, layout = drawn
+    close = []
+    for net, x in layout.spine_x.items():
+        low, high = layout.spine_span(net)
+        for other, other_x in layout.spine_x.items():
+            other_low, other_high = layout.spine_span(other)
+            if abs(other_x - x) == pytest.approx(TRACK_PITCH_UM) and low < other_high and other_low < high:
+                close.append((net, other))
+    print(f"comparator_layout: {len(close)} pairs of spines side by side")
+    assert close
+    assert not beside_bias(close)
+
+    # Keep OUTB between the supply spines
+    outb = layout.spine_x["OUTB"]
+    assert sorted([layout.spine_x["VSS"], layout.spine_x["VDD"]]) == pytest.approx([outb - TRACK_PITCH_UM,
+                                                                                    outb + TRACK_PITCH_UM])
+
+
+@pytest.mark.parametrize("rail, nets, expected", [
+    ("VSS", ["hn", "OUTB", "IN", "VDD", "vgn", "rpl", "rep"], ["IN", "rpl", "VSS", "hn", "OUTB", "VDD", "vgn", "rep"]),
+    ("VDD", ["hp", "OUTB", "IN", "VSS", "vgp", "rpl"], ["IN", "rpl", "VDD", "hp", "OUTB", "VSS", "vgp"]),
+    ("VSS", ["VSS", "IBIAS", "c", "OUT", "OUTB"], ["IBIAS", "VSS", "c", "OUT", "OUTB"]),
+    ("VDD", ["VDD", "pbias", "hp_m", "hp", "vgn"], ["pbias", "hp_m", "vgn", "VDD", "hp"]),
+    ("VDD", ["VDD", "c", "OUT", "OUTB"], ["VDD", "c", "OUT", "OUTB"]),
+    ("VSS", ["VSS", "IBIAS", "hn_m"], ["IBIAS", "hn_m", "VSS"]),
+])
+def test_channel_order(rail, nets, expected):
+    found = channel_order(rail, nets)
+    print(f"comparator_layout: rail {rail}, {nets} ordered {found}")
+    assert found == expected
+    assert sorted(found) == sorted(set(nets) | {rail})
+    for a, b in zip(found, found[1:]):
+        assert not ({a, b} & set(BIAS_NETS) and {a, b} & set(SWINGING)), (a, b)
+
+
+# spines
+
+def test_spine_sides(drawn):
+    _, _, layout = drawn
+    left = min(region.outer()[0] for region in layout.regions())
+    right = max(region.outer()[2] for region in layout.regions())
+    print(f"comparator_layout: spines {layout.spine_x}")
+    for net in LEFT_NETS:
+        assert layout.spine_x[net] < left, net
+    assert [layout.spine_x[net] for net in LEFT_NETS] == sorted((layout.spine_x[net] for net in LEFT_NETS),
+                                                                reverse=True)
+    others = sorted(x for net, x in layout.spine_x.items() if net not in LEFT_NETS)
+    assert min(others) > right
+
+    # Put the swinging nets inside the supply spines and the bias nets outside them
+    inner = [x for net, x in layout.spine_x.items() if net in SWINGING and net not in SHIELDED]
+    outer = [x for net, x in layout.spine_x.items() if net not in LEFT_NETS + SWINGING + SUPPLIES]
+    shields = [layout.spine_x[net] for net in SHIELDED]
+    assert shields == pytest.approx([shields[0] + k * TRACK_PITCH_UM for k in range(len(shields))])
+    assert max(inner) < min(shields) and max(shields) < min(outer)
+
+
+class Spans(Layout):
+    """A layout with made-up spine spans, to test the column sharing alone."""
+
+    def __init__(self, spans):
+        self.spans = spans
+
+    def spine_span(self, net):
+        return self.spans[net]
+
+
+@pytest.mark.parametrize("gap, columns", [(SPINE_END_GAP_UM + 0.01, [["x", "y"]]),
+                                          (SPINE_END_GAP_UM - 0.01, [["x"], ["y"]])])
+def test_spine_columns_need_their_gap(gap, columns):
+    for order in (("x", "y"), ("y", "x")):
+        layout = Spans({"x": (0.0, 10.0), "y": (10.0 + gap, 20.0)})
+        found = layout.spine_columns(list(order))
+        print(f"comparator_layout: spans {gap:.2f} um apart, {order} give columns {found}")
+        assert found == columns
+
+
+def test_spine_columns_share_where_spans_are_clear():
+    layout = Spans({"low": (0.0, 50.0), "long": (0.0, 100.0), "c": (60.0, 70.0), "mid": (40.0, 65.0),
+                    "high": (80.0, 90.0)})
+    found = layout.spine_columns(["high", "c", "mid", "long", "low"])
+    print(f"comparator_layout: columns {found}")
+    assert found == [["low", "c", "high"], ["long"], ["mid"]]
 
 
 # bad inputs

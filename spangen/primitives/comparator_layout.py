@@ -53,18 +53,43 @@ def interleaved(prefix, count):
 NFET_ROWS = (
     ("hysteresis sink", "above", ("MHN1", "MHN2")),
     ("nfet clamps and bias", "above", ("MHNS",) + interleaved("N", 2) + ("MT_0", "MT_1", "MT_2", "MT_3", "MB0", "MBN",
-                                                                           "MSL_0", "MSL_1", "MSTN",
-                                                                           "MI1N", "MI2N")),
+                                                                           "MSTN")),
 )
 PFET_ROWS = (
-    ("pfet clamps and inverters", "below", ("MHPS",) + interleaved("P", 6) + ("MBP", "MS", "MI1P", "MI2P")),
-    ("loads", "above", ("ML1", "ML2", "MSTP")),
-    ("hysteresis source", "above", ("MHP1", "MHP2")),
+    ("pfet clamps and bias", "below", ("MHPS",) + interleaved("P", 6) + ("MBP",)),
+    ("hysteresis and stack sources", "above", ("MHP1", "MHP2", "MSTP")),
+)
+
+# The second stage sits right of the quad in rings of its own, the pfets just under
+# the ends of the quad's drain buses and the nfets below them, with the two channels
+# facing each other, to keep a, b and c short
+STAGE_NFET_ROWS = (
+    ("second-stage sink and inverters", "above", ("MSL_0", "MSL_1", "MI1N", "MI2N")),
+)
+STAGE_PFET_ROWS = (
+    ("loads and second stage", "below", ("ML1", "ML2", "MS", "MI1P", "MI2P")),
 )
 
 # The summing and replica nodes take the first track of every channel and spines on
 # the left, next to the clamps and the quad's gate buses, to keep their wiring short
 SENSE_NETS = ("IN", "rpl")
+
+# Spines on the left, the sense nets nearest the regions
+LEFT_NETS = SENSE_NETS + ("tail",)
+
+# Drain buses of the quad that run on to the second stage instead of to a spine
+STAGE_BUSES = ("a", "b")
+
+# Nets that swing as OUT switches run between supply tracks and spines, away from
+# the bias nets. A few fF from OUTB onto the clamp gates vgn and vgp, or from OUTB
+# and hn onto IBIAS, turned OUT back right after it switched in the slow sweeps of
+# bench cmp, which hid the hysteresis.
+SWINGING = ("OUTB", "OUT", "c", "hp", "hn")
+SUPPLIES = ("VDD", "VSS")
+
+# Right spine columns from the regions outwards: the swinging nets, OUTB between the
+# VSS and VDD spines, then the bias nets
+SHIELDED = ("VSS", "OUTB", "VDD")
 
 
 @dataclass
@@ -113,7 +138,8 @@ class Row:
 
     side names where the gate contacts are taken and where the channel of metal2
     tracks lies, above or below the devices. Every terminal rises in metal3 to its
-    net's track.
+    net's track. Nets in joined get no channel track, because their risers go on to
+    a bus outside the row, whose y is set with join().
     """
 
     title: str
@@ -129,6 +155,7 @@ class Row:
     top: float = 0.0
     right: float = 0.0
     groups: list = field(default_factory=list)
+    joined: tuple = ()
 
     @property
     def sign(self):
@@ -138,8 +165,7 @@ class Row:
         self.slots = [Slot(*devices[name]) for name in self.names]
         terminals = [net for slot in self.slots
                      for net in (slot.device.source, slot.device.gate, slot.device.drain)]
-        sense = [net for net in SENSE_NETS if net in terminals]
-        self.nets = list(dict.fromkeys([*sense, self.rail, *terminals]))
+        self.nets = channel_order(self.rail, [net for net in dict.fromkeys(terminals) if net not in self.joined])
         self.bottom = bottom
         half = max(slot.half_height for slot in self.slots)
         n = len(self.nets)
@@ -182,6 +208,13 @@ class Row:
             last_diff = slot.drain_x + tech.SD_CONTACT_OFFSET_UM
         self.right = last_diff + M3_PAD_UM
         return self
+
+    def join(self, buses):
+        """Take the y of each joined net from buses."""
+        for net in self.joined:
+            if net not in buses:
+                raise ValueError(f"row {self.title}: no bus for joined net {net}")
+            self.track_y[net] = buses[net]
 
     def gate_y(self, slot):
         return slot.cy + self.sign * (slot.device.w / 2 + sum(tech.GATE_LINE_UM) / 2)
@@ -230,16 +263,16 @@ class Region:
         return (x1 - e, y1 - e, x2 + e, y2 + e)
 
 
-def build_region(polarity, specs, devices, bottom):
-    """Rows stacked from the ring's inner bottom edge, inside one guard ring."""
+def build_region(polarity, specs, devices, bottom, left=0.0, joined=()):
+    """Rows stacked from the ring's inner bottom edge, inside one guard ring whose inner left edge is left."""
     rail = "VDD" if polarity == "p" else "VSS"
     rows, y = [], bottom + ROW_INSET_Y_UM
     for title, side, names in specs:
-        row = Row(title, side, names, rail).place(devices, ROW_INSET_X_UM, y)
+        row = Row(title, side, names, rail, joined=joined).place(devices, left + ROW_INSET_X_UM, y)
         rows.append(row)
         y = row.top
     right = max(row.right for row in rows) + ROW_INSET_X_UM
-    ring = GuardRing(polarity, 0.0, bottom, tech.snap(right), tech.snap(y + ROW_INSET_Y_UM))
+    ring = GuardRing(polarity, left, bottom, tech.snap(right), tech.snap(y + ROW_INSET_Y_UM))
     return Region(polarity, rows, ring)
 
 
@@ -336,7 +369,8 @@ class Layout:
         for part in block.parts():
             for device in part.devices():
                 devices[device.name] = (device, part.polarity)
-        placed = [name for specs in (NFET_ROWS, PFET_ROWS) for _, _, names in specs for name in names]
+        specs = (NFET_ROWS, STAGE_NFET_ROWS, STAGE_PFET_ROWS, PFET_ROWS)
+        placed = [name for rows in specs for _, _, names in rows for name in names]
         if sorted(placed) != sorted(devices):
             missing = sorted(set(devices) - set(placed))
             extra = sorted(set(placed) - set(devices))
@@ -344,13 +378,25 @@ class Layout:
         if len(placed) != len(set(placed)):
             raise ValueError("a comparator device is placed twice")
 
-        # Stack the nfet rows, the quad, the pfet rows and the divider
+        # Stack the nfet rows, the quad, the pfet rows and the divider, with the second stage beside the quad
         self.nfet = build_region("n", NFET_ROWS, devices, BAND_UM)
         quad = block.quad
         self.quad_dx = -quad.ring().x1
-        self.quad_dy = self.nfet.outer()[3] + QUAD_GAP_UM - quad.rail_bus()[1]
+        bottom = self.nfet.outer()[3] + QUAD_GAP_UM + BAND_UM
+        self.stage_nfet, self.stage_pfet = self.build_stage(devices, bottom)
+        lowest = min(quad.bus_y(net) for net in STAGE_BUSES) - BUS_UM / 2
+        self.quad_dy = max(self.nfet.outer()[3] + QUAD_GAP_UM - quad.rail_bus()[1],
+                           self.stage_pfet.outer()[3] + CHANNEL_GAP_UM - lowest)
+
+        # Raise the second stage until its pfets sit just under the drain buses
+        raised = self.quad_dy + lowest - CHANNEL_GAP_UM - self.stage_pfet.outer()[3]
+        self.stage_nfet, self.stage_pfet = self.build_stage(devices, tech.snap(bottom + raised))
+        buses = {net: self.quad_dy + quad.bus_y(net) for net in STAGE_BUSES}
+        for row in self.stage_pfet.rows:
+            row.join(buses)
         quad_top = self.quad_dy + max(quad.bus_y(net) for net in quad.buses()) + BUS_UM / 2
-        self.pfet = build_region("p", PFET_ROWS, devices, quad_top + NWELL_GAP_UM + NWELL_ENCLOSURE_UM + BAND_UM)
+        well = max(quad_top + NWELL_GAP_UM, self.stage_pfet.outer()[3] + REGION_GAP_UM)
+        self.pfet = build_region("p", PFET_ROWS, devices, well + NWELL_ENCLOSURE_UM + BAND_UM)
         self.divider = Divider(block.resistors(), self.pfet.outer()[3] + REGION_GAP_UM + BAND_UM)
 
         # Give every net that leaves its band a metal3 spine beside the regions
@@ -361,17 +407,37 @@ class Layout:
                 used.setdefault(net, []).append(band)
         order = list(dict.fromkeys(net for nets in self.bands.values() for net in nets))
         self.spine_nets = [net for net in order if len(used.get(net, [])) > 1 or net in block.ports]
-        boxes = [self.nfet.outer(), self.quad_ring().outer, self.pfet.outer(), self.divider.ring.outer]
+        boxes = [region.outer() for region in self.regions()] + [self.quad_ring().outer, self.divider.ring.outer]
         left = min(box[0] for box in boxes) - SPINE_GAP_UM
         right = max(box[2] for box in boxes) + SPINE_GAP_UM
         self.spine_x = {}
-        sense = [net for net in SENSE_NETS if net in self.spine_nets]
-        others = [net for net in self.spine_nets if net not in sense]
-        for k, net in enumerate(sense):
+        on_left = [net for net in LEFT_NETS if net in self.spine_nets]
+        on_right = [net for net in self.spine_nets if net not in on_left]
+        swinging = [net for net in on_right if net in SWINGING and net not in SHIELDED]
+        shielded = [[net] for net in SHIELDED if net in on_right]
+        quiet = [net for net in on_right if net not in swinging and net not in SHIELDED]
+        for k, net in enumerate(on_left):
             self.spine_x[net] = tech.snap(left - M3_PAD_UM / 2 - k * TRACK_PITCH_UM)
-        for k, nets in enumerate(self.spine_columns(others)):
+        columns = self.spine_columns(swinging) + shielded + self.spine_columns(quiet)
+        for k, nets in enumerate(columns):
             for net in nets:
                 self.spine_x[net] = tech.snap(right + M3_PAD_UM / 2 + k * TRACK_PITCH_UM)
+
+    def build_stage(self, devices, bottom):
+        """The second-stage nfet region from bottom and the pfet region above it, right of the quad.
+
+        The nfet region is aligned to the right end of the pfet region, where the
+        spines of c and OUT are.
+        """
+        quad_right = self.quad_dx + self.block.quad.ring().outer[2]
+        trial = build_region("n", STAGE_NFET_ROWS, devices, bottom)
+        width = trial.ring.x2 - trial.ring.x1
+        pfet_left = tech.snap(quad_right + REGION_GAP_UM + NWELL_ENCLOSURE_UM + BAND_UM)
+        pfet_bottom = trial.outer()[3] + REGION_GAP_UM + NWELL_ENCLOSURE_UM + BAND_UM
+        pfet = build_region("p", STAGE_PFET_ROWS, devices, pfet_bottom, pfet_left, joined=STAGE_BUSES)
+        nfet_left = tech.snap(max(quad_right + QUAD_GAP_UM + BAND_UM, pfet.ring.x2 - width))
+        nfet = build_region("n", STAGE_NFET_ROWS, devices, bottom, nfet_left)
+        return nfet, pfet
 
     def spine_columns(self, nets):
         """Nets sharing each spine column, taken lowest first, where their spans leave a gap."""
@@ -391,31 +457,37 @@ class Layout:
         return GuardRing(ring.polarity, ring.x1 + self.quad_dx, ring.y1 + self.quad_dy, ring.x2 + self.quad_dx,
                          ring.y2 + self.quad_dy)
 
+    def regions(self):
+        return [self.nfet, self.stage_nfet, self.stage_pfet, self.pfet]
+
     def rows(self):
-        return self.nfet.rows + self.pfet.rows
+        return [row for region in self.regions() for row in region.rows]
 
     def collect_bands(self):
-        """Nets and track y of each horizontal band: row channels, quad buses, quad rail, divider."""
+        """Nets and track y of each horizontal band: row channels, quad buses, divider."""
         bands = {}
         for row in self.rows():
-            bands[row.title] = dict(row.track_y)
+            bands[row.title] = {net: row.track_y[net] for net in row.nets}
         quad = self.block.quad
         bands["quad buses"] = {net: self.quad_dy + quad.bus_y(net) for net in quad.buses()}
-        ring = self.quad_ring()
-        bands["quad rail"] = {quad.rail: tech.snap((ring.y1 + ring.y2) / 2)}
         bands["divider"] = dict(self.divider.track_y)
         return bands
 
     def tracks(self):
-        """(band, net, y, x1, x2) of every metal2 track outside the quad."""
+        """(band, net, y, x1, x2) of every metal2 track outside the quad.
+
+        A joined net's track runs on from the end of its quad bus.
+        """
         found = []
         ties = self.ring_ties()
+        bus_end = self.quad_ring().outer[2] - BUS_UM
         for row in self.rows():
             xs = {}
             for riser in row.risers():
                 xs.setdefault(riser.net, []).append(riser.x)
             for net, y in row.track_y.items():
-                found.append((row.title, net, y, *self.track_span(net, xs.get(net, []), ties.get((row.title, net)))))
+                tie = bus_end if net in row.joined else ties.get((row.title, net))
+                found.append((row.title, net, y, *self.track_span(net, xs.get(net, []), tie)))
         xs = {}
         for riser in self.divider.risers():
             xs.setdefault(riser.net, []).append(riser.x)
@@ -436,11 +508,30 @@ class Layout:
     def ring_ties(self):
         """x of the via where a rail track crosses its ring's right side, by (band, net)."""
         ties = {}
-        for region in (self.nfet, self.pfet):
+        for region in self.regions():
             for row in region.rows:
                 ties[(row.title, region.rail)] = region.ring.x2 + BAND_UM / 2
         ties[("divider", "VSS")] = self.divider.ring.x2 + BAND_UM / 2
         return ties
+
+    def quad_tie(self):
+        """(y, x1, x2) of the metal2 link from the quad's ring to the ring of the second-stage nfets.
+
+        The link lands midway in the widest gap between the tap strips of both rings,
+        because a via pad next to a strip's end leaves a metal1 notch.
+        """
+        quad, stage = self.quad_ring(), self.stage_nfet.ring
+        low, high = max(quad.y1, stage.y1), min(quad.y2, stage.y2)
+        if high - low < 2 * PAD_UM:
+            raise ValueError("the quad's ring and the second-stage nfet ring share no side to link")
+        array = self.block.quad
+        strips = [self.quad_dy + array.origin(row, 0)[1] + array.pitch_y / 2 for row in range(array.full_rows - 1)]
+        strips += [y for row in self.stage_nfet.rows for y in row.strips]
+        edges = sorted([low, high] + [y for y in strips if low < y < high])
+        gap, y = max((b - a, (a + b) / 2) for a, b in zip(edges, edges[1:]))
+        if gap < 2 * PAD_UM:
+            raise ValueError("the quad's ring and the second-stage nfet ring leave no gap between strips to link")
+        return tech.snap(y), quad.x2 + BAND_UM / 2, stage.x1 - BAND_UM / 2
 
     def spine_span(self, net):
         ys = [nets[net] for nets in self.bands.values() if net in nets]
@@ -465,10 +556,12 @@ class Layout:
         script.edit_top()
 
         # Draw the wells, rings and rows
-        x1, y1, x2, y2 = self.pfet.ring.outer
         e = NWELL_ENCLOSURE_UM
-        script.paint("nwell", x1 - e, y1 - e, x2 + e, y2 + e)
-        for region in (self.nfet, self.pfet):
+        for region in self.regions():
+            if region.polarity == "p":
+                x1, y1, x2, y2 = region.ring.outer
+                script.paint("nwell", x1 - e, y1 - e, x2 + e, y2 + e)
+        for region in self.regions():
             region.ring.draw(script)
             for row in region.rows:
                 row.draw(script, region.ring)
@@ -482,17 +575,21 @@ class Layout:
             if (band, net) in ties:
                 landing(script, "via1", ties[band, net], y)
 
-        # Carry the quad's buses and rail out to the spines
-        script.comment("quad buses and rail")
+        # Carry the quad's gate and tail buses out to their spines and tie its ring
+        script.comment("quad buses and ring")
         quad_left, _, quad_right, _ = self.quad_ring().outer
         for net, y in self.bands["quad buses"].items():
+            if net in STAGE_BUSES:
+                continue
+            if net not in self.spine_x:
+                raise ValueError(f"quad bus {net} joins nothing")
             x = self.spine_x[net]
             end = quad_left + BUS_UM if x < quad_left else quad_right - BUS_UM
             script.paint("metal2", end, y - BUS_UM / 2, x + (BUS_UM / 2 if x > end else -BUS_UM / 2), y + BUS_UM / 2)
-        (rail, y), = self.bands["quad rail"].items()
-        tie = self.quad_ring().x2 + BAND_UM / 2
-        script.paint("metal2", tie - PAD_UM / 2, y - TRACK_UM / 2, self.spine_x[rail] + PAD_UM / 2, y + TRACK_UM / 2)
-        landing(script, "via1", tie, y)
+        y, x1, x2 = self.quad_tie()
+        script.paint("metal2", x1 - PAD_UM / 2, y - TRACK_UM / 2, x2 + PAD_UM / 2, y + TRACK_UM / 2)
+        landing(script, "via1", x1, y)
+        landing(script, "via1", x2, y)
 
         script.comment("spines")
         for net, x in self.spine_x.items():
@@ -521,6 +618,23 @@ class Layout:
             if name == net:
                 return ("metal2", x1, y - TRACK_UM / 2, x1 + LABEL_UM, y + TRACK_UM / 2)
         raise ValueError(f"net {net} has no track to label")
+
+
+def channel_order(rail, nets):
+    """Channel tracks from the devices outwards.
+
+    In a row with sense nets or with the other supply, the sense nets come first,
+    then the rail, the swinging nets, the other supply and the rest, so that the two
+    supplies enclose the swinging nets. Otherwise the rest comes first and the
+    swinging nets go outside the rail.
+    """
+    sense = [net for net in SENSE_NETS if net in nets]
+    swinging = [net for net in nets if net in SWINGING]
+    supplies = [net for net in nets if net in SUPPLIES and net != rail]
+    rest = [net for net in nets if net not in sense + swinging + supplies + [rail]]
+    if sense or supplies:
+        return sense + [rail] + swinging + supplies + rest
+    return rest + [rail] + swinging
 
 
 def snap_up(value):

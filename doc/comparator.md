@@ -62,8 +62,8 @@ bench feeds IBIAS from VDD.
 | Section | Devices |
 |---|---|
 | input pair | quad of 4 nfets W = 4 um, L = 8 um, 12 dummies |
-| load and second stage | pfet mirror 2 x (W = 2 um, L = 20 um), pfet W = 2 um, L = 1 um, nfet load W = 8 um, L = 4 um |
-| bias | nfet diode W = 8 um, L = 4 um on IBIAS, tail W = 16 um, L = 4 um, pfet diode W = 8 um, L = 4 um |
+| load and second stage | pfet mirror 2 x (W = 2 um, L = 10 um), pfet W = 2 um, L = 1 um, nfet load 2 x (W = 8 um, L = 2 um) |
+| bias | nfet diode W = 8 um, L = 4 um on IBIAS, tail 4 x (W = 16 um, L = 4 um), pfet diode W = 8 um, L = 4 um |
 | clamps, replica and stack | nfets 3 x (2 x W = 25 um, L = 0.5 um), pfets 3 x (6 x W = 25 um, L = 0.5 um) |
 | replica stack sources | nfet and pfet W = 2 um, L = 10 um |
 | hysteresis | stacks of two W = 2 um, L = 20 um devices, switches W = 1 um, L = 0.5 um |
@@ -71,6 +71,25 @@ bench feeds IBIAS from VDD.
 
 The block is built by `spangen.primitives.comparator_pair.Comparator`, whose parts
 list is the one source of both views.
+
+## Layout
+
+The layout is drawn by `spangen/primitives/comparator_layout.py`. The nfet clamps,
+the bias mirrors and the hysteresis sink lie in a p+ guard ring at the bottom, the
+input quad is placed above them, the pfet clamps and the hysteresis source lie in an
+nwell above the quad, and the divider is at the top. The second stage has guard
+rings of its own to the right of the quad. The loads L1 and L2, the stage S and the
+inverter pfets sit just under the ends of the quad's drain buses a and b, which run
+on to them as metal2 tracks, and the sink SL and the inverter nfets sit below them.
+Nets that join several rows rise in metal3 spines. IN, rpl and tail have their
+spines on the left, and every other spine is on the right.
+
+OUT, OUTB, c, hp and hn swing as OUT switches, so none of them runs beside a bias
+net (vgn, vgp, rep, IBIAS, pbias or tail), in a channel or in a spine column. A
+supply track or spine is placed between them instead. A few fF from OUTB onto vgn
+and vgp, or from OUTB and hn onto IBIAS, turned OUT back right after it switched in
+the slow sweeps of bench `cmp`, and the measured hysteresis vanished at the ff
+corners. The layout tests check both rules.
 
 ## Benches
 
