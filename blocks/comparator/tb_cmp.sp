@@ -27,7 +27,10 @@ Rforce outb force 1e12
 .nodeset v(xdut.tail)=0.5 v(xdut.a)=2 v(xdut.b)=0.6 v(in)=1.5
 
 .control
-* Each analysis opens a plot of its own, so figures cross analyses as variables.
+* Each analysis opens a plot of its own, so figures cross analyses as variables. A
+* reset before each later analysis starts its operating point as the first one's
+* started: at ss, 27 C one that began from the last held state diverged on the way
+* through a resistor model.
 
 * up and down sweeps, 0.2 nA/us through -40 to 40 nA, each from a large overdrive
 tran 1u 980u
@@ -85,6 +88,7 @@ echo "i_q_ua = $i_q_ua"
 * The mismatch samples stop here, because their rows judge the offset alone
 if $sample < 0.5
 * delay: 100 nA below the trip, settled, to 100 nA above, and back
+  reset
   alter @vdrive[pwl] = [ 0 $lo 10u $lo 10.01u $hi 20u $hi 20.01u $lo 30u $lo ]
   tran 0.1u 30u
   meas tran t_rise when v(out)=1.65 rise=1 from=10u
@@ -114,6 +118,7 @@ if $sample < 0.5
   set step_in_max = "$&step_in_max"
 
 * held input across the trip band, each hold entered from a known state
+  reset
   alter @vdrive[pwl] = [ 0u -100 4u -100 4.5u $h0 12u $h0 12.5u 100 16u 100 16.5u $h0 24u $h0 24.5u -100 28u -100 28.5u $h1 36u $h1 36.5u 100 40u 100 40.5u $h1 48u $h1 48.5u -100 52u -100 52.5u $h2 60u $h2 60.5u 100 64u 100 64.5u $h2 72u $h2 72.5u -100 76u -100 76.5u $h3 84u $h3 84.5u 100 88u 100 88.5u $h3 96u $h3 96.5u -100 100u -100 100.5u $h4 108u $h4 108.5u 100 112u 100 112.5u $h4 120u $h4 ]
   tran 0.5u 120u
   let held_rail_v = 0
@@ -134,7 +139,8 @@ if $sample < 0.5
   set held_in_max = "$&held_in_max"
 
 * full-scale imbalance of a stage-1 comparator, 25 uA out of and into IN
-  alter @vdrive[pwl] = [ 0 -25000 20u -25000 20.1u 25000 40u 25000 ]
+  reset
+  alter @vdrive[pwl] = [ 0 -100 1u -25000 20u -25000 21u 25000 40u 25000 ]
   tran 0.5u 40u
   meas tran fs_in_low find v(in) at=19.9u
   meas tran fs_in_high find v(in) at=39.9u
@@ -158,6 +164,7 @@ if $sample < 0.5
 
 * input-referred noise at the falling trip, where OUTB is low, with the hysteresis
 * loop held open by Rforce; ngspice has no noise analysis with KLU
+  reset
   option sparse
   alter rforce = 1
   alter @vdrive[dc] = $i_fall_mid
