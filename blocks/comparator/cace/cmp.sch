@@ -39,12 +39,17 @@ C {code_shown.sym} 0 520 0 0 {name=bench only_toplevel=false value="
 * The bench keeps its figures in variables, in nA, us and uA. Write them in A and s
 * into a plot of their own, so the data file holds one line. The offset goes first
 * because the datasheet page reads a mismatch sample from the column after the scale.
+* A mismatch sample ends after its sweep, so it has no delay to write.
 setplot new
 let offset = $offset_na * 1e-9
 let resolution = $resolution_na * 1e-9
-let delay = $delay_us * 1e-6
 let i_q = $i_q_ua * 1e-6
 set wr_singlescale
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data offset resolution delay i_q
+if $sample < 0.5
+  let delay = $delay_us * 1e-6
+  wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data offset resolution delay i_q
+else
+  wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data offset resolution i_q
+end
 .endc
 "}

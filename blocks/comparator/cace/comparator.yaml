@@ -1,6 +1,6 @@
 # CACE datasheet of comparator. Limits are those of signoff/primitives.limits.toml.
 name: comparator
-description: Current comparator of the summing node IN against a replica node. The input pair is a 2 x 2 common-centroid quad of W = 4 um, L = 8 um nfet_g5v0d10v5 devices inside a dummy ring, on a tail of I_ref/128. Clamps on IN and on the replica node share their gates, which a replica stack centred on a tap at 6/13 of the supply (1.52 V) of a divider of 13 res_xhigh_po_0p35 segments sets, so the replica node sits where IN sits at balance. A second stage and two inverters restore the result, and OUTB switches a small current into or out of IN for hysteresis.
+description: Current comparator of the summing node IN against a replica node. The input pair is a 2 x 2 common-centroid quad of W = 4 um, L = 8 um nfet_g5v0d10v5 devices inside a dummy ring, on a tail of I_ref/64. Clamps on IN and on the replica node share their gates, which a replica stack centred on a tap at 6/13 of the supply (1.52 V) of a divider of 13 res_xhigh_po_0p35 segments sets, so the replica node sits where IN sits at balance. A second stage and two inverters restore the result, and OUTB switches a small current into or out of IN for hysteresis.
 PDK: sky130A
 cace_format: 5.2
 
@@ -179,7 +179,7 @@ parameters:
         format: ascii
         suffix: .data
         spiceinit_path: ../../cace/spiceinit
-        variables: [null, offset, null, null, null]
+        variables: [null, offset, null, null]
         collate: seed
         script: three_sigma.py
         script_variables: [offset_3sigma]
