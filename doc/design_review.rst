@@ -58,8 +58,12 @@ exists.
        carry_agreement must hold in each of 40 samples at every corner, a nominal
        offset row and a transistor-level codes bench are added, and the cascode-short
        fault is given an estimate above 0.75 LSB.
-     - Not built yet. The offset row comes with the comparator
-       (primitives:spec:cmp_offset_nominal), and the carry and codes benches with adc8
+     - Partly. In ``signoff run signoff/primitives.toml`` at commit c52ff00, on the
+       extraction with R and C, the comparator's nominal offset (cmp_offset_nominal)
+       reads -1.02 to 0.31 nA at nine corner-temperatures, and its offset over 40
+       samples lies between -17.13 and 17.16 nA at 3 sigma about the mean, against
+       50 nA (cmp_offset and the project's row cmp_offset_low). The carry and codes
+       benches come with adc8
        (adc8:spec:carry_agreement, adc8:spec:missing_codes,
        adc8:faults:cascode_gate_to_drain).
    * - R4
@@ -107,7 +111,7 @@ exists.
        models and rejects L > 20 um in the kit check and in unit_array.
        ``tests/test_mirror_bank.py`` checks the stacks and L <= 20 um for every device
        of both mirror banks, and LVS matches their 155 (pfet) and 246 (nfet) devices
-       in ``signoff run signoff/primitives.toml`` at commit c20eb5e. In
+       in ``signoff run signoff/primitives.toml`` at commit c52ff00. In
        ``signoff run signoff/primitives.toml`` LVS matches all 36 devices of
        unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1909 %) and
        p_ratio_sigma (0.2027 %) pass. The sizing run (``make sizing``) simulates every
@@ -187,7 +191,7 @@ exists.
      - The plan carries an area estimate. Each polarity of stage 1 is one
        common-centroid array with one dummy ring, and the unit uses the smallest W
        that headroom allows.
-     - Partly. ``signoff run signoff/primitives.toml`` at commit c20eb5e records the
+     - Partly. ``signoff run signoff/primitives.toml`` at commit c52ff00 records the
        area of each mirror bank with its cascodes, bias, buses and rail bus
        (mirror_bank_p 36,594 um^2, mirror_bank_n 39,039 um^2). The adc8.area_um2
        stretch row is recorded once adc8 has a layout. It has no pending row because
@@ -212,12 +216,15 @@ exists.
        from its own IBIAS pin, one unit of current that never comes from IREF, and
        ``tests/test_mirror_bank.py`` checks that the bias stack runs from the rail to
        IBIAS with every gate on IBIAS. In ``signoff run signoff/primitives.toml`` at
-       commit c20eb5e, on the extraction with R and C, bank_n_weight_err reads at
+       commit c52ff00, on the extraction with R and C, bank_n_weight_err reads at
        most 0.0430 LSB and bank_p_weight_err at most 0.0130 LSB (both at ss, 85 C)
        over 1.1 to 1.95 V at nine corner-temperatures, and the mismatch rows read
-       0.141 LSB and 0.263 LSB against 0.5 LSB. The comparator that keeps its summing
-       node inside the window, the keep-alive and the speed bench come with the
-       comparator and adc8 (primitives:spec:cmp_delay, adc8:spec:sample_rate).
+       0.141 LSB and 0.263 LSB against 0.5 LSB. The comparator's clamps keep its
+       summing node between 1.243 and 1.821 V over the sweeps, the delay steps, the
+       held inputs and 25 uA drawn out of and fed into it, at nine corner-temperatures
+       in the same run at commit c52ff00 (the project's rows cmp_window_low and
+       cmp_window_high), and the delay row cmp_delay reads at most 1.384 us. The
+       keep-alive and the speed bench come with adc8 (adc8:spec:sample_rate).
    * - R15
      - At I_in = 50 uA the clamps of nodes 1 to 4 supply 46.9 uA from VDD, so the
        316 uA supply estimate is 363 uA before any bias.
@@ -225,7 +232,11 @@ exists.
      - The clamp current and the keep-alive are in the supply budget (about 368 uA),
        one cascode bias serves each polarity, and the supply is measured at full scale
        on the two-stage netlist before layout.
-     - Not built yet. The supply bench comes with adc8 (adc8:spec:supply_current).
+     - Partly. The comparator's bench draws 25 uA out of its summing node, and its
+       datasheet page says what the nfet clamp then supplies from VDD (at tt, 27 C in
+       ``signoff run signoff/primitives.toml`` at commit c52ff00 the supply current
+       rises from 3.62 uA to 28.57 uA). The supply bench comes with adc8
+       (adc8:spec:supply_current).
    * - R16
      - Every new ``op`` or ``dc`` in ngspice starts cold. With hysteresis a cold solve
        left a latch at q = 1.525 V and qb = 1.516 V, and eleven cold solves a run cost
@@ -234,9 +245,19 @@ exists.
      - A linearity run is one analysis started at large overdrive and seeded by
        .nodeset, windows start below the hysteresis, branch currents are read with
        every comparator input outside its band, and held-input cases run as transients.
-     - Not built yet. The linearity bench comes with adc8 (adc8:spec:dnl and the other
-       linearity rows), and the held-input case with the comparator
-       (primitives:spec:cmp_resolution).
+     - Partly. The comparator's bench ``cmp`` runs each search as one slow ramp
+       transient that starts at 100 nA of overdrive, and its held inputs as one
+       transient whose holds are each entered from a known state. A DC sweep does not
+       serve, because in signoff's simulator mode every DC point runs the whole
+       operating-point procedure from its start, so an upward and a downward sweep of
+       the comparator gave the same trip. The bench seeds its operating point with a
+       node set at reltol = 1e-6, and resets the circuit before each later analysis,
+       after a default-tolerance solve at ss, 27 C put the tail at 0.07 V and an
+       operating point started from the last held state diverged. In
+       ``signoff run signoff/primitives.toml`` at commit c52ff00 the held output lies
+       within 74 uV of a rail at nine corner-temperatures (the project's row
+       cmp_held_rail). The linearity bench comes with adc8 (adc8:spec:dnl and the
+       other linearity rows).
    * - R17
      - Comparator 1 trips only at 127/128. Left unfitted, its offset exceeds 0.1 LSB in
        about 24 % of samples, so a correct converter passes 40 of 40 with probability
@@ -344,7 +365,15 @@ built yet, so their rules are kept in the pending rows that will build those par
      - The comparator has hysteresis above its noise and below 0.1 LSB, so that every
        bit rests at a rail. The codes and carry sweeps fail on a code more than 2 LSB
        from the loop's.
-     - primitives:spec:cmp_resolution, adc8:spec:missing_codes
+     - The comparator has switched feedback currents into its summing node, and in
+       ``signoff run signoff/primitives.toml`` at commit c52ff00 its hysteresis is 13.7
+       to 14.4 nA at nine corner-temperatures, below 19.5 nA (cmp_hysteresis) and 160
+       to 193 times its input-referred rms noise (cmp_hysteresis_noise). With the
+       input held at five points across the trip band, each entered from below and
+       from above, OUT stays within 74 uV of a rail (cmp_held_rail), and cmp_resolution
+       reads at most 14.39 nA. ``tests/test_comparator_bench.py`` checks the hysteresis
+       against the feedback currents. The codes sweeps come with adc8
+       (adc8:spec:missing_codes).
    * - S2
      - carry_agreement compares the loop with the same trips that its comparator
        offsets were fitted to, so the 15/16 and 127/128 transitions agree by

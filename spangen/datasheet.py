@@ -92,6 +92,7 @@ class Row:
     statistic: str = None
     samples: int = 0
     sample_temp: float = None
+    locked: bool = True
 
     @property
     def bench(self):
@@ -149,6 +150,7 @@ class Page:
     placement: dict = None
     layout_check: dict = None
     sweep: dict = None
+    config: str = ""
 
 
 def number(text, what):
@@ -177,15 +179,20 @@ def signoff_config(root, block):
     return found[0]
 
 
-def spec_rows(limits_path):
-    """The locked rows, in the order of the limits file."""
+def spec_rows(limits_path, own=()):
+    """The locked rows in the order of the limits file, then the project's own rows.
+
+    own holds the [[spec]] tables of the configuration itself, which take the locked
+    corners as every row does.
+    """
     if not limits_path.is_file():
         raise DatasheetError(f"no limits file {limits_path}")
     limits = tomllib.loads(limits_path.read_text())
     corners = limits.get("corner", [])
     typical = [c for c in corners if c["process"] == "tt"]
     rows = []
-    for spec in limits.get("spec", []):
+    specs = [(spec, True) for spec in limits.get("spec", [])] + [(spec, False) for spec in own]
+    for spec, locked in specs:
         if not spec.get("unit"):
             raise DatasheetError(f"row {spec['name']} of {limits_path} has no unit")
         if "min" not in spec and "max" not in spec:
@@ -202,8 +209,13 @@ def spec_rows(limits_path):
             temps=tuple(spec.get("at", {}).get("temp", ())),
             vdd=corners[0]["vdd"] if corners else None,
             statistic=spec.get("statistic"), samples=spec.get("samples", 0),
-            sample_temp=typical[0]["temp"] if typical else None))
+            sample_temp=typical[0]["temp"] if typical else None, locked=locked))
     return rows
+
+
+def config_rows(root, config):
+    """Every row that a signoff run of the configuration judges, the locked ones first."""
+    return spec_rows(Path(root) / config["include"], config.get("spec", []))
 
 
 def worst(row, values):
@@ -286,7 +298,7 @@ def signoff_figures(spec_dir, all_rows, rows, runner):
     values = read_values(spec_dir / "values.csv")
     table = read_table(spec_dir / "table.md")
     if len(table) != len(all_rows):
-        raise DatasheetError(f"{spec_dir / 'table.md'} has {len(table)} rows, the limits file {len(all_rows)}")
+        raise DatasheetError(f"{spec_dir / 'table.md'} has {len(table)} rows, the configuration {len(all_rows)}")
     figures = {}
     for spec, entry in zip(all_rows, table):
         if entry["Row"] != spec.about:
@@ -652,6 +664,12 @@ def render(page):
                        f"| {row.unit} | {fmt(figure.value)} | {fmt(figure.margin)} | {figure.runner} "
                        f"| {figure.where} |")
     out.append("")
+    own = [row.name for row in page.rows if not row.locked]
+    if len(own) == 1:
+        out += [f"The row {own[0]} is the project's own, in `{page.config}`, and only signoff measures it.", ""]
+    elif own:
+        out += [f"The rows {', '.join(own[:-1])} and {own[-1]} are the project's own, in `{page.config}`, "
+                "and only signoff measures them.", ""]
     out += comparisons(page)
 
     for histogram in page.histograms:
@@ -777,14 +795,16 @@ def build_page(root, block, build="build", images=True):
     # Signed-off figures and checks
     config_path, config = signoff_config(root, block)
     name = config.get("name", config_path.stem)
-    all_rows = spec_rows(root / config["include"])
+    all_rows = config_rows(root, config)
     rows = [row for row in all_rows if row.cell == block]
-    if not rows:
+    locked = [row for row in rows if row.locked]
+    if not locked:
         raise DatasheetError(f"{config['include']} has no row for {block}")
     signoff_dir = build / "signoff" / name
     version, checks = signoff_checks(signoff_dir / "report.json", block)
     signoff_runner = f"signoff {version}"
-    page = Page(block, description, rows, ports=read_ports(sheet, data, block_object))
+    page = Page(block, description, rows, ports=read_ports(sheet, data, block_object),
+                config=config_path.relative_to(root).as_posix())
     stamp = build / "signoff" / f"{name}.run"
     page.runs.append(read_stamp(stamp, signoff_runner))
     check_stamp_age(stamp, signoff_dir / "report.json")
@@ -803,7 +823,7 @@ def build_page(root, block, build="build", images=True):
         summary = run_dir / "summary.md"
         if summary.is_file():
             check_stamp_age(stamp, summary)
-        found, figures = cace_figures(summary, rows, run.runner)
+        found, figures = cace_figures(summary, locked, run.runner)
         if found != source:
             raise DatasheetError(f"{summary} ran on the {found} netlist, not {source}")
         for row_name, figure in figures.items():
@@ -811,7 +831,7 @@ def build_page(root, block, build="build", images=True):
         page.checks += cace_checks(summary, run.runner)
 
     # Check each runner's mismatch figure against its own samples, and draw them
-    for row in rows:
+    for row in locked:
         if not row.samples:
             continue
         figures = {figure.source: figure for figure in page.figures[row.name]}

@@ -91,7 +91,7 @@ def fresh_figures(root, build, block):
     """Worst figure of each of the block's rows in the fresh sign-off run."""
     config_path, config = datasheet.signoff_config(root, block)
     name = config.get("name", config_path.stem)
-    rows = {row.name: row for row in datasheet.spec_rows(root / config["include"]) if row.cell == block}
+    rows = {row.name: row for row in datasheet.config_rows(root, config) if row.cell == block}
     values = datasheet.read_values(root / build / "signoff" / name / "spec" / "values.csv")
     fresh = {}
     for row_name, row in rows.items():
@@ -111,7 +111,7 @@ def compare(root, block, build="build"):
     comparisons = []
     for entry in entries:
         if entry.row not in rows:
-            raise DatasheetError(f"{page}: row {entry.row} is not a row of {block} in the limits file")
+            raise DatasheetError(f"{page}: row {entry.row} is not a row of {block} in its configuration")
         if entry.row not in fresh:
             raise DatasheetError(f"{page}: row {entry.row} reads {entry.printed}, but the fresh sign-off "
                                  f"run has no figure of it")

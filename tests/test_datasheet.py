@@ -840,3 +840,44 @@ def test_clamp_log_garbled(case, clamp, lines, message):
     clamp.write_text("\n".join(lines) + "\n")
     with pytest.raises(DatasheetError, match=message):
         page_of(case)
+
+
+# rows of the project's own configuration
+
+OWN_ROW = '''
+[[spec]]
+name = "c_held"
+figure = "pair_c.held_v"
+max = 0.3
+unit = "V"
+cell = "case_pair"
+about = "held output of the case pair"
+'''
+
+
+@pytest.fixture
+def own_row(case):
+    # The configuration adds a row that signoff ran and CACE does not know
+    with open(case / "signoff" / "cases.toml", "a") as handle:
+        handle.write(OWN_ROW)
+    with open(case / SIGNOFF / "spec" / "values.csv", "a") as handle:
+        handle.write("c_held,tt temp=27,0.012,V,layout\nc_held,ss temp=27,0.021,V,layout\n")
+    with open(case / SIGNOFF / "spec" / "table.md", "a") as handle:
+        handle.write("| held output of the case pair | at most 0.3 | 0.021 | V | ss temp=27 | 0.012 | 0.021 | met |\n")
+    return case
+
+
+def test_own_row_on_page(own_row):
+    page = page_of(own_row)
+    assert ("| c_held | tt, ss at 27 C, VDD 3.3 V |  | | 0.3 | V | 0.021 | 0.279 | signoff 1.6c (layout) "
+            "| ss temp=27 |") in page
+    assert "The row c_held is the project's own, in `signoff/cases.toml`, and only signoff measures it." in page
+    assert page.count("| c_held |") == 1
+
+
+def test_own_row_counts_in_table(own_row):
+    # table.md lists the project's rows too, so a table without them no longer matches
+    table = own_row / SIGNOFF / "spec" / "table.md"
+    table.write_text("".join(table.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(DatasheetError, match="has 5 rows, the configuration 6"):
+        page_of(own_row)

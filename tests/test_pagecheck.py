@@ -158,3 +158,18 @@ def test_no_datasheet(tmp_path, capsys):
     status, out = check(tmp_path, capsys)
     assert status == 1
     assert "no block has a CACE datasheet" in out
+
+
+def test_own_row_compared(case, capsys):
+    # A row of the project's own configuration is compared like a locked one
+    with open(case / "signoff" / "cases.toml", "a") as handle:
+        handle.write('\n[[spec]]\nname = "c_held"\nfigure = "pair_c.held_v"\nmax = 0.3\nunit = "V"\n'
+                     'cell = "case_pair"\nabout = "held output"\n')
+    with open(case / VALUES, "a") as handle:
+        handle.write("c_held,ss temp=27,0.021,V,layout\n")
+    page = case / "blocks" / "case_pair" / "datasheet.md"
+    edit(page, "| c_ratio_sigma | tt, 27 C", "| c_held | ss at 27 C, VDD 3.3 V |  | | 0.3 | V | 0.0211 | 0.2789 "
+         "| signoff 1.6c (layout) | ss temp=27 |\n| c_ratio_sigma | tt, 27 C")
+    status, out = check(case, capsys, "case_pair")
+    assert status == 1
+    assert "row c_held reads 0.0211 on the page and 0.021 in the fresh sign-off run" in out

@@ -21,7 +21,7 @@ SPINE_GAP_UM = 1.5
 SPINE_END_GAP_UM = 1.0
 LABEL_UM = 1.0
 
-# The kit's xhrpoly gencell draws the body 0.16 um shorter than L, because Magic
+# The kit's res_xhigh_po_0p35 gencell draws the body 0.16 um shorter than L, because Magic
 # extracts L as the body plus 0.16 um. Each contact head is 2.16 um long, with metal1
 # 0.25 um wide set in 0.03 um from its ends. The legs sit at the pitch that the
 # gencell itself uses for several legs.

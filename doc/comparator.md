@@ -14,32 +14,35 @@ Two clamps hold IN near its balance voltage. The nfet clamp NC sources current f
 VDD when IN falls, and the pfet clamp PC sinks current to VSS when IN rises. Their
 gates, vgn and vgp, are set so that both carry a few tens of nanoamperes at balance.
 Between the clamps the node is a capacitance charged by the net input current, so any
-net current moves it, and the clamps keep the movement to about 40 mV at 100 nA and to
-about 0.25 V at the 25 uA that a stage-1 summing node sees at full scale.
+net current moves it, and the clamps limit the movement. In the run named under
+Performance, at tt, 27 C, IN settles 41 mV below the replica node with 100 nA drawn
+out of it and 34 mV above with 100 nA fed in, and 0.26 V below and 0.23 V above with
+the 25 uA that a stage-1 summing node carries at full scale.
 
 The replica node rpl carries twins of the two clamps, NR and PR, on the same gates and
 with nothing else on it. It therefore settles where IN settles with no net input
-current, whatever the corner, and the input pair compares IN with rpl. A current
-offset of the pair's voltage offset is small, because it is multiplied only by the
-clamps' conductance at balance, about 2.3 uS (43 nA in each clamp at tt, 27 C).
+current, whatever the corner, and the input pair compares IN with rpl. The pair's
+voltage offset gives only a small current offset, because it is multiplied by the
+clamps' conductance at balance, which the small standing current keeps low.
 
-A replica stack sets the clamp gates. A divider of 13 equal xhrpoly segments holds
-the stack's middle node rep at 6/13 of the supply, 1.52 V, near the middle of the
-window of 1.1 to 1.95 V in which the mirror banks are accurate. An nfet NB and a pfet
-PB of the clamps' size carry a current derived from IBIAS down from vgn to rep and from
-rep to vgp, so the clamps conduct that current when IN sits at rep. The divider keeps
-the operating point inside the window at every corner, because its tap is a ratio of
-matched resistors.
+A replica stack sets the clamp gates. A divider of 13 equal segments of
+sky130_fd_pr__res_xhigh_po_0p35 holds the stack's middle node rep at 6/13 of the
+supply, 1.52 V, near the middle of the window of 1.1 to 1.95 V in which the mirror
+banks are accurate. An nfet NB and a pfet PB of the clamps' size carry a current
+derived from IBIAS down from vgn to rep and from rep to vgp, so the clamps conduct
+that current when IN sits at rep. The divider keeps the operating point inside the
+window at every corner, because its tap is a ratio of matched resistors.
 
 The input pair is a cross-coupled quad of nfets in common centroid, inside a dummy
 ring and a p+ guard ring. A pfet mirror loads it, a pfet common-source stage with an
 nfet current-source load follows, and two inverters give OUT and OUTB. OUT rises when
 the current into IN exceeds the trip.
 
-OUTB switches a small current into IN for hysteresis: about 8 nA from a pfet source
-when OUT is high and about 4.5 nA out of IN through an nfet sink when OUT is low. An
-input held inside the hysteresis band therefore keeps its output at a rail, which is
-the held-input case of the design review (S1).
+OUTB switches a small current into IN for hysteresis: a pfet source feeds IN when OUT
+is high and an nfet sink draws from it when OUT is low, about 8 nA and 4.5 nA on the
+schematic at tt, 27 C (`tests/test_comparator_bench.py` reads them). An input held
+inside the hysteresis band therefore keeps its output at a rail, which is the
+held-input case of the design review (S1).
 
 ## Ports
 
@@ -119,3 +122,42 @@ shows.
 The bench sets `reltol = 1e-6` and a node set on the tail and the first stage. At the
 default reltol ngspice accepted a false operating point at ss, 27 C, with the tail at
 0.07 V, and every measurement after it was spoiled.
+
+## Performance
+
+Every figure below comes from `signoff run signoff/primitives.toml` at commit
+c52ff00, on the extraction with R and C, at tt, ss and ff and -40, 27 and 85 C,
+with the mismatch rows over 40 fixed-seed samples at tt, 27 C. The block passes DRC
+and LVS (77 devices) and covers 13,761 um^2.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| cmp_resolution | <= 100 nA | 14.39 nA | ss, -40 C |
+| cmp_offset_nominal | -25 to +25 nA | -1.02 nA | ss, -40 C |
+| cmp_offset, mean + 3 sigma | <= 50 nA | 17.16 nA | tt, 27 C |
+| cmp_offset_low, mean - 3 sigma | >= -50 nA | -17.13 nA | tt, 27 C |
+| cmp_delay | <= 2 us | 1.384 us | ss, 85 C |
+| cmp_current | <= 5 uA | 3.79 uA | ff, -40 C |
+| cmp_held_rail | <= 0.3 V | 74 uV | ff, -40 C |
+| cmp_window_low | >= 1.1 V | 1.243 V | ss, 85 C |
+| cmp_window_high | <= 1.95 V | 1.821 V | ss, 85 C |
+| cmp_hysteresis | <= 19.5 nA | 14.38 nA | ss, -40 C |
+| cmp_hysteresis_noise | >= 3 | 160 | ff, -40 C |
+
+The last six rows are the project's own (`signoff/primitives.toml`). The hysteresis
+lies between 13.7 and 14.4 nA at the nine corner-temperatures.
+
+Two hand checks run in `tests/test_comparator_bench.py` on the schematic at tt,
+27 C. The hysteresis must lie within 1.0 to 1.3 times the sum of the two switched
+feedback currents, which a second deck reads from the devices, because the first
+stage's finite gain adds a little to it. The summing node's travel from its settled
+level to the replica level after the delay step must take 0.75 to 1.35 times
+C dV / I, with I the 100 nA overdrive and C the bench's 1 pF and the comparator's
+own input capacitance, which the bench reads from the node's reactance at 10 MHz.
+The remaining part of the delay is the first stage's slewing, which the layout keeps
+short by placing the loads and the second stage at the ends of the quad's drain
+buses.
+
+A mismatch sample ends after its sweeps, because its rows judge the offset alone,
+which keeps the 40 samples cheap on the extraction.
+

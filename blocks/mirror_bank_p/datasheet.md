@@ -30,11 +30,11 @@ Every figure is the worst over the condition, taken after extraction unless the 
 | bank_p_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.239 | 0.261 | CACE 2.13.0 (schematic) |  |
 
 bank_p_weight_err: signoff and CACE (rcx) differ by 0.001985 LSB, inside the row's margin of 0.08698 LSB.
-bank_p_mismatch: signoff and CACE (rcx) differ by 0.001368 LSB, inside the row's margin of 0.2374 LSB.
+bank_p_mismatch: signoff and CACE (rcx) differ by 0.001359 LSB, inside the row's margin of 0.2374 LSB.
 
 ## Mismatch of bank_p_mismatch
 
-The histogram shows weight_err_lsb of the 40 fixed-seed mismatch samples of row bank_p_mismatch at the typical corner. signoff gives a mean of 0.09569 LSB and a sigma of 0.05565 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2626 LSB, and CACE, rcx gives a mean of 0.09596 LSB and a sigma of 0.05588 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2636 LSB.
+The histogram shows weight_err_lsb of the 40 fixed-seed mismatch samples of row bank_p_mismatch at the typical corner. signoff gives a mean of 0.09568 LSB and a sigma of 0.05565 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2626 LSB, and CACE, rcx gives a mean of 0.09596 LSB and a sigma of 0.05588 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2636 LSB.
 
 ![Mismatch of bank_p_mismatch](bank_p_mismatch_hist.png)
 
@@ -65,6 +65,6 @@ Placement of mirror_bank_p, drawn from the device instances in mirror_bank_p.gds
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | c20eb5e |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_p/rcx --max-runs 1 --no-progress-bar` | c20eb5e |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_p/schematic --max-runs 1 --no-progress-bar` | c20eb5e |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | c52ff00 |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_p/rcx --max-runs 1 --no-progress-bar` | c52ff00-dirty |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_p/schematic --max-runs 1 --no-progress-bar` | c52ff00-dirty |
