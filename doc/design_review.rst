@@ -58,7 +58,7 @@ exists.
        carry_agreement must hold in each of 40 samples at every corner, a nominal
        offset row and a transistor-level codes bench are added, and the cascode-short
        fault is given an estimate above 0.75 LSB.
-     - Partly. In ``signoff run signoff/primitives.toml`` at commit c52ff00, on the
+     - Partly. In ``signoff run signoff/primitives.toml`` at commit 18aa56c, on the
        extraction with R and C, the comparator's nominal offset (cmp_offset_nominal)
        reads -1.02 to 0.31 nA at nine corner-temperatures, and its offset over 40
        samples lies between -17.13 and 17.16 nA at 3 sigma about the mean, against
@@ -111,7 +111,7 @@ exists.
        models and rejects L > 20 um in the kit check and in unit_array.
        ``tests/test_mirror_bank.py`` checks the stacks and L <= 20 um for every device
        of both mirror banks, and LVS matches their 155 (pfet) and 246 (nfet) devices
-       in ``signoff run signoff/primitives.toml`` at commit c52ff00. In
+       in ``signoff run signoff/primitives.toml`` at commit 18aa56c. In
        ``signoff run signoff/primitives.toml`` LVS matches all 36 devices of
        unit_pair_n and all 24 of unit_pair_p, and n_ratio_sigma (0.1909 %) and
        p_ratio_sigma (0.2027 %) pass. The sizing run (``make sizing``) simulates every
@@ -191,7 +191,7 @@ exists.
      - The plan carries an area estimate. Each polarity of stage 1 is one
        common-centroid array with one dummy ring, and the unit uses the smallest W
        that headroom allows.
-     - Partly. ``signoff run signoff/primitives.toml`` at commit c52ff00 records the
+     - Partly. ``signoff run signoff/primitives.toml`` at commit 18aa56c records the
        area of each mirror bank with its cascodes, bias, buses and rail bus
        (mirror_bank_p 36,594 um^2, mirror_bank_n 39,039 um^2). The adc8.area_um2
        stretch row is recorded once adc8 has a layout. It has no pending row because
@@ -216,13 +216,13 @@ exists.
        from its own IBIAS pin, one unit of current that never comes from IREF, and
        ``tests/test_mirror_bank.py`` checks that the bias stack runs from the rail to
        IBIAS with every gate on IBIAS. In ``signoff run signoff/primitives.toml`` at
-       commit c52ff00, on the extraction with R and C, bank_n_weight_err reads at
+       commit 18aa56c, on the extraction with R and C, bank_n_weight_err reads at
        most 0.0430 LSB and bank_p_weight_err at most 0.0130 LSB (both at ss, 85 C)
        over 1.1 to 1.95 V at nine corner-temperatures, and the mismatch rows read
        0.141 LSB and 0.263 LSB against 0.5 LSB. The comparator's clamps keep its
        summing node between 1.243 and 1.821 V over the sweeps, the delay steps, the
        held inputs and 25 uA drawn out of and fed into it, at nine corner-temperatures
-       in the same run at commit c52ff00 (the project's rows cmp_window_low and
+       in the same run at commit 18aa56c (the project's rows cmp_window_low and
        cmp_window_high), and the delay row cmp_delay reads at most 1.384 us. The
        keep-alive and the speed bench come with adc8 (adc8:spec:sample_rate).
    * - R15
@@ -234,7 +234,7 @@ exists.
        on the two-stage netlist before layout.
      - Partly. The comparator's bench draws 25 uA out of its summing node, and its
        datasheet page says what the nfet clamp then supplies from VDD (at tt, 27 C in
-       ``signoff run signoff/primitives.toml`` at commit c52ff00 the supply current
+       ``signoff run signoff/primitives.toml`` at commit 18aa56c the supply current
        rises from 3.62 uA to 28.57 uA). The supply bench comes with adc8
        (adc8:spec:supply_current).
    * - R16
@@ -254,7 +254,7 @@ exists.
        node set at reltol = 1e-6, and resets the circuit before each later analysis,
        after a default-tolerance solve at ss, 27 C put the tail at 0.07 V and an
        operating point started from the last held state diverged. In
-       ``signoff run signoff/primitives.toml`` at commit c52ff00 the held output lies
+       ``signoff run signoff/primitives.toml`` at commit 18aa56c the held output lies
        within 74 uV of a rail at nine corner-temperatures (the project's row
        cmp_held_rail). The linearity bench comes with adc8 (adc8:spec:dnl and the
        other linearity rows).
@@ -366,7 +366,7 @@ built yet, so their rules are kept in the pending rows that will build those par
        bit rests at a rail. The codes and carry sweeps fail on a code more than 2 LSB
        from the loop's.
      - The comparator has switched feedback currents into its summing node, and in
-       ``signoff run signoff/primitives.toml`` at commit c52ff00 its hysteresis is 13.7
+       ``signoff run signoff/primitives.toml`` at commit 18aa56c its hysteresis is 13.7
        to 14.4 nA at nine corner-temperatures, below 19.5 nA (cmp_hysteresis) and 160
        to 193 times its input-referred rms noise (cmp_hysteresis_noise). With the
        input held at five points across the trip band, each entered from below and

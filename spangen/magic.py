@@ -21,20 +21,8 @@ proc place_device {type name cx cy args} {
 """
 
 # Places a gencell turned by 90 degrees, centred like place_device
-TURNED_PROC = """\
-proc place_turned {type name cx cy args} {
-    box 0 0 0 0
-    magic::gencell $type $name {*}$args
-    select cell $name
-    rotate 90
-    set bb [select bbox]
-    set grid [cif scale out]
-    set dx [expr {round($cx / $grid) - ([lindex $bb 0] + [lindex $bb 2]) / 2}]
-    set dy [expr {round($cy / $grid) - ([lindex $bb 1] + [lindex $bb 3]) / 2}]
-    move ${dx}i ${dy}i
-    select clear
-}
-"""
+TURNED_PROC = (PLACE_PROC.replace("proc place_device", "proc place_turned")
+               .replace("select cell $name\n", "select cell $name\n    rotate 90\n"))
 
 
 def um(value):

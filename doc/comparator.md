@@ -126,7 +126,7 @@ default reltol ngspice accepted a false operating point at ss, 27 C, with the ta
 ## Performance
 
 Every figure below comes from `signoff run signoff/primitives.toml` at commit
-c52ff00, on the extraction with R and C, at tt, ss and ff and -40, 27 and 85 C,
+18aa56c, on the extraction with R and C, at tt, ss and ff and -40, 27 and 85 C,
 with the mismatch rows over 40 fixed-seed samples at tt, 27 C. The block passes DRC
 and LVS (77 devices) and covers 13,761 um^2.
 

@@ -84,7 +84,7 @@ The datasheet pages carry a placement picture drawn from the GDS.
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/primitives.toml` at commit c52ff00,
+Every figure below comes from `signoff run signoff/primitives.toml` at commit 18aa56c,
 on the extraction with R and C. The weight error is the largest |I_k - w_k I_ref/16|
 over the four outputs and over an output voltage swept from 1.1 to 1.95 V.
 

@@ -82,6 +82,6 @@ At tt, 27 C the bench draws 25 uA out of IN, the imbalance of a stage-1 summing 
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | c52ff00 |
-| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s rcx -j 6 --run-path ../../build/cace/comparator/rcx --max-runs 1 --no-progress-bar` | c52ff00-dirty |
-| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s schematic -j 6 --run-path ../../build/cace/comparator/schematic --max-runs 1 --no-progress-bar` | c52ff00 |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
+| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s rcx -j 6 --run-path ../../build/cace/comparator/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
+| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s schematic -j 6 --run-path ../../build/cace/comparator/schematic --max-runs 1 --no-progress-bar` | 18aa56c |

@@ -65,6 +65,6 @@ Placement of mirror_bank_p, drawn from the device instances in mirror_bank_p.gds
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | c52ff00 |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_p/rcx --max-runs 1 --no-progress-bar` | c52ff00-dirty |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_p/schematic --max-runs 1 --no-progress-bar` | c52ff00-dirty |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_p/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_p/schematic --max-runs 1 --no-progress-bar` | 18aa56c |

@@ -49,6 +49,6 @@ The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row n
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | c52ff00 |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s rcx -j 6 --run-path ../../build/cace/unit_pair_n/rcx --max-runs 1 --no-progress-bar` | c52ff00-dirty |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s schematic -j 6 --run-path ../../build/cace/unit_pair_n/schematic --max-runs 1 --no-progress-bar` | c52ff00-dirty |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s rcx -j 6 --run-path ../../build/cace/unit_pair_n/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s schematic -j 6 --run-path ../../build/cace/unit_pair_n/schematic --max-runs 1 --no-progress-bar` | 18aa56c |
