@@ -146,10 +146,11 @@ exists.
      - Every row is counted in core-minutes (108 of 110), the codes bench is one warm
        sweep, and one linearity run is budgeted at 8 s.
      - ``.ci/run`` step times under ``taskset -c 0,1``. On a clean clone of commit
-       188d886 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``) the whole job took
-       1048 s: pytest 56 s, views 12 s, the layout check 5 s, the primitives sign-off
-       953 s, adc8 1 s, the CACE smoke run 20 s and the stale-page check 1 s. The full
-       CACE runs left the job at that commit, and the views are drawn once.
+       998f636 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), with the
+       comparator signed off, the whole job took 1121 s: pytest 58 s, views 12 s, the
+       layout check 7 s, the primitives sign-off 991 s, adc8 1 s, the CACE smoke run
+       50 s and the stale-page check 1 s. The full CACE runs left the job at commit
+       188d886, where it took 1048 s, and the views are drawn once.
    * - R10
      - On a 1030-device netlist a cold operating point took 2825 Newton iterations
        (about 12 s), and every ``op`` after ``alter`` started cold. About 350 bisection
