@@ -1,6 +1,8 @@
 """Behavioural two-stage converter"""
 
+import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -28,7 +30,9 @@ class Currents:
     the input diode to copy k, and returns1[s, k] the keep-alive current returned at
     copy node k. weights2 and copies2 are the same for stage 2 (banks 0 to 3 serve
     comparators 5 to 8, copies2 are gains from the residue diode). offsets[s, b] is the
-    input-referred offset of comparator b + 1, positive when it trips late.
+    input-referred offset of comparator b + 1, positive when it trips late. The residue
+    is clipped at 0 and at residue_max, and residue_gain is the gain from the clipped
+    residue to the residue diode.
     """
 
     weights1: np.ndarray
@@ -39,11 +43,15 @@ class Currents:
     copies2: np.ndarray
     offsets: np.ndarray
     residue_max: np.ndarray
+    residue_gain: np.ndarray = None
 
     def __post_init__(self):
+        if self.residue_gain is None:
+            object.__setattr__(self, "residue_gain", np.ones(np.shape(self.residue_max)))
         shapes = {"weights1": (BANKS, STAGE_BITS), "copies1": (BANKS,), "returns1": (BANKS,),
                   "keep_alive": (), "weights2": (STAGE_BITS, STAGE_BITS),
-                  "copies2": (STAGE_BITS,), "offsets": (BITS,), "residue_max": ()}
+                  "copies2": (STAGE_BITS,), "offsets": (BITS,), "residue_max": (),
+                  "residue_gain": ()}
         samples = None
         for name, shape in shapes.items():
             value = np.asarray(getattr(self, name), dtype=float)
@@ -131,16 +139,20 @@ def draw(sigma1, sigma2, samples, seed, sigma_offset=CMP_OFFSET_SIGMA, keep_aliv
                     offsets=offsets, residue_max=ideal.residue_max)
 
 
-def convert(currents, i_in):
-    """Codes of input currents i_in, shape (samples, points)."""
+def checked_inputs(currents, i_in):
     i_in = np.asarray(i_in, dtype=float)
     if i_in.ndim != 2 or i_in.shape[0] != currents.samples:
         raise ValueError(f"i_in must have shape ({currents.samples}, points), not {i_in.shape}")
+    return i_in
+
+
+def stage1(currents, i_in):
+    """Stage-1 bits and the residue clipped at 0 and at residue_max."""
+    i_in = checked_inputs(currents, i_in)
     column = (slice(None), None)
-    code = np.zeros(i_in.shape, dtype=int)
     bits = []
 
-    # stage 1: the input is held and each comparator sees its copy against its bank
+    # Hold the input and compare each copy against its bank
     diode = i_in + currents.keep_alive[column]
     for k in range(STAGE_BITS):
         node = currents.copies1[:, k][column] * diode - currents.returns1[:, k][column]
@@ -148,22 +160,37 @@ def convert(currents, i_in):
         for m, bit in enumerate(bits):
             reference = reference + bit * currents.weights1[:, k, m][column]
         bits.append((node > reference).astype(float))
+
+    # Subtract the selected residue weights
     residue = currents.copies1[:, STAGE_BITS][column] * diode \
         - currents.returns1[:, STAGE_BITS][column]
     for m, bit in enumerate(bits):
         residue = residue - bit * currents.weights1[:, STAGE_BITS, m][column]
-    residue = np.clip(residue, 0, currents.residue_max[column])
+    return bits, np.clip(residue, 0, currents.residue_max[column])
 
-    # stage 2: copies of the clipped residue against the stage-2 banks
+
+def residue(currents, i_in):
+    """Residue at the residue node, clipped as the receiver clips it."""
+    return stage1(currents, i_in)[1]
+
+
+def convert(currents, i_in):
+    """Codes of input currents i_in, shape (samples, points)."""
+    bits, clipped = stage1(currents, i_in)
+    column = (slice(None), None)
+    received = clipped * currents.residue_gain[column]
+
+    # Compare copies of the received residue against the stage-2 banks
     bits2 = []
     for j in range(STAGE_BITS):
-        node = currents.copies2[:, j][column] * residue
+        node = currents.copies2[:, j][column] * received
         reference = currents.weights2[:, j, j][column] \
             + currents.offsets[:, STAGE_BITS + j][column]
         for m, bit in enumerate(bits2):
             reference = reference + bit * currents.weights2[:, j, m][column]
         bits2.append((node > reference).astype(float))
 
+    code = np.zeros(clipped.shape, dtype=int)
     for position, bit in enumerate(bits + bits2):
         code += bit.astype(int) << (BITS - 1 - position)
     return code
@@ -188,3 +215,152 @@ def transitions(currents, low=-128 * LSB, high=384 * LSB, steps=SEARCH_STEPS):
         upper = np.where(above, middle, upper)
         lower = np.where(above, lower, middle)
     return np.where(reached, upper, np.inf)
+
+
+# Converter description: one measured converter, as the linearity bench writes it
+FORMAT = 1
+RESIDUE = "r"
+STAGE2_FULL_SCALE = I_REF / STAGE_UNITS
+
+
+def bank_names(stage):
+    """(key, bank index, weight index) of every weight of a stage, in file order."""
+    names = []
+    if stage == 1:
+        for k, bank in enumerate([str(b) for b in range(1, STAGE_BITS + 1)] + [RESIDUE]):
+            for m in range(min(k + 1, STAGE_BITS)):
+                names.append((f"weight1_{bank}_{m + 1}", k, m))
+    else:
+        for j in range(STAGE_BITS):
+            for m in range(j + 1):
+                names.append((f"weight2_{STAGE_BITS + j + 1}_{STAGE_BITS + m + 1}", j, m))
+    return names
+
+
+def copy_names():
+    return [str(b) for b in range(1, STAGE_BITS + 1)] + [RESIDUE]
+
+
+def description_keys():
+    keys = ["format", "keep_alive"]
+    keys += [f"copy1_{bank}" for bank in copy_names()]
+    keys += [f"return1_{bank}" for bank in copy_names()]
+    keys += [name for name, _, _ in bank_names(1)]
+    keys += ["residue_gain", "conversion"]
+    keys += [f"copy2_{b}" for b in range(STAGE_BITS + 1, BITS + 1)]
+    keys += [name for name, _, _ in bank_names(2)]
+    keys += [f"offset_{b}" for b in range(1, BITS + 1)]
+    keys += [f"fit_{b}" for b in range(1, BITS + 1)]
+    return keys
+
+
+def deciding_comparator(code):
+    """The comparator whose bit is the highest to change from code - 1 to code."""
+    if not 1 <= code < 2 ** BITS:
+        raise ValueError(f"code {code} has no transition below it")
+    return BITS - int(math.log2(code ^ (code - 1)))
+
+
+def parse_values(text, source, keys):
+    """Values of a file of 'name = value' lines, each name of keys exactly once."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name or not value:
+            raise ValueError(f"{source}:{number}: expected 'name = value', got {line!r}")
+        if name not in keys:
+            raise ValueError(f"{source}:{number}: unknown name {name!r}")
+        if name in values:
+            raise ValueError(f"{source}:{number}: {name} is given twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{source}:{number}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{source}:{number}: {name} = {value} is not finite")
+
+    if not values:
+        raise ValueError(f"{source}: no values")
+    missing = [name for name in keys if name not in values]
+    if missing:
+        raise ValueError(f"{source}: missing {', '.join(missing)}")
+    if values["format"] != FORMAT:
+        raise ValueError(f"{source}: format {values['format']:g} is not {FORMAT}")
+    return values
+
+
+def parse(text, source="description"):
+    values = parse_values(text, source, description_keys())
+
+    # Each offset must come from a transition that its own comparator decides
+    fits = []
+    for b in range(1, BITS + 1):
+        code = values[f"fit_{b}"]
+        if code != int(code) or not 1 <= code < 2 ** BITS or deciding_comparator(int(code)) != b:
+            raise ValueError(f"{source}: fit_{b} = {code:g} is not a transition that "
+                             f"comparator {b} decides")
+        fits.append(int(code))
+    return values, fits
+
+
+def from_values(values):
+    weights1 = np.zeros((1, BANKS, STAGE_BITS))
+    for name, k, m in bank_names(1):
+        weights1[0, k, m] = values[name]
+    weights2 = np.zeros((1, STAGE_BITS, STAGE_BITS))
+    for name, j, m in bank_names(2):
+        weights2[0, j, m] = values[name]
+    return Currents(
+        weights1=weights1,
+        copies1=[[values[f"copy1_{bank}"] for bank in copy_names()]],
+        returns1=[[values[f"return1_{bank}"] for bank in copy_names()]],
+        keep_alive=[values["keep_alive"]],
+        weights2=weights2,
+        copies2=[[values[f"copy2_{b}"] for b in range(STAGE_BITS + 1, BITS + 1)]],
+        offsets=[[values[f"offset_{b}"] for b in range(1, BITS + 1)]],
+        residue_max=[values["conversion"] * STAGE2_FULL_SCALE],
+        residue_gain=[values["residue_gain"]],
+    )
+
+
+def read_described(path):
+    """Currents of one described converter and the transition each offset was fitted at."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such converter description")
+    values, fits = parse(path.read_text(), str(path))
+    return from_values(values), fits
+
+
+def read(path):
+    return read_described(path)[0]
+
+
+def write(currents, fits, path, title="converter description", sample=0):
+    """Write one converter of a batch in the description format."""
+    if len(fits) != BITS:
+        raise ValueError(f"expected {BITS} fitted transitions, got {len(fits)}")
+    values = {"format": FORMAT, "keep_alive": currents.keep_alive[sample]}
+    for index, bank in enumerate(copy_names()):
+        values[f"copy1_{bank}"] = currents.copies1[sample, index]
+    for index, bank in enumerate(copy_names()):
+        values[f"return1_{bank}"] = currents.returns1[sample, index]
+    for name, k, m in bank_names(1):
+        values[name] = currents.weights1[sample, k, m]
+    values["residue_gain"] = currents.residue_gain[sample]
+    values["conversion"] = currents.residue_max[sample] / STAGE2_FULL_SCALE
+    for j in range(STAGE_BITS):
+        values[f"copy2_{STAGE_BITS + j + 1}"] = currents.copies2[sample, j]
+    for name, j, m in bank_names(2):
+        values[name] = currents.weights2[sample, j, m]
+    for b in range(BITS):
+        values[f"offset_{b + 1}"] = currents.offsets[sample, b]
+    for b, code in enumerate(fits):
+        values[f"fit_{b + 1}"] = code
+
+    lines = [f"# {title}"]
+    lines += [f"{name} = {value:.12g}" for name, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
