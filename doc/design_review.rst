@@ -37,9 +37,12 @@ exists.
      - The residue goes into a PMOS diode and stage 2 mirrors stage 1 (PMOS copies,
        NMOS weights), with the polarity folded in the conversion mirror. The circuit
        and the loop both clip the residue at 0 and at stage-2 full scale.
-     - Not built yet. The negative and over-range residue test comes with the
-       linearity library (spangen:linearity:synthetic), and the carry and codes benches
-       come with adc8 (adc8:spec:carry_agreement, adc8:spec:missing_codes).
+     - Partly. The loop clips the residue at 0 and at the stage-2 full scale, and
+       ``tests/test_description.py`` reads a negative and an over-range residue from
+       converter descriptions in ``tests/cases/linearity/`` and checks the clipped
+       residue and the codes against hand values. The stage-2 polarity is built with
+       the stages, and the carry and codes benches come with adc8
+       (adc8:spec:carry_agreement, adc8:spec:missing_codes).
    * - R2
      - Eq. 20 of the histogram paper gives (n0 - n255)/3400 in volts of a 2 V full
        scale. Taken as a share of full scale it overstates the offset, and a converter
@@ -48,8 +51,11 @@ exists.
      - The offset is (n0 - n255)/6800 of full scale, which is 0.78 % for a +2 LSB
        shift (n0 - n255 = 53). The transition-level reference uses the paper's
        mid-range definition.
-     - Not built yet. The synthetic test with known nonzero gain and offset comes with
-       the linearity library (spangen:linearity:synthetic).
+     - ``tests/test_histogram.py``. A converter shifted by +2 LSB gives n0 - n255 = 53
+       and 0.78 % (test_shift_of_two_lsb_against_hand_value), a 2 % gain gives the hand
+       gain and offset (test_gain_of_two_percent_against_hand_value), and in five
+       synthetic converters the histogram's gain and offset lie within two counts of
+       the transition-level figures (test_histogram_agrees_with_transitions).
    * - R3
      - The loop took every comparator as ideal, although a 3 sigma offset of 50 nA is
        0.26 LSB. A stuck stage-2 comparator could pass DNL, INL and carry_agreement.
@@ -93,8 +99,11 @@ exists.
        missing, empty, truncated, garbled or wrong-top-cell GDS, on a cell with zero
        devices, on a group whose count differs from the block's and on an open ring.
        In ``signoff run signoff/primitives.toml`` the three planted faults
-       (``tests/faults/bank_*.patch``) each fail it with their line. The all-clipped
-       converter test comes with the linearity library (spangen:linearity:synthetic).
+       (``tests/faults/bank_*.patch``) each fail it with their line.
+       ``tests/test_histogram.py`` gives dnl = inl = 255 and linear_pass = 0 for an
+       all-clipped converter, for a ramp that never leaves code 0 or never reaches
+       code 255, and for a description that is missing, empty, short or garbled, where
+       the command also exits with an error.
    * - R6
      - The models bin the thick-oxide devices only up to L = 20 um, and a single-device
        pair at 3.125 uA then stays at 0.35 to 0.5 % sigma at any W, above the 0.30 %
@@ -126,9 +135,12 @@ exists.
      - The resolution is stated as one count (0.075 LSB). A code of 1.83 LSB, one
        count past the limit, must fail, and the 1.76 LSB code stays as a listed miss.
        The exact transition-level DNL and INL are printed beside the histogram's.
-     - Not built yet. The histogram tests come with the linearity library
-       (spangen:linearity:histogram, spangen:linearity:synthetic), and dnl_exact_lsb with
-       the converter datasheet (spangen:release:datasheet).
+     - Partly. In ``tests/test_histogram.py`` a code of 1.83 LSB reads 24 counts and
+       fails (test_code_of_183_lsb_fails_dnl), 22 and 23 counts of 13 pass and fail
+       (test_dnl_either_side_of_the_limit), and the 1.76 LSB code, which reads 23
+       counts and passes, is the listed miss test_code_of_176_lsb_fails_dnl
+       (``xfail``, strict). ``doc/linearity.md`` states the resolution. dnl_exact_lsb
+       comes with the converter datasheet (spangen:release:datasheet).
    * - R8
      - Primitive mismatch rows at every corner and temperature cost 360 runs a row,
        and the ``.lib tt_mm`` form spends several seconds loading models in each run.
@@ -266,7 +278,11 @@ exists.
      - medium
      - Comparator 1 is fitted at 127/128, which agrees by construction, and 126/127 and
        128/129 from the same sweep test the carry.
-     - Not built yet (adc8:spec:carry_agreement).
+     - Partly. ``spangen.linearity.carry`` leaves 127/128 out of carry_error_lsb and
+       reports it as fitted (test_fitted_transition_agrees_by_construction in
+       ``tests/test_carry.py``), and a residue weight 0.5 LSB low that the loop misses
+       is caught at 128/129 (test_residue_loss_is_caught_by_the_stage_2_transition).
+       The transistor-level sweeps come with adc8 (adc8:spec:carry_agreement).
    * - R18
      - A correct 32-unit stacked bank extracts as 64 devices whose upper devices drain
        into private mid-stack nets, so grouping by drain adds 32 one-device groups and
@@ -384,4 +400,9 @@ built yet, so their rules are kept in the pending rows that will build those par
      - high
      - The carry sweeps also convert 14/15, 16/17, 126/127 and 128/129, which stage 2
        decides, and the stage-2 offsets are fitted at other transitions.
-     - adc8:spec:carry_agreement
+     - Partly. The converter description names the transition at which each offset
+       was fitted, and ``spangen.linearity.carry`` fails when an offset other than
+       comparator 1's was fitted at a compared transition or at one that its
+       comparator does not decide (test_offsets_fitted_at_a_compared_transition_fail
+       and test_description_fitted_at_a_compared_transition_fails in
+       ``tests/test_carry.py``). The sweeps come with adc8 (adc8:spec:carry_agreement).
