@@ -10,7 +10,8 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 # Record the command and commit of a run beside its results
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
-.PHONY: all install views layoutcheck test signoff datasheets cace-smoke pagecheck sizing clean
+.PHONY: all install views layoutcheck test signoff datasheets cace-smoke pagecheck sizing \
+        linearity-study linearity-plot clean
 
 all: install views signoff datasheets
 
@@ -72,6 +73,18 @@ pagecheck:
 sizing: install
 	$(PYTHON) -m spangen.sizing.spmax
 	$(PYTHON) -m spangen.sizing.unit_pair
+
+# The linearity study runs outside CI: histogram against transition figures of two sets
+# of 1000 drawn converters
+LINEARITY_STUDY = $(PYTHON) -m spangen.linearity.study --samples 1000 --seed 11
+
+linearity-study:
+	mkdir -p build/linearity
+	$(LINEARITY_STUDY)
+	$(call stamp,$(LINEARITY_STUDY),build/linearity/study.run)
+
+linearity-plot:
+	$(PYTHON) -m spangen.linearity.study --plot doc/linearity_dnl_inl.png
 
 clean:
 	rm -rf build
