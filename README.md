@@ -88,6 +88,15 @@ the specification that is not built or not met yet.
 behavioural converter. It took about 26 minutes on 8 cores in the run at 675e199 and writes
 `doc/sizing/`. [doc/sizing.md](doc/sizing.md) explains the result.
 
+## Linearity
+
+`spangen.linearity` measures the converter's DNL, INL, gain and offset with the
+concurrent histogram method on a behavioural loop that is fed with measured branch
+currents, and compares the loop with transistor-level carry transitions.
+[doc/linearity.md](doc/linearity.md) describes the method, its resolution and the file
+formats that the linearity bench writes. `make linearity-study` compares the histogram
+with the exact transition-level figures on random synthetic converters, outside CI.
+
 ## Datasheets
 
 Each block with a CACE datasheet (`blocks/<block>/cace/<block>.yaml`) has a page,
