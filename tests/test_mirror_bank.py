@@ -8,6 +8,7 @@ import pytest
 from spangen import tech, xschem
 from spangen.blocks import BLOCKS, UNITS, bank
 from spangen.magic import Script
+from spangen.primitives.guard_ring import BAND_UM
 from spangen.primitives.mirror_bank import BIAS_PORT, RISER_CLEARANCE_UM, mirror_bank
 from spangen.primitives.unit_array import BUS_UM, UnitArray
 from test_unit_array import read_devices
@@ -24,6 +25,7 @@ SPECS = {
     "n": {"rail": "VSS", "cascode": (20.0, 2.0, 2), "bias": [(4.0, 20.0)] * 3 + [(4.0, 8.0)]},
 }
 BLOCK_NAMES = {"p": "mirror_bank_p", "n": "mirror_bank_n"}
+TAPS = {"p": "mvnsubdiff", "n": "mvpsubdiff"}
 
 
 def mid(group):
@@ -434,3 +436,38 @@ def test_cascode_vias_on_the_contact_columns(polarity):
           f"first {off[:3]}")
     assert vias
     assert not off
+
+
+def on_band(box, y):
+    """A box whose centre lies on the horizontal band centred on y."""
+    _, _, _, y1, _, y2 = box
+    return abs((y1 + y2) / 2 - y) < BAND_UM / 2
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_ring_tied_to_the_rail_once(polarity):
+    block, script, _ = drawn(polarity)
+    ring = block.ring()
+    bottom, top = ring.y1 - BAND_UM / 2, ring.y2 + BAND_UM / 2
+    vias = [box for box in script.boxes if box[1] == "via1"]
+    ties = [box for box in vias if on_band(box, bottom) and ring.x1 - BAND_UM < box[2] < ring.x2 + BAND_UM]
+    x = block.column_tracks(block.tie_column())["rail"]
+    print(f"mirror_bank: {block.name} ring tied to the rail at x {[round((b[2] + b[4]) / 2, 3) for b in ties]}, "
+          f"track of column {block.tie_column()} at {x:.3f}")
+    assert len(ties) == 1
+    assert (ties[0][2] + ties[0][4]) / 2 == pytest.approx(x)
+    assert not [box for box in vias if on_band(box, top) or on_band(box, block.channel_tap_y())]
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_tap_strips_without_metal1(polarity):
+    block, script, _ = drawn(polarity)
+    ys = [block.origin(row, 0)[1] + block.pitch_y / 2 for row in range(block.full_rows - 1)]
+    ys += [block.channel_tap_y(), block.cascode_tap_y()]
+    sections = ("tap strips between rows", "channel tap strips")
+    layers = Counter(box[1] for box in script.boxes if box[0] in sections)
+    covered = [box for box in script.boxes if box[1] in ("metal1", "viali") and any(on_band(box, y) for y in ys)
+               and box[4] - box[2] > 10.0]
+    print(f"mirror_bank: {block.name} {len(ys)} tap strips paint {dict(layers)}, {len(covered)} long metal1 boxes on them")
+    assert set(layers) == {TAPS[polarity], f"{TAPS[polarity]}cont", "locali"}
+    assert not covered

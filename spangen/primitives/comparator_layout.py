@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from .. import tech
-from .guard_ring import BAND_UM, GuardRing, tap_strip
+from .guard_ring import BAND_UM, GuardRing
 from .unit_array import (BUS_UM, M1_PAD_UM, M3_PAD_UM, NWELL_ENCLOSURE_UM, PAD_UM, STRIP_CLEARANCE_UM,
                          TRACK_PITCH_UM, TRACK_UM, VIA1_UM, VIA2_UM, VIA_STEP_UM)
 
@@ -643,9 +643,8 @@ def snap_up(value):
 
 
 def strip(script, ring, y):
-    """A tap strip across the ring, joined to both of its sides in metal1."""
-    tap_strip(script, ring.polarity, ring.x1 + STRIP_CLEARANCE_UM, ring.x2 - STRIP_CLEARANCE_UM, y)
-    script.paint("metal1", ring.x1 - BAND_UM, y - BAND_UM / 2, ring.x2 + BAND_UM, y + BAND_UM / 2)
+    """A tap strip across the ring, joined to both of its sides in li."""
+    ring.strip(script, y, STRIP_CLEARANCE_UM)
 
 
 def via(script, layer, x, y):

@@ -1,6 +1,9 @@
 """Guard ring"""
 
+import math
 from dataclasses import dataclass
+
+from .. import tech
 
 TAP_LAYERS = {
     "p": ("mvnsubdiff", "mvnsubdiffcont"),
@@ -15,21 +18,29 @@ BAND_UM = 0.29
 CUT_UM = 0.17
 CORNER_GAP_UM = 0.25
 
-# Contacts go in short patches along a tap band. A contact every 0.34 um along the
-# bands of a bank gave the rail more extracted resistors than ngspice could solve in
-# the time a bench has.
-PATCH_UM = 1.0
-PATCH_PITCH_UM = 10.0
+# Taps are contacted by single cuts, a cut every 20 um at most. Magic's resistance
+# extraction gives every cut nodes of its own and links the cuts of all the taps through
+# the substrate or well, so each cut adds resistors to the rail's extracted network.
+CONTACT_PITCH_UM = 20.0
 
 
-def patches(start, stop):
-    """Contact patches along a band from start to stop, one at each end and evenly between."""
-    length = stop - start
-    if length <= PATCH_UM:
-        return [(start, stop)]
-    count = max(2, round(length / PATCH_PITCH_UM) + 1)
-    step = (length - PATCH_UM) / (count - 1)
-    return [(start + k * step, start + k * step + PATCH_UM) for k in range(count)]
+def cuts(start, stop):
+    """Centres of the contact cuts along a band from start to stop, one at each end and evenly between."""
+    length = stop - start - CUT_UM
+    if length < -1e-9:
+        raise ValueError(f"a band from {start:g} to {stop:g} um is too short for a contact")
+    if length < 2 * CUT_UM - 1e-9:
+        return [(start + stop) / 2]
+    count = max(2, math.ceil(length / CONTACT_PITCH_UM - 1e-9) + 1)
+    step = length / (count - 1)
+    return [start + CUT_UM / 2 + k * step for k in range(count)]
+
+
+def cut_box(x, y):
+    """A contact cut centred on the grid point nearest (x, y)."""
+    x, y = tech.snap(x), tech.snap(y)
+    half = CUT_UM / 2
+    return (x - half, y - half, x + half, y + half)
 
 
 @dataclass
@@ -95,24 +106,25 @@ class GuardRing:
             script.paint("locali", *box)
         for x1, y1, x2, y2 in self.strips():
             if x2 - x1 > y2 - y1:
-                boxes = [(a, y1, b, y2) for a, b in patches(x1, x2)]
+                boxes = [cut_box(x, (y1 + y2) / 2) for x in cuts(x1, x2)]
             else:
-                boxes = [(x1, a, x2, b) for a, b in patches(y1, y2)]
+                boxes = [cut_box((x1 + x2) / 2, y) for y in cuts(y1, y2)]
             for box in boxes:
                 script.paint(cont, *box)
                 script.paint("viali", *box)
 
+    def strip(self, script, y, clearance):
+        """A tap band across the ring at y, its ends clearance inside the ring.
 
-def tap_strip(script, polarity, x1, x2, y):
-    """A straight tap band along x, centred on y, contacted from end to end."""
-    diff, cont = TAP_LAYERS[polarity]
-    half = BAND_UM / 2
-    script.paint(diff, x1, y - half, x2, y + half)
-    script.paint("metal1", x1, y - half, x2, y + half)
-    script.paint("locali", x1, y - CUT_UM / 2, x2, y + CUT_UM / 2)
+        The band has no metal1, only its li line, which runs on to the ring's li at
+        both ends, so the strip reaches the rail through the ring alone.
+        """
+        diff, cont = TAP_LAYERS[self.polarity]
+        x1, x2 = self.x1 + clearance, self.x2 - clearance
+        half = BAND_UM / 2
+        script.paint(diff, x1, y - half, x2, y + half)
+        script.paint("locali", self.x1 - half, y - CUT_UM / 2, self.x2 + half, y + CUT_UM / 2)
 
-    # Keep the cuts clear of the band's ends, so li and tap enclose them there too
-    for a, b in patches(x1 + CORNER_GAP_UM, x2 - CORNER_GAP_UM):
-        script.paint(cont, a, y - CUT_UM / 2, b, y + CUT_UM / 2)
-        script.paint("viali", a, y - CUT_UM / 2, b, y + CUT_UM / 2)
-
+        # Keep the cuts clear of the band's ends, so li and tap enclose them there too
+        for x in cuts(x1 + CORNER_GAP_UM, x2 - CORNER_GAP_UM):
+            script.paint(cont, *cut_box(x, y))

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import centroid, tech, xschem
-from .guard_ring import BAND_UM, tap_strip
+from .guard_ring import BAND_UM
 from .unit_array import (BUS_PITCH_UM, BUS_UM, PAD_UM, RAIL_TRACK_UM, STRIP_CLEARANCE_UM, TRACK_UM,
                          VIA1_UM, VIA2_UM, UnitArray)
 
@@ -150,9 +150,6 @@ class MirrorBank(UnitArray):
         right = self.strips()[BIAS_PORT] + self.bias_width() + end_x
         return (x1, y1, max(x2, right), self.cascode_y() + self.cascode_w / 2 + end_y)
 
-    def rail_top(self):
-        return self.channel_tap_y()
-
     def buses(self):
         nets = self.channel_nets() + [group.port for group in self.outputs] + [BIAS_PORT]
         return list(dict.fromkeys(nets))
@@ -240,8 +237,7 @@ class MirrorBank(UnitArray):
         # Tap both sides of the channel: the cascodes are too tall for the ring alone
         script.comment("channel tap strips")
         for y in (self.channel_tap_y(), self.cascode_tap_y()):
-            tap_strip(script, self.polarity, ring.x1 + STRIP_CLEARANCE_UM, ring.x2 - STRIP_CLEARANCE_UM, y)
-            script.paint("metal1", ring.x1 - BAND_UM, y - BAND_UM / 2, ring.x2 + BAND_UM, y + BAND_UM / 2)
+            ring.strip(script, y, STRIP_CLEARANCE_UM)
 
         # Join every cascode and bias gate along the top
         script.comment("cascode gate line")
@@ -269,6 +265,9 @@ class MirrorBank(UnitArray):
             self._riser(script, risers[group.name, "source"], y_source, self.bus_y(group.mid))
             self._riser(script, risers[group.name, "drain"], y_drain, self.bus_y(group.port))
 
+        # Strap the bias stack's rail end to the ring's right side. Its current, IBIAS,
+        # runs along the ring to the tie column, through 110 to 120 ohm of metal1 in
+        # these banks, which moves only the cascode gates.
         script.comment("cascode bias")
         rail_x, rail_y = xs[0], top - self.bias[0][0] / 2
         script.paint("metal1", rail_x - half, rail_y - RAIL_STRAP_UM / 2, ring.x2 + BAND_UM,

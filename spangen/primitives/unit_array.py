@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from .. import tech, xschem
-from .guard_ring import GuardRing, BAND_UM, tap_strip
+from .guard_ring import GuardRing, BAND_UM
 
 GAP_X_UM = 1.0
 GAP_Y_UM = 1.0
@@ -166,8 +166,8 @@ class UnitArray:
         return GuardRing(self.polarity, x1 - c, y1 - c, x2 + c, y2 + c)
 
     def rail_top(self):
-        """Centre of the metal1 rail band that the rail tracks reach at the top."""
-        return self.ring().y2 + BAND_UM / 2
+        """Top of the rail tracks, at the via stacks of the top dummy row."""
+        return self.origin(self.full_rows - 1, 0)[1] + VIA_STEP_UM
 
     def buses(self):
         """Signal nets, each with a horizontal bus above the guard ring."""
@@ -250,8 +250,7 @@ class UnitArray:
         script.comment("tap strips between rows")
         for row in range(self.full_rows - 1):
             y = self.origin(row, 0)[1] + self.pitch_y / 2
-            tap_strip(script, self.polarity, ring.x1 + STRIP_CLEARANCE_UM, ring.x2 - STRIP_CLEARANCE_UM, y)
-            script.paint("metal1", ring.x1 - BAND_UM, y - BAND_UM / 2, ring.x2 + BAND_UM, y + BAND_UM / 2)
+            ring.strip(script, y, STRIP_CLEARANCE_UM)
 
         script.comment("unit wiring")
         for row in range(self.full_rows):
@@ -295,8 +294,8 @@ class UnitArray:
             tracks = self.column_tracks(col)
             x = tracks["rail"]
             script.paint("metal3", x - RAIL_TRACK_UM / 2, bus_y1, x + RAIL_TRACK_UM / 2, rail_top + PAD_UM)
-            self._via_stack(script, x, ring_bottom, ring_bottom + VIA_STEP_UM)
-            self._via_stack(script, x, rail_top, rail_top - VIA_STEP_UM)
+            if col == self.tie_column():
+                self._via_stack(script, x, ring_bottom, ring_bottom + VIA_STEP_UM)
             rows = [r for r in range(self.full_rows) if self.group_at(r, col) is not DUMMY]
             if not rows:
                 continue
@@ -334,6 +333,15 @@ class UnitArray:
         for net in self.buses():
             if net not in self.ports:
                 script.label(net, *self.port_box(net))
+
+    def tie_column(self):
+        """Column whose rail track alone joins the guard ring, and through it every tap strip.
+
+        No unit current flows in the ring or the strips, so one via stack serves. Ties
+        in every column put the taps in parallel with the rail, and the extracted
+        netlist then held thousands more resistors.
+        """
+        return self.full_cols // 2
 
     def rail_bus(self):
         """Metal3 rail bus under the guard ring, which every rail track joins."""

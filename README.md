@@ -21,10 +21,11 @@ A unit is a series stack of devices of L = 20 um, the longest length that the PD
 models are binned for: two of W = 8 um for the pfet and three of W = 4 um for the
 nfet, as the sizing study chose them ([doc/sizing.md](doc/sizing.md)). Dummy units have
 every terminal on the rail. Tap strips run between the unit rows and join the guard
-ring in metal1, because a 41 um unit is too wide for the ring alone to meet the
-latch-up distance. Every column has a 1 um metal3 rail track that ends in a metal3 rail
-bus under the ring. The guard ring holds no device, so it has no symbol of its own. In
-the schematic it is the bulk terminal of every unit, tied to the rail. The banks are
+ring in li, because a 41 um unit is too wide for the ring alone to meet the latch-up
+distance. Every column has a 1 um metal3 rail track that ends in a metal3 rail bus
+under the ring, and the middle column's track alone joins the ring. The guard ring
+holds no device, so it has no symbol of its own. In the schematic it is the bulk
+terminal of every unit, tied to the rail. The banks are
 described in [doc/mirror_bank.md](doc/mirror_bank.md) and the comparator in
 [doc/comparator.md](doc/comparator.md).
 
