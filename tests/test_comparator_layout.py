@@ -288,15 +288,15 @@ def test_latch_up_distance(drawn):
     assert worst[name] < LATCH_UP_UM
 
 
-def test_rail_tracks_tied_to_their_rings(drawn):
+def test_each_ring_tied_once(drawn):
     _, script, layout = drawn
     vias = [box[1:] for box in script.boxes if box[0] == "via1"]
     for region in layout.regions():
         x = region.ring.x2 + tech.snap(0.29 / 2)
-        for row in region.rows:
-            y = row.track_y[region.rail]
-            assert any(a < x < c and b < y < d for a, b, c, d in vias), f"{row.title}: {region.rail} untied"
-    print(f"comparator_layout: rail tracks tied in {len(layout.rows())} rows")
+        ties = [row.title for row in region.rows
+                if any(a < x < c and b < row.track_y[region.rail] < d for a, b, c, d in vias)]
+        print(f"comparator_layout: ring of {region.rows[0].title} tied by the rail tracks of {ties}")
+        assert ties == [region.rows[0].title]
 
 
 def test_quad_ring_tied_to_the_second_stage_ring(drawn):

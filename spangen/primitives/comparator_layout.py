@@ -506,11 +506,15 @@ class Layout:
         return min(xs) - PAD_UM / 2, max(xs) + PAD_UM / 2
 
     def ring_ties(self):
-        """x of the via where a rail track crosses its ring's right side, by (band, net)."""
+        """x of the via where a rail track crosses its ring's right side, by (band, net).
+
+        Only the bottom row's rail track of each region ties its ring. The other rows'
+        tracks reach the rail through its spine, so more ties would only put the ring and
+        its strips in parallel with the rail.
+        """
         ties = {}
         for region in self.regions():
-            for row in region.rows:
-                ties[(row.title, region.rail)] = region.ring.x2 + BAND_UM / 2
+            ties[(region.rows[0].title, region.rail)] = region.ring.x2 + BAND_UM / 2
         ties[("divider", "VSS")] = self.divider.ring.x2 + BAND_UM / 2
         return ties
 
