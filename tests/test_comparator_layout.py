@@ -85,7 +85,14 @@ def diffusion(placed):
     return (cx - l / 2 - DIFF_END_UM, cy - w / 2, cx + l / 2 + DIFF_END_UM, cy + w / 2)
 
 
-def farthest_from(box, taps, step=0.25):
+def square_distance(point, box):
+    """Distance from a point to a box along the farther axis, as the kit's Magic rules grow a tap contact."""
+    x, y = point
+    x1, y1, x2, y2 = box
+    return max(x1 - x, 0.0, x - x2, y1 - y, y - y2)
+
+
+def farthest_from(box, taps, step=0.25, metric=distance):
     """Largest distance from a point of box to its nearest tap box."""
     x1, y1, x2, y2 = box
     nx, ny = max(1, math.ceil((x2 - x1) / step)), max(1, math.ceil((y2 - y1) / step))
@@ -93,7 +100,7 @@ def farthest_from(box, taps, step=0.25):
     for i in range(nx + 1):
         for j in range(ny + 1):
             point = (x1 + (x2 - x1) * i / nx, y1 + (y2 - y1) * j / ny)
-            worst = max(worst, min(distance(point, tap) for tap in taps))
+            worst = max(worst, min(metric(point, tap) for tap in taps))
     return worst
 
 
@@ -271,6 +278,14 @@ def test_distance_helper():
     assert farthest_from((16.0, 0.0, 16.005, 1.0), [tap]) > LATCH_UP_UM
 
 
+def test_square_distance_helper():
+    tap = (0.0, 0.0, 1.0, 1.0)
+    assert square_distance((16.0, 16.0), tap) == pytest.approx(15.0)
+    assert square_distance((0.5, 0.5), tap) == 0.0
+    assert farthest_from((16.0, 16.0, 16.005, 16.005), [tap], metric=square_distance) > LATCH_UP_UM
+    assert farthest_from((15.995, 15.995, 16.0, 16.0), [tap], metric=square_distance) == pytest.approx(LATCH_UP_UM)
+
+
 def test_latch_up_distance(drawn):
     _, script, _ = drawn
     wells = [box[1:] for box in script.boxes if box[0] == "nwell"]
@@ -285,6 +300,20 @@ def test_latch_up_distance(drawn):
         assert covered(box, wells) == (polarity == "p"), name
     name = max(worst, key=worst.get)
     print(f"comparator_layout: farthest diffusion from its tap is {name}, {worst[name]:.3f} um")
+    assert worst[name] < LATCH_UP_UM
+
+
+def test_latch_up_distance_to_tap_contacts(drawn):
+    # The kit's Magic rules for LU.2 and LU.3 grow every tap contact by 15 um along both
+    # axes, so the cuts along the taps must reach every diffusion that way
+    _, script, _ = drawn
+    worst = {}
+    for placed in script.placed:
+        name, polarity = placed[:2]
+        cuts = [box[1:] for box in script.boxes if box[0] == f"{TAPS[polarity]}cont"]
+        worst[name] = farthest_from(diffusion(placed), cuts, step=0.5, metric=square_distance)
+    name = max(worst, key=worst.get)
+    print(f"comparator_layout: farthest diffusion from a tap contact is {name}, {worst[name]:.3f} um")
     assert worst[name] < LATCH_UP_UM
 
 

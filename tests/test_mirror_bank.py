@@ -11,6 +11,7 @@ from spangen.magic import Script
 from spangen.primitives.guard_ring import BAND_UM
 from spangen.primitives.mirror_bank import BIAS_PORT, RISER_CLEARANCE_UM, mirror_bank
 from spangen.primitives.unit_array import BUS_UM, UnitArray
+from test_comparator_layout import LATCH_UP_UM, farthest_from, square_distance
 from test_unit_array import read_devices
 
 # Groups of the bank blocks as (name, units, port), the reference first
@@ -471,3 +472,20 @@ def test_tap_strips_without_metal1(polarity):
     print(f"mirror_bank: {block.name} {len(ys)} tap strips paint {dict(layers)}, {len(covered)} long metal1 boxes on them")
     assert set(layers) == {TAPS[polarity], f"{TAPS[polarity]}cont", "locali"}
     assert not covered
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_latch_up_distance_to_tap_contacts(polarity):
+    # The kit's Magic rules for LU.2 and LU.3 grow every tap contact by 15 um along both axes
+    block, script, _ = drawn(polarity)
+    cuts = [box[2:] for box in script.boxes if box[1] == f"{TAPS[polarity]}cont"]
+    worst = {}
+    for placed in script.placed:
+        x1, y1, x2, y2 = extent(placed)
+        box = (x1, y1 + tech.POLY_END_UM, x2, y2 - tech.POLY_END_UM)
+        near = [cut for cut in cuts if cut[0] - 20 < x2 and x1 < cut[2] + 20 and cut[1] - 20 < y2 and y1 < cut[3] + 20]
+        worst[placed[0]] = farthest_from(box, near, step=0.5, metric=square_distance) if near else float("inf")
+    name = max(worst, key=worst.get)
+    print(f"mirror_bank: {block.name} {len(cuts)} tap contacts, farthest diffusion from one is {name}, "
+          f"{worst[name]:.3f} um")
+    assert worst[name] < LATCH_UP_UM

@@ -20,7 +20,9 @@ CORNER_GAP_UM = 0.25
 
 # Taps are contacted by single cuts, a cut every 20 um at most. Magic's resistance
 # extraction gives every cut nodes of its own and links the cuts of all the taps through
-# the substrate or well, so each cut adds resistors to the rail's extracted network.
+# the substrate or well, so each cut adds resistors to the rail's extracted network. The
+# kit's Magic rules for LU.2 and LU.3 measure from the tap contacts, not the tap, and
+# failed in every cell with a cut every 40 um.
 CONTACT_PITCH_UM = 20.0
 
 
