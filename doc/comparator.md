@@ -85,7 +85,11 @@ rings of its own to the right of the quad. The loads L1 and L2, the stage S and 
 inverter pfets sit just under the ends of the quad's drain buses a and b, which run
 on to them as metal2 tracks, and the sink SL and the inverter nfets sit below them.
 Nets that join several rows rise in metal3 spines. IN, rpl and tail have their
-spines on the left, and every other spine is on the right.
+spines on the left, and every other spine is on the right. The tap strips join their
+guard rings in li, and each ring is tied to its rail once, by the rail track of its
+bottom row. With a tie in every row, the rings lay in parallel with the rails, and the
+extracted VSS held 968 resistors (at 54b5458) against 559 with one tie a ring (at
+45f9580).
 
 OUT, OUTB, c, hp and hn swing as OUT switches, so none of them runs beside a bias
 net (vgn, vgp, rep, IBIAS, pbias or tail), in a channel or in a spine column. A

@@ -69,12 +69,34 @@ riser meets it, so the reference current does not flow along the part of the bus
 the unit gates tap. Without these, the IR drops of the rail and of the IREF bus set
 the extracted bank's weight error well above its schematic's.
 
-Contacts on the tap strips and the guard ring are drawn in 1 um patches about 10 um
-apart, and each long gate has a 2 um poly contact at each end with a metal1 line along
-its top. With contacts along their whole length, signoff's extraction of
-mirror_bank_n held 161,806 resistors (`signoff run signoff/primitives.toml` at commit
-8679469), mostly on the rail and the unit gates, and ngspice could not solve it in the
-time a bench has. The benches also select KLU as ngspice's solver, which solves the
+The tap strips are li over tap diffusion, with no metal1, and their li runs on to the
+guard ring's at both ends. The strips and the ring are contacted by single cuts at
+most 20 um apart, and one via stack, on the rail track of the middle column, ties the
+ring to the rail. The bias stack's rail strap lands on the ring's right side, so IBIAS
+is the only current in the ring. Each long gate has a 2 um poly contact at each end
+with a metal1 line along its top. Magic's resistance extraction gives every contact
+cut nodes of its own and links the cuts of all the taps through the substrate or well,
+and signoff's reduction of that network to the devices' nodes fills it in wherever the
+taps form loops with the rail. The
+kit's Magic rules for LU.2 and LU.3 measure from the tap contacts, and a cut every
+40 um failed them.
+
+The table gives the resistors in the netlists of the pex check of `signoff run
+signoff/primitives.toml` as the layout changed, for the whole cell and, in parentheses,
+on its rail.
+
+| layout | commit | mirror_bank_n (VSS) | mirror_bank_p (VDD) |
+|---|---|---|---|
+| contacts along the whole length of every tap and gate | 8679469 | 161,806 | |
+| 1 um patches of cuts every 10 um, metal1 on every strip, the ring tied to every rail track at both ends | 8361aac | 23,441 (22,513) | 15,922 (15,377) |
+| li strips, single cuts, one tie | 45f9580 | 2,601 (1,673) | 1,768 (1,223) |
+
+With contacts along their whole length, ngspice could not solve the extracted bank in
+the time a bench has. Every weight error row of either bank at the typical corner
+moved by less than 0.0005 LSB between 8361aac and 54b5458 (`signoff sim
+signoff/primitives.toml bank_n bank_p --corner tt`).
+
+The benches also select KLU as ngspice's solver, which solves the
 extracted banks much faster than the default solver, and they set the reference and
 bias nodes near their operating point before the sweep. A start that needed gmin
 stepping could end loosely converged, which at commit 22c20d9 read 0.52 LSB for a
