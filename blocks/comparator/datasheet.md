@@ -24,48 +24,48 @@ Every figure is the worst over the condition, taken after extraction unless the 
 | cmp_resolution | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 100 | nA | 14.39 | 85.61 | signoff 1.6c (layout) | ss temp=-40 |
 | cmp_resolution | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 100 | nA | 14.41 | 85.59 | CACE 2.13.0 (rcx) |  |
 | cmp_resolution | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 100 | nA | 13.6 | 86.4 | CACE 2.13.0 (schematic) |  |
-| cmp_offset_nominal | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -25 | | 25 | nA | -1.019 | 23.98 | signoff 1.6c (layout) | ss temp=-40 |
-| cmp_offset_nominal | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -25 | | 25 | nA | -1.02 | 23.98 | CACE 2.13.0 (rcx) |  |
+| cmp_offset_nominal | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -25 | | 25 | nA | -1.018 | 23.98 | signoff 1.6c (layout) | ss temp=-40 |
+| cmp_offset_nominal | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -25 | | 25 | nA | -1.019 | 23.98 | CACE 2.13.0 (rcx) |  |
 | cmp_offset_nominal | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -25 | | 25 | nA | -1.008 | 23.99 | CACE 2.13.0 (schematic) |  |
 | cmp_offset | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 50 | nA | 17.16 | 32.84 | signoff 1.6c (layout) | tt, 3sigma of 40 samples |
 | cmp_offset | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 50 | nA | 17.16 | 32.84 | CACE 2.13.0 (rcx) |  |
 | cmp_offset | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 50 | nA | 15.84 | 34.16 | CACE 2.13.0 (schematic) |  |
-| cmp_delay | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 2 | us | 1.384 | 0.6164 | signoff 1.6c (layout) | ss temp=85 |
-| cmp_delay | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 2 | us | 1.415 | 0.585 | CACE 2.13.0 (rcx) |  |
+| cmp_delay | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 2 | us | 1.381 | 0.6186 | signoff 1.6c (layout) | ss temp=85 |
+| cmp_delay | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 2 | us | 1.413 | 0.587 | CACE 2.13.0 (rcx) |  |
 | cmp_delay | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 2 | us | 1.071 | 0.929 | CACE 2.13.0 (schematic) |  |
-| cmp_current | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 5 | uA | 3.789 | 1.211 | signoff 1.6c (layout) | ff temp=-40 |
-| cmp_current | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 5 | uA | 3.789 | 1.211 | CACE 2.13.0 (rcx) |  |
+| cmp_current | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 5 | uA | 3.791 | 1.209 | signoff 1.6c (layout) | ff temp=-40 |
+| cmp_current | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 5 | uA | 3.79 | 1.21 | CACE 2.13.0 (rcx) |  |
 | cmp_current | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 5 | uA | 3.789 | 1.211 | CACE 2.13.0 (schematic) |  |
-| cmp_held_rail | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.3 | V | 7.427e-05 | 0.2999 | signoff 1.6c (layout) | ff temp=-40 |
+| cmp_held_rail | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.3 | V | 0.000154 | 0.2998 | signoff 1.6c (layout) | ff temp=-40 |
 | cmp_window_low | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | 1.1 | |  | V | 1.243 | 0.1428 | signoff 1.6c (layout) | ss temp=85 |
-| cmp_window_high | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 1.95 | V | 1.821 | 0.1294 | signoff 1.6c (layout) | ss temp=85 |
+| cmp_window_high | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 1.95 | V | 1.821 | 0.1291 | signoff 1.6c (layout) | ss temp=85 |
 | cmp_offset_low | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V | -50 | |  | nA | -17.13 | 32.87 | signoff 1.6c (layout) | tt, 3sigma of 40 samples |
 | cmp_hysteresis | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 19.5 | nA | 14.38 | 5.116 | signoff 1.6c (layout) | ss temp=-40 |
-| cmp_hysteresis_noise | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | 3 | |  | x | 160.4 | 157.4 | signoff 1.6c (layout) | ff temp=-40 |
+| cmp_hysteresis_noise | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | 3 | |  | x | 160.2 | 157.2 | signoff 1.6c (layout) | ff temp=-40 |
 
 The rows cmp_held_rail, cmp_window_low, cmp_window_high, cmp_offset_low, cmp_hysteresis and cmp_hysteresis_noise are the project's own, in `signoff/primitives.toml`, and only signoff measures them.
 
-cmp_resolution: signoff and CACE (rcx) differ by 0.0174 nA, inside the row's margin of 85.61 nA.
-cmp_offset_nominal: signoff and CACE (rcx) differ by 0.00104 nA, inside the row's margin of 23.98 nA.
-cmp_offset: signoff and CACE (rcx) differ by 0.003788 nA, inside the row's margin of 32.84 nA.
-cmp_delay: signoff and CACE (rcx) differ by 0.03143 us, inside the row's margin of 0.6164 us.
-cmp_current: signoff and CACE (rcx) differ by 0.0002 uA, inside the row's margin of 1.211 uA.
+cmp_resolution: signoff and CACE (rcx) differ by 0.0164 nA, inside the row's margin of 85.61 nA.
+cmp_offset_nominal: signoff and CACE (rcx) differ by 0.00149 nA, inside the row's margin of 23.98 nA.
+cmp_offset: signoff and CACE (rcx) differ by 0.006823 nA, inside the row's margin of 32.84 nA.
+cmp_delay: signoff and CACE (rcx) differ by 0.03164 us, inside the row's margin of 0.6186 us.
+cmp_current: signoff and CACE (rcx) differ by 0.00066 uA, inside the row's margin of 1.209 uA.
 
 ## Mismatch of cmp_offset
 
-The histogram shows offset_na of the 40 fixed-seed mismatch samples of row cmp_offset at the typical corner. signoff gives a mean of 0.01692 nA and a sigma of 5.714 nA over 40 samples, which puts the 3 sigma bound nearest a limit at 17.16 nA, and CACE, rcx gives a mean of 0.01546 nA and a sigma of 5.713 nA over 40 samples, which puts the 3 sigma bound nearest a limit at 17.16 nA.
+The histogram shows offset_na of the 40 fixed-seed mismatch samples of row cmp_offset at the typical corner. signoff gives a mean of 0.01821 nA and a sigma of 5.715 nA over 40 samples, which puts the 3 sigma bound nearest a limit at 17.16 nA, and CACE, rcx gives a mean of 0.01594 nA and a sigma of 5.713 nA over 40 samples, which puts the 3 sigma bound nearest a limit at 17.16 nA.
 
 ![Mismatch of cmp_offset](cmp_offset_hist.png)
 
 ## Input sweep
 
-The plot shows OUT against the input current into IN at tt, 27 C, for the rising sweep (719 points before 500 us) and the falling sweep (737 points after it). Bench cmp wrote the curve into `build/signoff/primitives/spec/cmp/tt_temp_27/cmp_sweep.txt` with wrdata in the signoff run named under Runs, on the layout netlist.
+The plot shows OUT against the input current into IN at tt, 27 C, for the rising sweep (721 points before 500 us) and the falling sweep (739 points after it). Bench cmp wrote the curve into `build/signoff/primitives/spec/cmp/tt_temp_27/cmp_sweep.txt` with wrdata in the signoff run named under Runs, on the layout netlist.
 
 ![Input sweep of comparator](cmp_sweep.png)
 
 ## Full-scale clamp current
 
-At tt, 27 C the bench draws 25 uA out of IN, the imbalance of a stage-1 summing node at full scale. The nfet clamp then supplies it from VDD, which raises the supply current from 3.624 uA to 28.57 uA (24.94 uA more), and IN sits at 1.292 V. With 25 uA fed into IN the pfet clamp sinks it to VSS and IN sits at 1.782 V.
+At tt, 27 C the bench draws 25 uA out of IN, the imbalance of a stage-1 summing node at full scale. The nfet clamp then supplies it from VDD, which raises the supply current from 3.625 uA to 28.57 uA (24.94 uA more), and IN sits at 1.292 V. With 25 uA fed into IN the pfet clamp sinks it to VSS and IN sits at 1.782 V.
 
 ## Physical checks
 
@@ -73,7 +73,7 @@ At tt, 27 C the bench draws 25 uA out of IN, the imbalance of a stage-1 summing 
 |---|---|---|---|
 | DRC | signoff 1.6c | pass | no violation |
 | LVS | signoff 1.6c | pass | 77 devices and 6 ports match |
-| PEX | signoff 1.6c | pass | 1077 fF and 4876 resistors of wiring in build/signoff/primitives/netlists/comparator.spice |
+| PEX | signoff 1.6c | pass | 1066 fF and 1084 resistors of wiring in build/signoff/primitives/netlists/comparator.spice |
 | Magic DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | KLayout DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | LVS | CACE 2.13.0 (rcx) | Pass | 0 |
@@ -82,6 +82,6 @@ At tt, 27 C the bench draws 25 uA out of IN, the imbalance of a stage-1 summing 
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s rcx -j 6 --run-path ../../build/cace/comparator/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s schematic -j 6 --run-path ../../build/cace/comparator/schematic --max-runs 1 --no-progress-bar` | 18aa56c |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s rcx -j 2 --run-path ../../build/cace/comparator/rcx --max-runs 1 --no-progress-bar` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/comparator/cace/comparator.yaml -s schematic -j 2 --run-path ../../build/cace/comparator/schematic --max-runs 1 --no-progress-bar` | 6ff395e |

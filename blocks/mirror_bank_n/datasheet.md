@@ -22,19 +22,19 @@ Every figure is the worst over the condition, taken after extraction unless the 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Measured | Margin | Runner | Where |
 |---|---|---:|---:|---:|---|---:|---:|---|---|
-| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.04296 | 0.05704 | signoff 1.6c (layout) | ss temp=85 |
-| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.068 | 0.032 | CACE 2.13.0 (rcx) |  |
+| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.04271 | 0.05729 | signoff 1.6c (layout) | ss temp=85 |
+| bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.067 | 0.033 | CACE 2.13.0 (rcx) |  |
 | bank_n_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.064 | 0.036 | CACE 2.13.0 (schematic) |  |
-| bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.141 | 0.359 | signoff 1.6c (layout) | tt, 3sigma of 40 samples |
-| bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.137 | 0.363 | CACE 2.13.0 (rcx) |  |
+| bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.1413 | 0.3587 | signoff 1.6c (layout) | tt, 3sigma of 40 samples |
+| bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.136 | 0.364 | CACE 2.13.0 (rcx) |  |
 | bank_n_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.176 | 0.324 | CACE 2.13.0 (schematic) |  |
 
-bank_n_weight_err: signoff and CACE (rcx) differ by 0.02504 LSB, inside the row's margin of 0.05704 LSB.
-bank_n_mismatch: signoff and CACE (rcx) differ by 0.004038 LSB, inside the row's margin of 0.359 LSB.
+bank_n_weight_err: signoff and CACE (rcx) differ by 0.02429 LSB, inside the row's margin of 0.05729 LSB.
+bank_n_mismatch: signoff and CACE (rcx) differ by 0.005329 LSB, inside the row's margin of 0.3587 LSB.
 
 ## Mismatch of bank_n_mismatch
 
-The histogram shows weight_err_lsb of the 40 fixed-seed mismatch samples of row bank_n_mismatch at the typical corner. signoff gives a mean of 0.06278 LSB and a sigma of 0.02609 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.141 LSB, and CACE, rcx gives a mean of 0.06034 LSB and a sigma of 0.02546 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.1367 LSB.
+The histogram shows weight_err_lsb of the 40 fixed-seed mismatch samples of row bank_n_mismatch at the typical corner. signoff gives a mean of 0.06285 LSB and a sigma of 0.02616 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.1413 LSB, and CACE, rcx gives a mean of 0.06023 LSB and a sigma of 0.0254 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.1364 LSB.
 
 ![Mismatch of bank_n_mismatch](bank_n_mismatch_hist.png)
 
@@ -56,7 +56,7 @@ Placement of mirror_bank_n, drawn from the device instances in mirror_bank_n.gds
 |---|---|---|---|
 | DRC | signoff 1.6c | pass | no violation |
 | LVS | signoff 1.6c | pass | 246 devices and 7 ports match |
-| PEX | signoff 1.6c | pass | 1473 fF and 23441 resistors of wiring in build/signoff/primitives/netlists/mirror_bank_n.spice |
+| PEX | signoff 1.6c | pass | 1306 fF and 2601 resistors of wiring in build/signoff/primitives/netlists/mirror_bank_n.spice |
 | Magic DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | KLayout DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | LVS | CACE 2.13.0 (rcx) | Pass | 0 |
@@ -65,6 +65,6 @@ Placement of mirror_bank_n, drawn from the device instances in mirror_bank_n.gds
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_n/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_n/schematic --max-runs 1 --no-progress-bar` | 18aa56c |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s rcx -j 2 --run-path ../../build/cace/mirror_bank_n/rcx --max-runs 1 --no-progress-bar` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_n/cace/mirror_bank_n.yaml -s schematic -j 2 --run-path ../../build/cace/mirror_bank_n/schematic --max-runs 1 --no-progress-bar` | 6ff395e |

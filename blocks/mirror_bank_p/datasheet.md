@@ -22,19 +22,19 @@ Every figure is the worst over the condition, taken after extraction unless the 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Measured | Margin | Runner | Where |
 |---|---|---:|---:|---:|---|---:|---:|---|---|
-| bank_p_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.01302 | 0.08698 | signoff 1.6c (layout) | ss temp=85 |
+| bank_p_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.0129 | 0.0871 | signoff 1.6c (layout) | ss temp=85 |
 | bank_p_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.015 | 0.085 | CACE 2.13.0 (rcx) |  |
 | bank_p_weight_err | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V |  | | 0.1 | LSB | 0.013 | 0.087 | CACE 2.13.0 (schematic) |  |
 | bank_p_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.2626 | 0.2374 | signoff 1.6c (layout) | tt, 3sigma of 40 samples |
 | bank_p_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.264 | 0.236 | CACE 2.13.0 (rcx) |  |
 | bank_p_mismatch | tt, 27 C, 3sigma of 40 samples, VDD 3.3 V |  | | 0.5 | LSB | 0.239 | 0.261 | CACE 2.13.0 (schematic) |  |
 
-bank_p_weight_err: signoff and CACE (rcx) differ by 0.001985 LSB, inside the row's margin of 0.08698 LSB.
-bank_p_mismatch: signoff and CACE (rcx) differ by 0.001359 LSB, inside the row's margin of 0.2374 LSB.
+bank_p_weight_err: signoff and CACE (rcx) differ by 0.002101 LSB, inside the row's margin of 0.0871 LSB.
+bank_p_mismatch: signoff and CACE (rcx) differ by 0.001424 LSB, inside the row's margin of 0.2374 LSB.
 
 ## Mismatch of bank_p_mismatch
 
-The histogram shows weight_err_lsb of the 40 fixed-seed mismatch samples of row bank_p_mismatch at the typical corner. signoff gives a mean of 0.09568 LSB and a sigma of 0.05565 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2626 LSB, and CACE, rcx gives a mean of 0.09596 LSB and a sigma of 0.05588 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2636 LSB.
+The histogram shows weight_err_lsb of the 40 fixed-seed mismatch samples of row bank_p_mismatch at the typical corner. signoff gives a mean of 0.09568 LSB and a sigma of 0.05563 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2626 LSB, and CACE, rcx gives a mean of 0.09596 LSB and a sigma of 0.05585 LSB over 40 samples, which puts the 3 sigma bound nearest a limit at 0.2635 LSB.
 
 ![Mismatch of bank_p_mismatch](bank_p_mismatch_hist.png)
 
@@ -56,7 +56,7 @@ Placement of mirror_bank_p, drawn from the device instances in mirror_bank_p.gds
 |---|---|---|---|
 | DRC | signoff 1.6c | pass | no violation |
 | LVS | signoff 1.6c | pass | 155 devices and 7 ports match |
-| PEX | signoff 1.6c | pass | 5116 fF and 15920 resistors of wiring in build/signoff/primitives/netlists/mirror_bank_p.spice |
+| PEX | signoff 1.6c | pass | 5033 fF and 1766 resistors of wiring in build/signoff/primitives/netlists/mirror_bank_p.spice |
 | Magic DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | KLayout DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | LVS | CACE 2.13.0 (rcx) | Pass | 0 |
@@ -65,6 +65,6 @@ Placement of mirror_bank_p, drawn from the device instances in mirror_bank_p.gds
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s rcx -j 6 --run-path ../../build/cace/mirror_bank_p/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s schematic -j 6 --run-path ../../build/cace/mirror_bank_p/schematic --max-runs 1 --no-progress-bar` | 18aa56c |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s rcx -j 2 --run-path ../../build/cace/mirror_bank_p/rcx --max-runs 1 --no-progress-bar` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/mirror_bank_p/cace/mirror_bank_p.yaml -s schematic -j 2 --run-path ../../build/cace/mirror_bank_p/schematic --max-runs 1 --no-progress-bar` | 6ff395e |

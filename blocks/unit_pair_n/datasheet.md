@@ -18,19 +18,19 @@ Every figure is the worst over the condition, taken after extraction unless the 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Measured | Margin | Runner | Where |
 |---|---|---:|---:|---:|---|---:|---:|---|---|
-| n_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | -0.01025 | 0.08975 | signoff 1.6c (layout) | ff temp=-40 |
+| n_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | -0.01014 | 0.08986 | signoff 1.6c (layout) | ff temp=-40 |
 | n_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | -0.01 | 0.09 | CACE 2.13.0 (rcx) |  |
 | n_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | 0 | 0.1 | CACE 2.13.0 (schematic) |  |
 | n_ratio_sigma | tt, 27 C, sigma of 40 samples, VDD 3.3 V |  | | 0.3 | % | 0.1909 | 0.1091 | signoff 1.6c (layout) | tt, sigma of 40 samples |
 | n_ratio_sigma | tt, 27 C, sigma of 40 samples, VDD 3.3 V |  | | 0.3 | % | 0.191 | 0.109 | CACE 2.13.0 (rcx) |  |
 | n_ratio_sigma | tt, 27 C, sigma of 40 samples, VDD 3.3 V |  | | 0.3 | % | 0.148 | 0.152 | CACE 2.13.0 (schematic) |  |
 
-n_ratio_mean: signoff and CACE (rcx) differ by 0.0002493 %, inside the row's margin of 0.08975 %.
-n_ratio_sigma: signoff and CACE (rcx) differ by 0.0001038 %, inside the row's margin of 0.1091 %.
+n_ratio_mean: signoff and CACE (rcx) differ by 0.0001411 %, inside the row's margin of 0.08986 %.
+n_ratio_sigma: signoff and CACE (rcx) differ by 0.0001037 %, inside the row's margin of 0.1091 %.
 
 ## Mismatch of n_ratio_sigma
 
-The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row n_ratio_sigma at the typical corner. signoff gives a mean of -0.03018 % and a sigma of 0.1909 % over 40 samples, and CACE, rcx gives a mean of -0.03021 % and a sigma of 0.1909 % over 40 samples.
+The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row n_ratio_sigma at the typical corner. signoff gives a mean of -0.03009 % and a sigma of 0.1909 % over 40 samples, and CACE, rcx gives a mean of -0.03013 % and a sigma of 0.1909 % over 40 samples.
 
 ![Mismatch of n_ratio_sigma](n_ratio_sigma_hist.png)
 
@@ -40,7 +40,7 @@ The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row n
 |---|---|---|---|
 | DRC | signoff 1.6c | pass | no violation |
 | LVS | signoff 1.6c | pass | 36 devices and 3 ports match |
-| PEX | signoff 1.6c | pass | 96.49 fF and 2934 resistors of wiring in build/signoff/primitives/netlists/unit_pair_n.spice |
+| PEX | signoff 1.6c | pass | 90.67 fF and 643 resistors of wiring in build/signoff/primitives/netlists/unit_pair_n.spice |
 | Magic DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | KLayout DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | LVS | CACE 2.13.0 (rcx) | Pass | 0 |
@@ -49,6 +49,6 @@ The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row n
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s rcx -j 6 --run-path ../../build/cace/unit_pair_n/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s schematic -j 6 --run-path ../../build/cace/unit_pair_n/schematic --max-runs 1 --no-progress-bar` | 18aa56c |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s rcx -j 2 --run-path ../../build/cace/unit_pair_n/rcx --max-runs 1 --no-progress-bar` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_n/cace/unit_pair_n.yaml -s schematic -j 2 --run-path ../../build/cace/unit_pair_n/schematic --max-runs 1 --no-progress-bar` | 6ff395e |

@@ -18,19 +18,19 @@ Every figure is the worst over the condition, taken after extraction unless the 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Measured | Margin | Runner | Where |
 |---|---|---:|---:|---:|---|---:|---:|---|---|
-| p_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | -0.006147 | 0.09385 | signoff 1.6c (layout) | ff temp=-40 |
+| p_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | -0.006075 | 0.09392 | signoff 1.6c (layout) | ff temp=-40 |
 | p_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | -0.006 | 0.094 | CACE 2.13.0 (rcx) |  |
 | p_ratio_mean | tt, ss, ff at -40, 27, 85 C, VDD 3.3 V | -0.1 | | 0.1 | % | 0 | 0.1 | CACE 2.13.0 (schematic) |  |
 | p_ratio_sigma | tt, 27 C, sigma of 40 samples, VDD 3.3 V |  | | 0.3 | % | 0.2027 | 0.09728 | signoff 1.6c (layout) | tt, sigma of 40 samples |
 | p_ratio_sigma | tt, 27 C, sigma of 40 samples, VDD 3.3 V |  | | 0.3 | % | 0.203 | 0.097 | CACE 2.13.0 (rcx) |  |
 | p_ratio_sigma | tt, 27 C, sigma of 40 samples, VDD 3.3 V |  | | 0.3 | % | 0.182 | 0.118 | CACE 2.13.0 (schematic) |  |
 
-p_ratio_mean: signoff and CACE (rcx) differ by 0.0001467 %, inside the row's margin of 0.09385 %.
+p_ratio_mean: signoff and CACE (rcx) differ by 7.511e-05 %, inside the row's margin of 0.09392 %.
 p_ratio_sigma: signoff and CACE (rcx) differ by 0.0002828 %, inside the row's margin of 0.09728 %.
 
 ## Mismatch of p_ratio_sigma
 
-The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row p_ratio_sigma at the typical corner. signoff gives a mean of 0.01058 % and a sigma of 0.2027 % over 40 samples, and CACE, rcx gives a mean of 0.01059 % and a sigma of 0.2027 % over 40 samples.
+The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row p_ratio_sigma at the typical corner. signoff gives a mean of 0.01064 % and a sigma of 0.2027 % over 40 samples, and CACE, rcx gives a mean of 0.01065 % and a sigma of 0.2027 % over 40 samples.
 
 ![Mismatch of p_ratio_sigma](p_ratio_sigma_hist.png)
 
@@ -40,7 +40,7 @@ The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row p
 |---|---|---|---|
 | DRC | signoff 1.6c | pass | no violation |
 | LVS | signoff 1.6c | pass | 24 devices and 3 ports match |
-| PEX | signoff 1.6c | pass | 719.1 fF and 3076 resistors of wiring in build/signoff/primitives/netlists/unit_pair_p.spice |
+| PEX | signoff 1.6c | pass | 716.7 fF and 364 resistors of wiring in build/signoff/primitives/netlists/unit_pair_p.spice |
 | Magic DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | KLayout DRC | CACE 2.13.0 (rcx) | Pass | 0 |
 | LVS | CACE 2.13.0 (rcx) | Pass | 0 |
@@ -49,6 +49,6 @@ The histogram shows ratio_err_pct of the 40 fixed-seed mismatch samples of row p
 
 | Runner | Command | Commit |
 |---|---|---|
-| signoff 1.6c | `signoff run signoff/primitives.toml` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s rcx -j 6 --run-path ../../build/cace/unit_pair_p/rcx --max-runs 1 --no-progress-bar` | 18aa56c |
-| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s schematic -j 6 --run-path ../../build/cace/unit_pair_p/schematic --max-runs 1 --no-progress-bar` | 18aa56c |
+| signoff 1.6c | `signoff run signoff/primitives.toml` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s rcx -j 2 --run-path ../../build/cace/unit_pair_p/rcx --max-runs 1 --no-progress-bar` | 6ff395e |
+| CACE 2.13.0 | `python3 -m cace blocks/unit_pair_p/cace/unit_pair_p.yaml -s schematic -j 2 --run-path ../../build/cace/unit_pair_p/schematic --max-runs 1 --no-progress-bar` | 6ff395e |
