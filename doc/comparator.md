@@ -130,7 +130,7 @@ default reltol ngspice accepted a false operating point at ss, 27 C, with the ta
 ## Performance
 
 Every figure below comes from `signoff run signoff/primitives.toml` at commit
-18aa56c, on the extraction with R and C, at tt, ss and ff and -40, 27 and 85 C,
+6ff395e, on the extraction with R and C, at tt, ss and ff and -40, 27 and 85 C,
 with the mismatch rows over 40 fixed-seed samples at tt, 27 C. The block passes DRC
 and LVS (77 devices) and covers 13,761 um^2.
 
@@ -140,9 +140,9 @@ and LVS (77 devices) and covers 13,761 um^2.
 | cmp_offset_nominal | -25 to +25 nA | -1.02 nA | ss, -40 C |
 | cmp_offset, mean + 3 sigma | <= 50 nA | 17.16 nA | tt, 27 C |
 | cmp_offset_low, mean - 3 sigma | >= -50 nA | -17.13 nA | tt, 27 C |
-| cmp_delay | <= 2 us | 1.384 us | ss, 85 C |
+| cmp_delay | <= 2 us | 1.381 us | ss, 85 C |
 | cmp_current | <= 5 uA | 3.79 uA | ff, -40 C |
-| cmp_held_rail | <= 0.3 V | 74 uV | ff, -40 C |
+| cmp_held_rail | <= 0.3 V | 154 uV | ff, -40 C |
 | cmp_window_low | >= 1.1 V | 1.243 V | ss, 85 C |
 | cmp_window_high | <= 1.95 V | 1.821 V | ss, 85 C |
 | cmp_hysteresis | <= 19.5 nA | 14.38 nA | ss, -40 C |

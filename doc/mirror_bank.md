@@ -106,13 +106,13 @@ The datasheet pages carry a placement picture drawn from the GDS.
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/primitives.toml` at commit 18aa56c,
+Every figure below comes from `signoff run signoff/primitives.toml` at commit 6ff395e,
 on the extraction with R and C. The weight error is the largest |I_k - w_k I_ref/16|
 over the four outputs and over an output voltage swept from 1.1 to 1.95 V.
 
 | Row | Limit | mirror_bank_p | mirror_bank_n |
 |---|---|---|---|
-| weight error, nominal, worst of tt, ss, ff at -40, 27, 85 C | 0.1 LSB | 0.0130 LSB (ss, 85 C) | 0.0430 LSB (ss, 85 C) |
+| weight error, nominal, worst of tt, ss, ff at -40, 27, 85 C | 0.1 LSB | 0.0129 LSB (ss, 85 C) | 0.0427 LSB (ss, 85 C) |
 | weight error, 3 sigma of 40 samples at tt, 27 C | 0.5 LSB | 0.263 LSB | 0.141 LSB |
 | area | | 36,594 um^2 | 39,039 um^2 |
 
