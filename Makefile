@@ -11,7 +11,7 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
 .PHONY: all install views layoutcheck test signoff datasheets cace-smoke pagecheck sizing \
-        linearity-study linearity-plot clean
+        linearity-study linearity-plot cost clean
 
 all: install views signoff datasheets
 
@@ -85,6 +85,15 @@ linearity-study:
 
 linearity-plot:
 	$(PYTHON) -m spangen.linearity.study --plot doc/linearity_dnl_inl.png
+
+# The cost bench runs outside CI: converter-shaped analyses on a converter-size
+# extracted deck, each on one core
+COST = $(PYTHON) -m spangen.cost --benches linearity,codes,speed,dc
+
+cost: build/views.done
+	mkdir -p build/cost
+	$(COST)
+	$(call stamp,$(COST),build/cost/cost.run)
 
 clean:
 	rm -rf build
