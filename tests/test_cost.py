@@ -110,3 +110,20 @@ def test_deck_instantiates_the_size():
 def test_unknown_bench_fails():
     with pytest.raises(SystemExit):
         cost.main(["--benches", "nobench"])
+
+
+def test_collapsed_rails_keep_the_port_and_signal_resistors():
+    text = ("* cell\n.subckt c IN VSS\nR0 VSS VSS__a 1\nR1 VSS__a VSS__b 2\n"
+            "R2 IN IN__x 5\nR3 IN__x VSS__b 7\nX0 IN__x VSS__b VSS__a VSS__a "
+            "sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends\n")
+    collapsed = cost.collapse_rails(text)
+    print(collapsed)
+    assert "R0" not in collapsed and "R1" not in collapsed
+    assert "R2 IN IN__x 5" in collapsed
+    assert "R3 IN__x VSS 7" in collapsed
+    assert "X0 IN__x VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5" in collapsed
+
+
+def test_collapsed_rails_need_the_signoff_netlists(tmp_path):
+    with pytest.raises(cost.CostError, match="run make signoff first"):
+        cost.write_collapsed(tmp_path / "none", tmp_path / "out")
