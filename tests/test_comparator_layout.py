@@ -85,7 +85,14 @@ def diffusion(placed):
     return (cx - l / 2 - DIFF_END_UM, cy - w / 2, cx + l / 2 + DIFF_END_UM, cy + w / 2)
 
 
-def farthest_from(box, taps, step=0.25):
+def square_distance(point, box):
+    """Distance from a point to a box along the farther axis, as the kit's Magic rules grow a tap contact."""
+    x, y = point
+    x1, y1, x2, y2 = box
+    return max(x1 - x, 0.0, x - x2, y1 - y, y - y2)
+
+
+def farthest_from(box, taps, step=0.25, metric=distance):
     """Largest distance from a point of box to its nearest tap box."""
     x1, y1, x2, y2 = box
     nx, ny = max(1, math.ceil((x2 - x1) / step)), max(1, math.ceil((y2 - y1) / step))
@@ -93,7 +100,7 @@ def farthest_from(box, taps, step=0.25):
     for i in range(nx + 1):
         for j in range(ny + 1):
             point = (x1 + (x2 - x1) * i / nx, y1 + (y2 - y1) * j / ny)
-            worst = max(worst, min(distance(point, tap) for tap in taps))
+            worst = max(worst, min(metric(point, tap) for tap in taps))
     return worst
 
 
@@ -271,6 +278,14 @@ def test_distance_helper():
     assert farthest_from((16.0, 0.0, 16.005, 1.0), [tap]) > LATCH_UP_UM
 
 
+def test_square_distance_helper():
+    tap = (0.0, 0.0, 1.0, 1.0)
+    assert square_distance((16.0, 16.0), tap) == pytest.approx(15.0)
+    assert square_distance((0.5, 0.5), tap) == 0.0
+    assert farthest_from((16.0, 16.0, 16.005, 16.005), [tap], metric=square_distance) > LATCH_UP_UM
+    assert farthest_from((15.995, 15.995, 16.0, 16.0), [tap], metric=square_distance) == pytest.approx(LATCH_UP_UM)
+
+
 def test_latch_up_distance(drawn):
     _, script, _ = drawn
     wells = [box[1:] for box in script.boxes if box[0] == "nwell"]
@@ -288,15 +303,29 @@ def test_latch_up_distance(drawn):
     assert worst[name] < LATCH_UP_UM
 
 
-def test_rail_tracks_tied_to_their_rings(drawn):
+def test_latch_up_distance_to_tap_contacts(drawn):
+    # The kit's Magic rules for LU.2 and LU.3 grow every tap contact by 15 um along both
+    # axes, so the cuts along the taps must reach every diffusion that way
+    _, script, _ = drawn
+    worst = {}
+    for placed in script.placed:
+        name, polarity = placed[:2]
+        cuts = [box[1:] for box in script.boxes if box[0] == f"{TAPS[polarity]}cont"]
+        worst[name] = farthest_from(diffusion(placed), cuts, step=0.5, metric=square_distance)
+    name = max(worst, key=worst.get)
+    print(f"comparator_layout: farthest diffusion from a tap contact is {name}, {worst[name]:.3f} um")
+    assert worst[name] < LATCH_UP_UM
+
+
+def test_each_ring_tied_once(drawn):
     _, script, layout = drawn
     vias = [box[1:] for box in script.boxes if box[0] == "via1"]
     for region in layout.regions():
         x = region.ring.x2 + tech.snap(0.29 / 2)
-        for row in region.rows:
-            y = row.track_y[region.rail]
-            assert any(a < x < c and b < y < d for a, b, c, d in vias), f"{row.title}: {region.rail} untied"
-    print(f"comparator_layout: rail tracks tied in {len(layout.rows())} rows")
+        ties = [row.title for row in region.rows
+                if any(a < x < c and b < row.track_y[region.rail] < d for a, b, c, d in vias)]
+        print(f"comparator_layout: ring of {region.rows[0].title} tied by the rail tracks of {ties}")
+        assert ties == [region.rows[0].title]
 
 
 def test_quad_ring_tied_to_the_second_stage_ring(drawn):

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from .. import tech
-from .guard_ring import BAND_UM, GuardRing, tap_strip
+from .guard_ring import BAND_UM, GuardRing
 from .unit_array import (BUS_UM, M1_PAD_UM, M3_PAD_UM, NWELL_ENCLOSURE_UM, PAD_UM, STRIP_CLEARANCE_UM,
                          TRACK_PITCH_UM, TRACK_UM, VIA1_UM, VIA2_UM, VIA_STEP_UM)
 
@@ -506,11 +506,15 @@ class Layout:
         return min(xs) - PAD_UM / 2, max(xs) + PAD_UM / 2
 
     def ring_ties(self):
-        """x of the via where a rail track crosses its ring's right side, by (band, net)."""
+        """x of the via where a rail track crosses its ring's right side, by (band, net).
+
+        Only the bottom row's rail track of each region ties its ring. The other rows'
+        tracks reach the rail through its spine, so more ties would only put the ring and
+        its strips in parallel with the rail.
+        """
         ties = {}
         for region in self.regions():
-            for row in region.rows:
-                ties[(row.title, region.rail)] = region.ring.x2 + BAND_UM / 2
+            ties[(region.rows[0].title, region.rail)] = region.ring.x2 + BAND_UM / 2
         ties[("divider", "VSS")] = self.divider.ring.x2 + BAND_UM / 2
         return ties
 
@@ -643,9 +647,8 @@ def snap_up(value):
 
 
 def strip(script, ring, y):
-    """A tap strip across the ring, joined to both of its sides in metal1."""
-    tap_strip(script, ring.polarity, ring.x1 + STRIP_CLEARANCE_UM, ring.x2 - STRIP_CLEARANCE_UM, y)
-    script.paint("metal1", ring.x1 - BAND_UM, y - BAND_UM / 2, ring.x2 + BAND_UM, y + BAND_UM / 2)
+    """A tap strip across the ring, joined to both of its sides in li."""
+    ring.strip(script, y, STRIP_CLEARANCE_UM)
 
 
 def via(script, layer, x, y):
