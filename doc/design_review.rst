@@ -162,7 +162,12 @@ exists.
        comparator signed off, the whole job took 1121 s: pytest 58 s, views 12 s, the
        layout check 7 s, the primitives sign-off 991 s, adc8 1 s, the CACE smoke run
        50 s and the stale-page check 1 s. The full CACE runs left the job at commit
-       188d886, where it took 1048 s, and the views are drawn once.
+       188d886, where it took 1048 s, and the views are drawn once. On a clean clone of
+       8361aac, with the linearity library, the job took 599 s (pytest 63 s, the
+       primitives sign-off 472 s, the CACE smoke run 45 s). The converter's own rows
+       cost far more than their budget on a netlist of its size
+       (``doc/simulation_cost.md``), so the job's bound is open until the cost gap is
+       closed.
    * - R10
      - On a 1030-device netlist a cold operating point took 2825 Newton iterations
        (about 12 s), and every ``op`` after ``alter`` started cold. About 350 bisection
@@ -172,9 +177,12 @@ exists.
        from one operating point, and each comparator offset takes one sweep. The bench
        sets signoff's ``minutes`` so that an overrun fails, and one run is timed on a
        two-stage netlist before layout.
-     - Not built yet. The 4-bit stage work times one linearity run on a two-stage
-       schematic netlist, and the linearity bench comes with adc8 (adc8:spec:dnl and
-       the other linearity rows).
+     - Partly. ``make cost`` (``spangen.cost``) times an operating point and a warm
+       ten-window ramp search on a converter-size extracted deck of 2,220 devices. At
+       commit 19d7834 the operating point took 190 iterations (9.8 s) and the search
+       20,069 iterations (1,077 s) on one core, against the 6 s budget
+       (``doc/simulation_cost.md``). The linearity bench comes with adc8 (adc8:spec:dnl
+       and the other linearity rows).
    * - R11
      - Pair sigma is about 20 % higher at -40 C than at 27 C (0.263 % and 0.319 % for
        the nfet stack). A unit that just meets the pair row gives about 90 % yield at
@@ -307,8 +315,12 @@ exists.
      - Trips are located to 0.01 LSB by a search that resolves a step cheaply, such as
        one slow ramp transient with ``meas ... when`` on each bit, and the search is
        shown once against a dense sweep.
-     - Not built yet. The search comes with the simulation cost study and the 4-bit
-       stage, and the row it protects with adc8 (adc8:spec:carry_agreement).
+     - Partly. The cost bench reads each trip with ``meas ... when`` on a ramp
+       transient. On the window at 128 LSB (commit 460df74) it read 128.343 LSB at
+       0.2 LSB/us and 128.166 LSB at 0.05 LSB/us, a lag of 1.18 us times the rate, so a
+       single ramp reaches 0.01 LSB only below about 0.008 LSB/us and the lag must
+       otherwise be removed from two rates. R19_DC The search of the 4-bit stage and
+       the row it protects come with the stages and adc8 (adc8:spec:carry_agreement).
    * - R20
      - A stale-page check with a tolerance of a tenth of the row's margin fails every
        row whose margin is negative, such as an unmet stretch row, even on a current
@@ -334,9 +346,10 @@ exists.
      - Costs are measured in signoff's mode, and a change of simulator settings is a
        design change made in both configurations at once, with the sizing and every
        met row run again.
-     - Not built yet. The cost study (``make cost``) and a test that both
-       configurations carry the same simulator settings come with the simulation cost
-       work, ahead of the 4-bit stage.
+     - ``make cost`` runs every deck through ``signoff sim``, so it uses signoff's
+       start-up lines, and ``tests/test_spice_settings.py`` fails when
+       ``signoff/primitives.toml`` and ``signoff/adc8.toml`` carry different
+       ``[spice]`` settings. No simulator setting was changed by the cost study.
    * - R22
      - A codes sweep of 1,024 points at 14.7 Newton iterations a point is about 15,000
        iterations, about 73 s at 4.8 ms an iteration for 2,500 devices, against a
@@ -344,8 +357,11 @@ exists.
      - medium
      - The codes and speed benches are timed beside the linearity bench on the
        extracted stages, and the codes budget is 60 s a run.
-     - Not built yet. The timing comes with the cost study and the 4-bit stage, and
-       the rows with adc8 (adc8:spec:missing_codes, adc8:spec:sample_rate).
+     - Partly. On the converter-size deck at commit 19d7834 the codes-shaped ramp
+       transient took 12,880 iterations (686 s) and two of the ten speed steps 15,397
+       iterations (854 s), against 60 s and 50 s (``doc/simulation_cost.md``). The
+       timing on the extracted stages comes with the 4-bit stage, and the rows with adc8
+       (adc8:spec:missing_codes, adc8:spec:sample_rate).
    * - R23
      - The review run used 1.81 cores on average, so 110 core-minutes take about 61
        minutes on 2 cores, and the serial steps (install, pytest, views, layout check)

@@ -89,6 +89,13 @@ the specification that is not built or not met yet.
 behavioural converter. It took about 26 minutes on 8 cores in the run at 675e199 and writes
 `doc/sizing/`. [doc/sizing.md](doc/sizing.md) explains the result.
 
+## Simulation cost
+
+`make cost` times the converter's linearity, codes and speed analyses on a deck of its
+size, built from the extracted mirror banks and comparators, each on one core through
+`signoff sim`. It runs outside CI and fails only when a simulation fails or a figure
+cannot be read. [doc/simulation_cost.md](doc/simulation_cost.md) gives the result.
+
 ## Linearity
 
 `spangen.linearity` measures the converter's DNL, INL, gain and offset with the

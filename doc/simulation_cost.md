@@ -1,0 +1,160 @@
+# Simulation cost
+
+The converter's rows are simulated on its extracted netlist: 369 linearity runs, 9
+codes runs and 9 speed runs at tt, ss and ff and three temperatures. The plan budgets
+6 s of one core for a linearity run, 60 s for a codes run and 50 s for a speed run, so
+that the whole CI job ends within 60 minutes on 2 cores. The cost bench measures these
+analyses on a deck of the converter's size before the converter is drawn. This page
+gives its result. Every run below is one ngspice process on one core at tt, 27 C, in
+signoff's own mode (`ngbehavior=hsa`, `ng_nomodcheck`, one thread), started by
+`signoff sim` with the extracted netlists of the blocks.
+
+## The cost bench
+
+```
+make cost
+python -m spangen.cost --benches linearity,codes,speed,dc [--speed-steps N] [--only-window I] [--rails collapsed] [--reltol R] [--rate-lsb-us R] [--out build/cost_X]
+```
+
+`spangen.cost` writes a deck of four mirror_bank_n, four mirror_bank_p and eight
+comparators, a signoff configuration named after its output folder, and runs each bench
+through `signoff sim ... -j 1`, one bench a process. The input drives the reference of
+every nfet bank (plus a keep-alive of 4 LSB), every pfet bank carries I_ref, and each
+comparator node sinks one nfet output and is sourced one pfet output. A fixed bench
+current at each node places its trip where a converter comparator trips (2, 4, 8, 16,
+32, 64, 128 and 192 LSB). Sizes, windows, rates and point counts are arguments. The
+command prints one table and fails when ngspice fails, an analysis does not finish or
+a figure cannot be read.
+
+| Bench | Analyses |
+|---|---|
+| linearity | operating point, then one transient through ten windows of 2 LSB in rising order, each entered at 5 LSB/us, held 2 us and ramped at 0.2 LSB/us, with `meas ... when` on each comparator's OUTB. The two carry windows repeat the windows at 16 and 128 LSB. |
+| codes | operating point, then one ramp transient over -2 to 258 LSB in 512 us at 1,024 output points |
+| speed | operating point, then the named steps (0 to 1.5 LSB, full scale to 1.5 LSB, and onto 15.5, 16.5, 127.5 and 128.5 LSB from 0 and from full scale), each edge 0.1 us and each level held 10 us |
+| dc | operating point, then a dense DC sweep of the last window (201 points, 0.01 LSB apart) |
+
+The deck holds 2,220 kit devices. With the blocks as drawn at 8361aac it holds 196,460
+resistors and 8,616 capacitors. Load is ngspice's netlist loading, subcircuit and
+parameter expansion and parsing times from `rusage`. The iterations and time of each
+analysis are the differences of `rusage`'s totals before and after it.
+
+## Before the levers
+
+`python -m spangen.cost --benches linearity,codes,speed,dc --speed-steps 2` at commit
+19d7834 (the blocks of 8361aac):
+
+| Bench | Load (s) | Analysis | Iterations | Time points | Time (s) |
+|---|---|---|---|---|---|
+| linearity | 9.3 | op | 190 | | 9.8 |
+| | | ten-window search | 20,069 | 5,665 | 1,077 |
+| codes | 9.4 | op | 345 | | 17.7 |
+| | | full-scale ramp | 12,880 | 2,928 | 686 |
+| speed | 9.8 | op | 190 | | 10.7 |
+| | | two of the ten steps | 15,397 | 3,799 | 854 |
+
+An iteration cost 53 to 55 ms. The four benches ran at once on a machine of 8 cores
+that was also running other jobs, so times can read up to about 30 % high. The
+iteration counts do not depend on the load.
+
+## Levers
+
+### Newton iterations: transients instead of DC sweeps
+
+Every converter-shaped analysis in the bench is a transient. A transient continues from
+its last time point, and the search took 3.5 iterations a time point. The dense DC
+sweep of one window (the dc bench in the run above) runs the whole operating-point
+procedure at every point in signoff's mode. DC_RESULT
+
+### Search: a slow ramp with `meas ... when`
+
+A trip is read where OUTB crosses 1.65 V during the ramp, so the reading lags the true
+trip by the ramp rate times the comparator's response time. The window at 128 LSB
+alone (`--only-window 7`) at commit 460df74 read these trips:
+
+| Ramp (LSB/us) | Trip (LSB) | Iterations | Command |
+|---|---|---|---|
+| 0.2 | 128.343 | 9,224 | `python -m spangen.cost --benches linearity --only-window 7` |
+| 0.05 | 128.166 | 8,518 | the same with `--rate-lsb-us 0.05` |
+
+The two readings fit a lag of 1.18 us times the rate, which is 0.236 LSB at
+0.2 LSB/us and 0.059 LSB at 0.05 LSB/us. A ramp reads within 0.01 LSB only below
+about 0.008 LSB/us, which stretches each 2 LSB window to about 240 us. Reading each
+window at two rates and removing the lag, as above, gives 128.107 LSB for this trip.
+LAG_CHECK The repeated carry windows of the full run agreed with their first passes
+within 0.0012 LSB (16.5533 and 16.5521 LSB, 128.3434 and 128.3432 LSB), so the search
+repeats to well within 0.01 LSB at one rate.
+
+### Simulator tolerance
+
+The benches set `.option reltol=1e-6`, because the bank benches read 0.5 LSB errors at
+the default. The same window with `--reltol 1e-4` (commit 460df74) took 3,908 instead
+of 9,224 iterations and read the same trip, 128.343 LSB. reltol is a setting of each
+deck, so it is a bench choice and not one of signoff's `[spice]` settings. The
+converter bench must still show its figures unmoved at the looser tolerance.
+
+### Rail and tap network
+
+With `extresist simplify off` every tap contact cut and its links through the
+substrate become nodes of one resistor mesh, which signoff's reduction turns into
+fill-in resistors of up to 1e14 ohm. The taps and rings were drawn again (commits
+54b5458 and 45f9580): tap strips are local interconnect over the tap diffusion without
+metal1, strips and rings carry single contact cuts at most 20 um apart, and one rail
+track ties each ring. The source rails are unchanged.
+
+| Cell | Resistors at 8361aac (rail) | Resistors at 45f9580 (rail) |
+|---|---|---|
+| mirror_bank_n | 23,441 (VSS 22,513) | 2,601 (VSS 1,673) |
+| mirror_bank_p | 15,922 (VDD 15,377) | 1,768 (VDD 1,223) |
+| comparator | 4,876 (VSS 3,683, VDD 765) | 1,084 (VSS 559, VDD 97) |
+
+The cost deck falls from 196,460 to 26,148 resistors. TAPS_RESULT
+
+As a bound, `--rails collapsed` merges every resistor whose two ends lie on VSS or VDD in
+the netlists of the last sign-off run, leaving 9,316 resistors in the deck. On the
+window at 128 LSB at commit 460df74 an iteration then cost 20 ms against 70 ms as
+drawn (both runs shared the machine), the trip moved by 0.002 LSB, and the search took
+9,277 iterations.
+
+The bank figures moved by less than 0.0005 LSB with the new taps (bank_n 0.04271 LSB
+against 0.04296 LSB at ss, 85 C), within the 0.005 LSB allowed.
+
+### Dummies as multi-finger instances
+
+Each dummy unit was drawn as one three-finger device instead of three devices. The
+flattened GDS was the same, and Magic still extracts one device a finger, so the
+device and resistor counts did not change. It also broke the placement check, which
+finds dummies by their device names, so it was not kept.
+
+## Against the targets
+
+| Item | Target | Best reached |
+|---|---|---|
+| linearity run (load, operating point, ten-window search) | 6 s | BEST_LIN |
+| codes pass | 60 s | BEST_CODES |
+| speed transient | 50 s | BEST_SPEED |
+| resistors of the converter, projected | 10,000 | about 26,000 (four banks of each polarity and eight comparators at 45f9580) |
+| kit devices of the converter, projected | 2,500 | 2,220 |
+
+The targets are out of reach on this netlist after the three recorded attempts (the
+transient search, the sparser taps, and the rail bound with the looser tolerance). Two
+things are each more than ten times off. A search through ten windows takes about
+20,000 iterations, twenty times the 1,000 that the plan allows, because each move
+between windows flips comparators and slews the input banks, and the ramps need about
+3.5 iterations a time point. And an iteration costs about 20 ms even with every rail
+resistor removed, against the plan's 6 ms, because 2,220 devices with their remaining
+signal resistors still make a matrix of about 20,000 nodes.
+
+COST_PROJECTION
+
+What else could close the gap:
+
+- Fit the comparator offsets on each comparator's own extracted netlist (77 devices)
+  and keep only the carry windows on the converter's netlist. The offsets are a
+  property of the comparator and its node, so eight small decks replace eight of the
+  ten windows.
+- Measure the branch currents of the loop at one operating point (about 10 s) and run
+  the search as two-rate ramps only where transistor-level transitions are compared.
+- Shrink the converter's netlist where no signal current flows: the dummy units' seven
+  terminals each and the cascode bulks hold most of the remaining rail resistors.
+- Run the Monte Carlo samples of the linearity row on more cores, since each sample is
+  an independent run.
