@@ -316,10 +316,12 @@ exists.
        one slow ramp transient with ``meas ... when`` on each bit, and the search is
        shown once against a dense sweep.
      - Partly. The cost bench reads each trip with ``meas ... when`` on a ramp
-       transient. On the window at 128 LSB (commit 460df74) it read 128.343 LSB at
-       0.2 LSB/us and 128.166 LSB at 0.05 LSB/us, a lag of 1.18 us times the rate, so a
-       single ramp reaches 0.01 LSB only below about 0.008 LSB/us and the lag must
-       otherwise be removed from two rates. R19_DC The search of the 4-bit stage and
+       transient. On the window at 128 LSB (commits 95f1248 and e6f0d4a) it read
+       128.342, 128.165, 128.101 and 128.083 LSB at 0.2, 0.05, 0.0125 and 0.005 LSB/us,
+       so a ramp of 0.005 LSB/us reads about 0.012 LSB late and two rates remove most
+       of the lag, at about the same iteration count. A DC sweep in signoff's mode
+       solves every point afresh, so it does not follow the rising edge and bounds the
+       trip only to the hysteresis band (128.065 LSB). The search of the 4-bit stage and
        the row it protects come with the stages and adc8 (adc8:spec:carry_agreement).
    * - R20
      - A stale-page check with a tolerance of a tenth of the row's margin fails every

@@ -31,7 +31,7 @@ a figure cannot be read.
 | linearity | operating point, then one transient through ten windows of 2 LSB in rising order, each entered at 5 LSB/us, held 2 us and ramped at 0.2 LSB/us, with `meas ... when` on each comparator's OUTB. The two carry windows repeat the windows at 16 and 128 LSB. |
 | codes | operating point, then one ramp transient over -2 to 258 LSB in 512 us at 1,024 output points |
 | speed | operating point, then the named steps (0 to 1.5 LSB, full scale to 1.5 LSB, and onto 15.5, 16.5, 127.5 and 128.5 LSB from 0 and from full scale), each edge 0.1 us and each level held 10 us |
-| dc | operating point, then a dense DC sweep of the last window (201 points, 0.01 LSB apart) |
+| dc | operating point, then a dense DC sweep of the last window, 0.01 LSB apart |
 
 The deck holds 2,220 kit devices. With the blocks as drawn at 8361aac it holds 196,460
 resistors and 8,616 capacitors. Load is ngspice's netlist loading, subcircuit and
@@ -63,26 +63,42 @@ iteration counts do not depend on the load.
 Every converter-shaped analysis in the bench is a transient. A transient continues from
 its last time point, and the search took 3.5 iterations a time point. The dense DC
 sweep of one window (the dc bench in the run above) runs the whole operating-point
-procedure at every point in signoff's mode. DC_RESULT
+procedure at every point in signoff's mode. A dense DC sweep of the window at 128 LSB
+(`python -m spangen.cost --benches dc --only-window 7 --window-lsb 0.5 --dense-points 51`
+at commit e6f0d4a, with the new taps) took 10,099 iterations for 51 points, 198 an
+operating point, against about 4 a time point in the transients. The 201-point sweep of
+the window at 192 LSB in the run above was stopped after 75 minutes. The same
+operating-point procedure at every point also means that a DC sweep does not carry a
+comparator's state from one point to the next, so the trip it reads (128.065 LSB) lies
+somewhere inside the hysteresis band of about 0.07 LSB rather than on the rising edge.
 
 ### Search: a slow ramp with `meas ... when`
 
 A trip is read where OUTB crosses 1.65 V during the ramp, so the reading lags the true
 trip by the ramp rate times the comparator's response time. The window at 128 LSB
-alone (`--only-window 7`) at commit 460df74 read these trips:
+alone (`python -m spangen.cost --benches linearity --only-window 7 --rate-lsb-us R`,
+which also moves the input from 0 to 127 LSB first) read these rising trips with the
+new taps:
 
-| Ramp (LSB/us) | Trip (LSB) | Iterations | Command |
+| Ramp (LSB/us) | Trip (LSB) | Iterations | Commit |
 |---|---|---|---|
-| 0.2 | 128.343 | 9,224 | `python -m spangen.cost --benches linearity --only-window 7` |
-| 0.05 | 128.166 | 8,518 | the same with `--rate-lsb-us 0.05` |
+| 0.2 | 128.342 | (full ten-window run) | 95f1248 |
+| 0.05 | 128.165 | 8,569 | e6f0d4a |
+| 0.0125 | 128.101 | 8,749 | e6f0d4a |
+| 0.005 | 128.083 | 8,714 | e6f0d4a |
 
-The two readings fit a lag of 1.18 us times the rate, which is 0.236 LSB at
-0.2 LSB/us and 0.059 LSB at 0.05 LSB/us. A ramp reads within 0.01 LSB only below
-about 0.008 LSB/us, which stretches each 2 LSB window to about 240 us. Reading each
-window at two rates and removing the lag, as above, gives 128.107 LSB for this trip.
-LAG_CHECK The repeated carry windows of the full run agreed with their first passes
-within 0.0012 LSB (16.5533 and 16.5521 LSB, 128.3434 and 128.3432 LSB), so the search
-repeats to well within 0.01 LSB at one rate.
+The lag is 1.2 us times the rate at the fast ramps and 2.4 us at the slow ones, because
+the overdrive at the moment of the trip shrinks with the rate. The last two readings
+put the trip at about 128.071 LSB with no lag, so at 0.005 LSB/us a single ramp reads
+about 0.012 LSB late, and a second ramp at 0.0125 LSB/us removes most of that. The
+iterations hardly depend on the rate, because the move into the window and the
+comparators that flip on the way cost most of them, so a slow ramp is affordable. The
+dense DC sweep of the same window read 128.065 LSB, 0.018 LSB below the slowest ramp,
+but as said above it does not follow the rising edge, so it bounds the ramp's reading
+only to the hysteresis band. The rising trip is therefore shown against the ramp's own
+limit at zero rate, not against a DC sweep. The repeated carry windows of the full run
+agreed with their first passes within 0.0012 LSB (16.5533 and 16.5521 LSB, 128.3434 and
+128.3432 LSB), so the search repeats to well within 0.01 LSB at one rate.
 
 ### Simulator tolerance
 
@@ -107,7 +123,21 @@ track ties each ring. The source rails are unchanged.
 | mirror_bank_p | 15,922 (VDD 15,377) | 1,768 (VDD 1,223) |
 | comparator | 4,876 (VSS 3,683, VDD 765) | 1,084 (VSS 559, VDD 97) |
 
-The cost deck falls from 196,460 to 26,148 resistors. TAPS_RESULT
+The cost deck falls from 196,460 to 26,148 resistors. `python -m spangen.cost --benches
+linearity,codes,speed --speed-steps 2` at commit 95f1248, with the new taps:
+
+| Bench | Load (s) | Analysis | Iterations | Time points | Time (s) |
+|---|---|---|---|---|---|
+| linearity | 11.6 | op | 272 | | 7.7 |
+| | | ten-window search | 20,150 | 5,663 | 504 |
+| codes | 11.2 | op | 321 | | 9.6 |
+| | | full-scale ramp | 12,527 | 2,924 | 307 |
+| speed | 7.6 | op | 272 | | 6.7 |
+| | | two of the ten steps | 15,550 | 3,785 | 387 |
+
+An iteration now costs about 25 ms instead of 54 ms, and the iteration counts did not
+change. The trips moved by at most 0.004 LSB. These runs shared the machine with the
+sign-off of the new layout, so the times are high rather than low.
 
 As a bound, `--rails collapsed` merges every resistor whose two ends lie on VSS or VDD in
 the netlists of the last sign-off run, leaving 9,316 resistors in the deck. On the
@@ -129,14 +159,15 @@ finds dummies by their device names, so it was not kept.
 
 | Item | Target | Best reached |
 |---|---|---|
-| linearity run (load, operating point, ten-window search) | 6 s | BEST_LIN |
-| codes pass | 60 s | BEST_CODES |
-| speed transient | 50 s | BEST_SPEED |
+| linearity run (load, operating point, ten-window search) | 6 s | 237 s (new taps, reltol 1e-4: 10,369 iterations), 523 s at reltol 1e-6 |
+| codes pass | 60 s | 328 s (new taps, reltol 1e-6). At reltol 1e-4 the operating point of this deck hit a model-expression overflow, which voids a run in signoff. |
+| speed transient | 50 s | about 5 times 130 s for the ten steps (new taps, reltol 1e-4: 5,984 iterations for two steps), about 5 times 394 s at reltol 1e-6 |
 | resistors of the converter, projected | 10,000 | about 26,000 (four banks of each polarity and eight comparators at 45f9580) |
 | kit devices of the converter, projected | 2,500 | 2,220 |
 
-The targets are out of reach on this netlist after the three recorded attempts (the
-transient search, the sparser taps, and the rail bound with the looser tolerance). Two
+The targets are out of reach on this netlist after the three recorded attempts: the
+transient search of the drawn blocks, the sparser taps, and the sparser taps with the
+looser tolerance, with the collapsed rails as a bound beside them. Two
 things are each more than ten times off. A search through ten windows takes about
 20,000 iterations, twenty times the 1,000 that the plan allows, because each move
 between windows flips comparators and slews the input banks, and the ramps need about
@@ -144,7 +175,12 @@ between windows flips comparators and slews the input banks, and the ramps need 
 resistor removed, against the plan's 6 ms, because 2,220 devices with their remaining
 signal resistors still make a matrix of about 20,000 nodes.
 
-COST_PROJECTION
+At the figures reached with the new taps and reltol 1e-6, the converter's rows would
+cost 369 linearity runs of 523 s, 9 codes runs of 328 s and 9 speed runs of about
+1,950 s, which is about 1,610, 25 and 146 minutes on 2 cores, against the 18.5, 4.5
+and 3.8 minutes of the budget. The reltol 1e-4 runs at commit e6f0d4a (`--reltol 1e-4`
+with the same arguments) bring the linearity run to 237 s, still about 730 minutes on
+2 cores.
 
 What else could close the gap:
 
