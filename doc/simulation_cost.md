@@ -34,7 +34,8 @@ a figure cannot be read.
 | dc | operating point, then a dense DC sweep of the last window, 0.01 LSB apart |
 
 The deck holds 2,220 kit devices. With the blocks as drawn at 8361aac it holds 196,460
-resistors and 8,616 capacitors. Load is ngspice's netlist loading, subcircuit and
+resistors and 8,616 capacitors, which is four times the resistors of each bank and eight
+times the comparator's in the sign-off netlists. Load is ngspice's netlist loading, subcircuit and
 parameter expansion and parsing times from `rusage`. The iterations and time of each
 analysis are the differences of `rusage`'s totals before and after it.
 
@@ -53,8 +54,8 @@ analysis are the differences of `rusage`'s totals before and after it.
 | | | two of the ten steps | 15,397 | 3,799 | 854 |
 
 An iteration cost 53 to 55 ms. The four benches ran at once on a machine of 8 cores
-that was also running other jobs, so times can read up to about 30 % high. The
-iteration counts do not depend on the load.
+that was also running other jobs, so the times can read high. The iteration counts
+do not depend on the load.
 
 ## Levers
 
