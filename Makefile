@@ -88,7 +88,7 @@ linearity-plot:
 
 # The cost bench runs outside CI: converter-shaped analyses on a converter-size
 # extracted deck, each on one core
-COST = $(PYTHON) -m spangen.cost --benches linearity,codes,speed,dc
+COST = $(PYTHON) -m spangen.cost --benches linearity,codes,speed
 
 cost: build/views.done
 	mkdir -p build/cost

@@ -164,7 +164,9 @@ exists.
        50 s and the stale-page check 1 s. The full CACE runs left the job at commit
        188d886, where it took 1048 s, and the views are drawn once. On a clean clone of
        8361aac, with the linearity library, the job took 599 s (pytest 63 s, the
-       primitives sign-off 472 s, the CACE smoke run 45 s). The converter's own rows
+       primitives sign-off 472 s, the CACE smoke run 45 s). With the sparser taps, on a
+       clean clone of 33581ed, it took 357 s (pytest 69 s, the primitives sign-off
+       226 s, the CACE smoke run 43 s). The converter's own rows
        cost far more than their budget on a netlist of its size
        (``doc/simulation_cost.md``), so the job's bound is open until the cost gap is
        closed.

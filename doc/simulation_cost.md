@@ -146,7 +146,9 @@ window at 128 LSB at commit 460df74 an iteration then cost 20 ms against 70 ms a
 drawn (both runs shared the machine), the trip moved by 0.002 LSB, and the search took
 9,277 iterations.
 
-The bank figures moved by less than 0.0005 LSB with the new taps (bank_n 0.04271 LSB
+The sign-off of the primitives gained as well: in `.ci/run` on a clean clone under
+`taskset -c 0,1` it took 472 s at 8361aac and 226 s at 33581ed. The bank figures moved
+by less than 0.0005 LSB with the new taps (bank_n 0.04271 LSB
 against 0.04296 LSB at ss, 85 C), within the 0.005 LSB allowed.
 
 ### Dummies as multi-finger instances
@@ -156,12 +158,31 @@ flattened GDS was the same, and Magic still extracts one device a finger, so the
 device and resistor counts did not change. It also broke the placement check, which
 finds dummies by their device names, so it was not kept.
 
+## From a clean clone
+
+`make cost` on a clean clone of f5de342 (then with the dc bench in its list), with the
+new taps and no other job on the machine but CI on two other cores:
+
+| Bench | Load (s) | Analysis | Iterations | Time points | Time (s) |
+|---|---|---|---|---|---|
+| linearity | 5.6 | op | 273 | | 4.3 |
+| | | ten-window search | 20,151 | 5,663 | 383 |
+| codes | 6.2 | op | 321 | | 5.2 |
+| | | full-scale ramp | 12,786 | 2,927 | 241 |
+| dc | 6.1 | op | 272 | | 4.3 |
+| | | 201-point sweep of the window at 192 LSB | 49,346 | | 780 |
+
+An iteration cost 19 ms. The dc sweep read 192.055 LSB against 192.327 LSB for the
+0.2 LSB/us ramp. Its log holds seven model-expression overflow errors from the fresh
+operating points, and signoff voids a run with an ngspice error, so `make cost` runs
+only the three converter-shaped benches and the dc bench is asked for by name.
+
 ## Against the targets
 
 | Item | Target | Best reached |
 |---|---|---|
-| linearity run (load, operating point, ten-window search) | 6 s | 237 s (new taps, reltol 1e-4: 10,369 iterations), 523 s at reltol 1e-6 |
-| codes pass | 60 s | 328 s (new taps, reltol 1e-6). At reltol 1e-4 the operating point of this deck hit a model-expression overflow, which voids a run in signoff. |
+| linearity run (load, operating point, ten-window search) | 6 s | 237 s (new taps, reltol 1e-4: 10,369 iterations), 392 s at reltol 1e-6 (clean clone) |
+| codes pass | 60 s | 252 s (new taps, reltol 1e-6, clean clone). At reltol 1e-4 the operating point of this deck hit a model-expression overflow, which voids a run in signoff. |
 | speed transient | 50 s | about 5 times 130 s for the ten steps (new taps, reltol 1e-4: 5,984 iterations for two steps), about 5 times 394 s at reltol 1e-6 |
 | resistors of the converter, projected | 10,000 | about 26,000 (four banks of each polarity and eight comparators at 45f9580) |
 | kit devices of the converter, projected | 2,500 | 2,220 |
@@ -176,10 +197,11 @@ between windows flips comparators and slews the input banks, and the ramps need 
 resistor removed, against the plan's 6 ms, because 2,220 devices with their remaining
 signal resistors still make a matrix of about 20,000 nodes.
 
-At the figures reached with the new taps and reltol 1e-6, the converter's rows would
-cost 369 linearity runs of 523 s, 9 codes runs of 328 s and 9 speed runs of about
-1,950 s, which is about 1,610, 25 and 146 minutes on 2 cores, against the 18.5, 4.5
-and 3.8 minutes of the budget. The reltol 1e-4 runs at commit e6f0d4a (`--reltol 1e-4`
+At the figures reached with the new taps and reltol 1e-6 on the clean clone, the
+converter's rows would cost 369 linearity runs of 392 s, 9 codes runs of 252 s and 9
+speed runs of about 1,950 s (five times the two-step run at 95f1248), which is about
+1,205, 19 and 146 minutes on 2 cores, against the 18.5, 4.5 and 3.8 minutes of the
+budget. The reltol 1e-4 runs at commit e6f0d4a (`--reltol 1e-4`
 with the same arguments) bring the linearity run to 237 s, still about 730 minutes on
 2 cores.
 
