@@ -172,7 +172,10 @@ new taps and no other job on the machine but CI on two other cores:
 | dc | 6.1 | op | 272 | | 4.3 |
 | | | 201-point sweep of the window at 192 LSB | 49,346 | | 780 |
 
-An iteration cost 19 ms. The dc sweep read 192.055 LSB against 192.327 LSB for the
+`make cost` on a clean clone of 31c898d ran the three benches in 417, 276 and 1,429 s
+(20,153, 12,759 and 76,523 iterations), the speed bench over all ten steps.
+
+An iteration cost 19 to 20 ms in both runs. The dc sweep read 192.055 LSB against 192.327 LSB for the
 0.2 LSB/us ramp. Its log holds seven model-expression overflow errors from the fresh
 operating points, and signoff voids a run with an ngspice error, so `make cost` runs
 only the three converter-shaped benches and the dc bench is asked for by name.
@@ -183,7 +186,7 @@ only the three converter-shaped benches and the dc bench is asked for by name.
 |---|---|---|
 | linearity run (load, operating point, ten-window search) | 6 s | 237 s (new taps, reltol 1e-4: 10,369 iterations), 392 s at reltol 1e-6 (clean clone) |
 | codes pass | 60 s | 252 s (new taps, reltol 1e-6, clean clone). At reltol 1e-4 the operating point of this deck hit a model-expression overflow, which voids a run in signoff. |
-| speed transient | 50 s | about 5 times 130 s for the ten steps (new taps, reltol 1e-4: 5,984 iterations for two steps), about 5 times 394 s at reltol 1e-6 |
+| speed transient | 50 s | 1,429 s for the ten steps (new taps, reltol 1e-6, clean clone), and about 5 times 130 s at reltol 1e-4 (5,984 iterations for two steps) |
 | resistors of the converter, projected | 10,000 | about 26,000 (four banks of each polarity and eight comparators at 45f9580) |
 | kit devices of the converter, projected | 2,500 | 2,220 |
 
@@ -199,9 +202,8 @@ signal resistors still make a matrix of about 20,000 nodes.
 
 At the figures reached with the new taps and reltol 1e-6 on the clean clone, the
 converter's rows would cost 369 linearity runs of 392 s, 9 codes runs of 252 s and 9
-speed runs of about 1,950 s (five times the two-step run at 95f1248), which is about
-1,205, 19 and 146 minutes on 2 cores, against the 18.5, 4.5 and 3.8 minutes of the
-budget. The reltol 1e-4 runs at commit e6f0d4a (`--reltol 1e-4`
+speed runs of 1,429 s, which is about 1,205, 19 and 107 minutes on 2 cores, against the
+18.5, 4.5 and 3.8 minutes of the budget. The reltol 1e-4 runs at commit e6f0d4a (`--reltol 1e-4`
 with the same arguments) bring the linearity run to 237 s, still about 730 minutes on
 2 cores.
 
