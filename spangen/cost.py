@@ -26,7 +26,7 @@ SPEED_STEPS = ((0, 1.5), (256, 1.5), (0, 15.5), (0, 16.5), (0, 127.5), (0, 128.5
 
 BENCHES = ("linearity", "codes", "speed")
 ANALYSES = {"linearity": ("op", "search"), "codes": ("op", "codes"), "speed": ("op", "speed"),
-            "dc": ("op", "dense"), "dccodes": ("op", "dccodes")}
+            "dc": ("op", "dense")}
 RUSAGE = {
     "iterations": re.compile(r"^Total iterations = (\d+)"),
     "time_s": re.compile(r"^Total analysis time \(seconds\) = ([-+\d.eE]+)"),
@@ -82,10 +82,6 @@ class Size:
             raise ValueError(f"only_window must be -1 (all) or below {self.windows}")
         if self.codes_points < 2 or self.dense_points < 2:
             raise ValueError("a pass needs at least two points")
-
-
-def trips(size):
-    return TRIPS_LSB[:size.comparators]
 
 
 def windows(size):
@@ -169,7 +165,7 @@ def deck(size, bench):
         points, stop = speed_drive(size)
     else:
         points, stop = [(0.0, -2.0), (size.codes_us, FULL_SCALE_LSB + 2.0)], size.codes_us
-    if bench in ("dc", "dccodes"):
+    if bench == "dc":
         lines.append("Vdrive drive 0 dc 0")
     else:
         lines.append(f"Vdrive drive 0 dc {points[0][1]:g} pwl({pwl(points)})")
@@ -237,10 +233,6 @@ def analyses(size, bench, stop):
                   "echo cost: analysis dense done",
                   f"meas dc trip0 find v(drive) when v(db{comparator})=1.65 rise=1",
                   "echo trip0_lsb = $&trip0"]
-    elif bench == "dccodes":
-        step = (FULL_SCALE_LSB + 4.0) / size.codes_points
-        lines += [f"dc vdrive -2 {FULL_SCALE_LSB + 2.0:g} {step:.6g}", "rusage all",
-                  "echo cost: analysis dccodes done"]
     else:
         raise ValueError(f"unknown bench {bench}")
     return lines
@@ -428,11 +420,13 @@ def run(size, benches, out=Path("build/cost"), root=Path("."), rails="drawn",
         command = [SIGNOFF, "sim", str(config), f"cost_{bench}", "--corner", "tt", "-j", "1"]
         print(f"cost: {' '.join(command)}", flush=True)
         log = open(out / f"signoff_{bench}.log", "w")
-        processes[bench] = (command, subprocess.Popen(command, cwd=root, stdout=log,
-                                                      stderr=subprocess.STDOUT))
+        processes[bench] = (command, log, subprocess.Popen(command, cwd=root, stdout=log,
+                                                           stderr=subprocess.STDOUT))
     failed = []
-    for bench, (command, process) in processes.items():
-        if process.wait() != 0:
+    for bench, (command, log, process) in processes.items():
+        process.wait()
+        log.close()
+        if process.returncode != 0:
             failed.append(f"{' '.join(command)} exited {process.returncode} "
                           f"(see {out / f'signoff_{bench}.log'})")
     if failed:
