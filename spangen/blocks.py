@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from .adc.stage import Stage
 from .primitives.comparator_pair import Comparator
 from .primitives.mirror_bank import mirror_bank
 from .primitives.unit_array import UnitArray
@@ -26,6 +27,10 @@ BIAS = {
 BANK_GROUPS = (("ref", 16, "IREF"), ("out8", 8, "OUT8"), ("out4", 4, "OUT4"), ("out2", 2, "OUT2"),
                ("out1", 1, "OUT1"))
 BANK_GRID = (8, 4)
+
+# Stage 1: 96 nfet units (input diode and five copies) and 86 pfet units (reference,
+# keep-alive, weights and returns) with two inner dummies
+STAGE1_GRIDS = {"n": (12, 8), "p": (8, 11)}
 
 CHOSEN = Path(__file__).resolve().parents[1] / "doc" / "sizing" / "chosen.json"
 
@@ -54,10 +59,16 @@ def bank(polarity):
                        CASCODES[polarity], BIAS[polarity])
 
 
+def stage1():
+    return Stage("stage1", "n", UNITS["n"], UNITS["p"], CASCODES["n"], CASCODES["p"], BIAS["n"], BIAS["p"],
+                 STAGE1_GRIDS["n"], STAGE1_GRIDS["p"])
+
+
 BLOCKS = {
     "unit_pair_p": lambda: unit_pair("p"),
     "unit_pair_n": lambda: unit_pair("n"),
     "mirror_bank_p": lambda: bank("p"),
     "mirror_bank_n": lambda: bank("n"),
     "comparator": Comparator,
+    "stage1": stage1,
 }

@@ -194,8 +194,8 @@ class Report:
 
 # GDS input
 
-def read_layout(gds_path, cell):
-    """Read a GDS file and check that it holds a top cell of the given name."""
+def read_layout(gds_path, cell, inner=False):
+    """Read a GDS file and check that it holds a top cell of the given name, or with inner any cell."""
     path = Path(gds_path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such GDS file")
@@ -207,6 +207,8 @@ def read_layout(gds_path, cell):
     except RuntimeError as error:
         raise LayoutError(f"{path}: not a readable GDS file ({error})") from error
     tops = [top.name for top in layout.top_cells()]
+    if inner and layout.has_cell(cell):
+        return layout
     if cell not in tops:
         raise LayoutError(f"{path}: no top cell {cell} (top cells: {', '.join(tops) or 'none'})")
     return layout
@@ -744,7 +746,7 @@ def findings(offsets, sides, rings_found):
 
 # block check
 
-def check(block, gds_path):
+def check(block, gds_path, inner=False):
     """Check one block's GDS and return the report.
 
     block is a unit array, drawn as the top cell of its own name, or a block that holds
@@ -754,7 +756,7 @@ def check(block, gds_path):
     array = getattr(block, "quad", block)
     cell = block.name
     report = Report(block, Path(gds_path), array)
-    layout = read_layout(gds_path, cell)
+    layout = read_layout(gds_path, cell, inner)
     group_cells = array.group_map()
     expected = {group: (net, len(group_cells[group])) for group, net in array.drains.items()
                 if group in group_cells}
@@ -941,11 +943,24 @@ def um_box(box, dbu):
 # command line
 
 def run_block(block, build, out=print):
-    """Check one block from build/gds, print the report and draw the picture; True on a pass."""
+    """Check one block from build/gds, print the report and draw the picture; True on a pass.
+
+    A block built of arrays drawn as cells of their own, such as a converter stage, has
+    each array checked in the block's GDS.
+    """
     gds = Path(build) / "gds" / f"{block.name}.gds"
+    if hasattr(block, "layout_arrays"):
+        results = [run_array(array, gds, build, out, inner=True) for array in block.layout_arrays()]
+        passed = all(results)
+        out(f"layoutcheck: {block.name} {'pass' if passed else 'fail'} ({sum(results)} of {len(results)} arrays)")
+        return passed
+    return run_array(block, gds, build, out)
+
+
+def run_array(block, gds, build, out, inner=False):
     out(f"layoutcheck: {block.name} reading {gds}")
     try:
-        report = check(block, gds)
+        report = check(block, gds, inner)
     except LayoutError as error:
         out(f"layoutcheck: {block.name} error: {error}")
         out(f"layoutcheck: {block.name} fail")
@@ -964,7 +979,8 @@ def run_block(block, build, out=print):
 
 
 def checkable(block):
-    return isinstance(block, UnitArray) or isinstance(getattr(block, "quad", None), UnitArray)
+    return (isinstance(block, UnitArray) or isinstance(getattr(block, "quad", None), UnitArray)
+            or hasattr(block, "layout_arrays"))
 
 
 def default_blocks():

@@ -103,8 +103,8 @@ def um_box(box, dbu):
     return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
 
-def read(gds_path, block):
-    """Find every device instance of the block's top cell and the place it sits on."""
+def read(gds_path, block, inner=False):
+    """Find every device instance of the block's top cell, or with inner of any cell of its name, and its place."""
     gds = Path(gds_path)
     if not gds.is_file():
         raise ValueError(f"{gds}: no such GDS file")
@@ -114,7 +114,7 @@ def read(gds_path, block):
     except RuntimeError as error:
         raise ValueError(f"{gds}: not a readable GDS ({error})") from error
     tops = [cell.name for cell in layout.top_cells()]
-    if block.name not in tops:
+    if block.name not in tops and not (inner and layout.has_cell(block.name)):
         raise ValueError(f"{gds}: no top cell {block.name} (top cells: {', '.join(tops) or 'none'})")
     top = layout.cell(block.name)
     dbu = layout.dbu
@@ -211,9 +211,9 @@ def caption(placement):
     return text
 
 
-def draw(gds_path, block, png_path):
+def draw(gds_path, block, png_path, inner=False):
     """Draw the floor plan of a block from its GDS into a PNG and return the caption."""
-    placement = read(gds_path, block)
+    placement = read(gds_path, block, inner)
 
     # Import matplotlib here, so that reading a placement needs only the base install
     import matplotlib

@@ -51,7 +51,8 @@ def main(argv=None):
         folder = Path("blocks") / name
         print(f"views: {name} schematic and symbol", flush=True)
         write_schematic(block, folder)
-        spice = xschem.netlist(folder / f"{name}.sch", build / "xschem")
+        libraries = block.libraries() if hasattr(block, "libraries") else ()
+        spice = xschem.netlist(folder / f"{name}.sch", build / "xschem", libraries=libraries)
         print(f"views: {name} netlist {spice}", flush=True)
         if args.schematic_only:
             continue

@@ -12,6 +12,8 @@ STRIP_GAP_UM = 2.0
 CHANNEL_GAP_UM = 2.5
 RISER_CLEARANCE_UM = 0.8
 RAIL_STRAP_UM = 0.5
+STRIP_SHIFT_UM = 0.5
+STRIP_SHIFTS = 40
 
 
 @dataclass(frozen=True)
@@ -125,14 +127,36 @@ class MirrorBank(UnitArray):
 
     def strips(self):
         """Left diffusion edge of each group's cascode strip and of the bias stack."""
+        return self.strip_plan()[0]
+
+    def strip_plan(self):
+        """Strip edges and risers, each strip moved right until its risers clear the unit tracks.
+
+        A group of one or two units has so few contacts that all of them can fall on
+        tracks that rise into the channel.
+        """
         x = 0.0
-        lefts = {}
+        lefts, found, taken = {}, {}, []
         for group in self.groups:
+            n = group.units * self.cascodes_per_unit
+            for shift in range(STRIP_SHIFTS + 1):
+                contacts = self.contacts(x, [self.cascode_l] * n)
+                try:
+                    source = self.riser_x(contacts[1::2], taken)
+                    drain = self.riser_x(contacts[0::2], taken + [source])
+                    break
+                except ValueError:
+                    if shift == STRIP_SHIFTS:
+                        raise
+                    x = tech.snap(x + STRIP_SHIFT_UM)
             lefts[group.name] = x
-            x += group.units * self.cascodes_per_unit * self.cascode_pitch + 2 * tech.SD_CONTACT_OFFSET_UM
+            found[group.name, "source"], found[group.name, "drain"] = source, drain
+            taken += [source, drain]
+            x += n * self.cascode_pitch + 2 * tech.SD_CONTACT_OFFSET_UM
             x += STRIP_GAP_UM
         lefts[BIAS_PORT] = x
-        return lefts
+        found["bias"] = x - STRIP_GAP_UM / 2
+        return lefts, found
 
     def bias_width(self):
         return sum(l for _, l in self.bias) + 2 * tech.SD_CONTACT_OFFSET_UM * (len(self.bias) + 1)
@@ -172,16 +196,7 @@ class MirrorBank(UnitArray):
 
     def risers(self):
         """x of every riser: a source and a drain riser a group, and the bias riser."""
-        strips = self.strips()
-        found, taken = {}, []
-        for group in self.groups:
-            contacts = self.contacts(strips[group.name], [self.cascode_l] * (group.units * self.cascodes_per_unit))
-            for side, columns in (("source", contacts[1::2]), ("drain", contacts[0::2])):
-                x = self.riser_x(columns, taken)
-                taken.append(x)
-                found[group.name, side] = x
-        found["bias"] = strips[BIAS_PORT] - STRIP_GAP_UM / 2
-        return found
+        return self.strip_plan()[1]
 
     def port_box(self, net):
         """The reference port sits where its current turns down to the cascodes.

@@ -1,0 +1,141 @@
+"""Stage generator tests"""
+
+from collections import Counter
+
+import pytest
+
+from spangen import blocks
+from spangen.adc import benches
+from spangen.adc.stage import Stage
+from spangen.adc.stage_layout import Pin, RouteError, Router, StageLayout
+
+
+def stage2():
+    """The stage-2 polarity: pfet copies of the residue and nfet weights, no residue of its own."""
+    units = blocks.chosen_units()
+    return Stage("stage2", "p", units["p"], units["n"], blocks.CASCODES["p"], blocks.CASCODES["n"],
+                 blocks.BIAS["p"], blocks.BIAS["n"], (8, 11), (8, 10), first_bit=5, residue=False)
+
+
+def test_stage1_weights_follow_the_architecture():
+    stage = blocks.stage1()
+    units = dict((name, count) for name, count, _ in stage.weight_groups())
+    print(f"test_stage: weight groups {units}")
+    assert units["ref"] == 16
+    assert units["ka"] == 1
+
+    # Bank k holds its own weight and the weights of the bits above it
+    for k, own in zip((1, 2, 3, 4), (8, 4, 2, 1)):
+        switched = sum(count for name, count, node, _ in stage.steered() if node == f"S{k}")
+        assert units[f"s{k}"] == own + stage.keep_alive
+        assert switched == sum((8, 4, 2, 1)[:k - 1])
+    residue = sorted(count for name, count, node, _ in stage.steered() if node == "RES")
+    assert residue == [1, 2, 4, 8]
+    assert sum(units.values()) == 86
+    assert sum(count for _, count, _ in stage.copy_groups()) == 96
+
+
+def test_stage1_steers_each_weight_by_the_bit_that_decided_it():
+    stage = blocks.stage1()
+    for on, off in stage.switches():
+        group = on.name.removeprefix("MS").removesuffix("_on")
+        bit = int(group.split("_d")[1])
+        print(f"test_stage: {on.name} gate {on.gate}, {off.name} gate {off.gate}")
+        # A pfet conducts with its gate low, so the switch into the node takes the complement
+        assert (on.gate, off.gate) == (f"D{bit}B", f"D{bit}")
+        assert on.source == off.source == f"W{group.upper()}"
+        assert off.drain == "DUMP"
+        assert on.polarity == off.polarity == "p"
+
+
+def test_stage1_bits_are_the_comparators_outb():
+    stage = blocks.stage1()
+    for instance in stage.comparators():
+        pins = dict(instance.pins)
+        k = int(instance.name.removeprefix("xcmp"))
+        assert pins["OUTB"] == f"D{k}" and pins["OUT"] == f"D{k}B"
+        assert pins["IN"] == f"S{k}"
+
+
+def test_stage2_polarity_mirrors_stage1():
+    stage = stage2()
+    assert stage.weights == "n"
+    assert "RES" not in stage.ports
+    assert [f"D{k}" for k in (5, 6, 7, 8)] == [p for p in stage.ports if p.startswith("D")]
+    for on, off in stage.switches():
+        bit = int(on.name.split("_d")[1].removesuffix("_on"))
+        assert (on.gate, off.gate) == (f"D{bit}", f"D{bit}B")
+        assert on.polarity == "n"
+    for instance in stage.comparators():
+        pins = dict(instance.pins)
+        k = int(instance.name.removeprefix("xcmp"))
+        assert pins["OUT"] == f"D{k}"
+    holder = stage.dump_holder()
+    assert holder[-1].source == "VDD" and {d.polarity for d in holder} == {"p"}
+    print(f"test_stage: stage 2 devices {Counter(d.polarity for d in stage.devices())}")
+
+
+def test_a_wrong_polarity_or_keep_alive_fails():
+    units = blocks.chosen_units()
+    with pytest.raises(ValueError):
+        Stage("bad", "x", units["n"], units["p"], blocks.CASCODES["n"], blocks.CASCODES["p"], blocks.BIAS["n"],
+              blocks.BIAS["p"], (12, 8), (8, 11))
+    with pytest.raises(ValueError):
+        Stage("bad", "n", units["n"], units["p"], blocks.CASCODES["n"], blocks.CASCODES["p"], blocks.BIAS["n"],
+              blocks.BIAS["p"], (12, 8), (8, 11), keep_alive=0)
+
+
+def test_schematic_names_every_port_and_comparator():
+    stage = blocks.stage1()
+    text = stage.schematic("test")
+    for port in stage.ports:
+        assert f"lab={port}}}" in text
+    assert text.count("{comparator.sym}") == 4
+    devices = stage.devices()
+    assert len(devices) == len({d.name for d in devices})
+    print(f"test_stage: {len(devices)} kit devices outside the comparators")
+
+
+@pytest.mark.parametrize("k, bit", [(1, 4), (2, 3), (3, 4), (4, 2), (6, 3), (8, 1), (12, 2), (14, 3), (15, 4)])
+def test_tripping_bit(k, bit):
+    assert benches.tripping_bit(k) == bit
+
+
+def test_every_search_window_starts_below_its_trip_by_more_than_the_hysteresis():
+    # The comparator's hysteresis is below 19.5 nA, 0.1 LSB
+    assert benches.WINDOW_LSB > 0.1
+    deck = benches.stage_deck()
+    assert deck.count("when v(d") == 15
+
+
+def test_committed_benches_match_the_generator():
+    for name, deck in benches.DECKS.items():
+        path = benches.FOLDER / "stage1" / name
+        print(f"test_stage: comparing {path}")
+        assert path.read_text() == deck()
+
+
+def test_layout_routes_every_pin():
+    layout = StageLayout(blocks.stage1())
+    router = layout.route()
+    routed = {pin.net for pin, _ in router.stubs}
+    print(f"test_stage: {len(router.stubs)} stubs on {len(routed)} nets")
+    for port in blocks.stage1().ports:
+        if port not in ("VDD", "VSS"):
+            assert port in routed
+
+
+def test_router_refuses_a_pin_with_no_free_track():
+    router = Router(["A", "B"], 0.0)
+    router.connect(Pin("A", 10.0, 5.0, 5.0))
+    with pytest.raises(RouteError):
+        router.connect(Pin("B", 12.0, 5.0, 5.0))
+    with pytest.raises(RouteError):
+        router.connect(Pin("C", 12.0, 9.0, 9.0))
+
+    # A pin free to move finds a track, in either order of the two nets
+    for first, second in (("A", "B"), ("B", "A")):
+        router = Router(["A", "B"], 0.0)
+        y1 = router.connect(Pin(first, 10.0, 5.0, 5.0))
+        y2 = router.connect(Pin(second, 12.0, 3.0, 7.0))
+        assert abs(y2 - y1) >= 1.1
