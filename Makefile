@@ -11,7 +11,7 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
 .PHONY: all install views layoutcheck test signoff datasheets cace-smoke pagecheck sizing \
-        linearity-study linearity-plot cost clean
+        linearity-study linearity-plot cost stage-benches clean
 
 all: install views signoff datasheets
 
@@ -94,6 +94,18 @@ cost: build/views.done
 	mkdir -p build/cost
 	$(COST)
 	$(call stamp,$(COST),build/cost/cost.run)
+
+# The stage benches run outside CI on the extracted stage, at the nine corner-temperatures,
+# JOBS runs at a time; each run leaves its figures in build/stage1/BENCH-CORNER-TEMP
+STAGE_RUNS = $(foreach bench,stage held,$(foreach corner,tt ss ff,$(foreach temp,-40 27 85,$(bench):$(corner):$(temp))))
+
+stage-benches: build/views.done
+	mkdir -p build/stage1
+	printf '%s\n' $(STAGE_RUNS) | xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo {} | tr : " "); \
+	    $(SIGNOFF) sim signoff/stage1.toml $$1 --corner $$2 --at temp=$$3 --out build/stage1/$$1-$$2-$$3 \
+	    > build/stage1/$$1-$$2-$$3.txt 2>&1; status=$$?; echo "stage-benches: $$1 $$2 $$3 exit $$status"; \
+	    cat build/stage1/$$1-$$2-$$3.txt; exit $$status'
+	$(call stamp,$(SIGNOFF) sim signoff/stage1.toml at the nine corner-temperatures,build/stage1/stage-benches.run)
 
 clean:
 	rm -rf build

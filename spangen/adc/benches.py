@@ -105,13 +105,15 @@ Gin sig iin ctl 0 {{i_ref/256}}
 {ctl}
 {flag}
 
-* Residue receiver as stage 2 presents it: 16 stage-2 units (W = 2 um, L = 20 um) from
-* VDD into RES, with their gate one pfet follower step above RES. A plain diode would
-* put RES one VSG below VDD, where the residue weights' cascodes leave saturation.
+* Residue receiver as stage 2 presents it: a common-gate nfet holds RES near the summing
+* nodes and passes the residue on to a diode of 16 stage-2 units (W = 2 um, L = 20 um),
+* which the stage-2 copies mirror. A plain diode on RES would sit one VSG below VDD,
+* where the residue weights' cascodes leave saturation. Stage 2 derives the gate bias
+* from its own reference; the bench holds it with a source.
 Vrsense vdd rsrc 0
-XMR res rg rsrc vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 m=16
-XMF 0 res rg rg sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 m=1
-Ifol vdd rg 1u
+XMR ry ry rsrc vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 m=16
+XMN ry rb res 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=1 m=1
+Vrb rb 0 2.7
 
 .option klu
 .option reltol=1e-5

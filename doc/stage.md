@@ -1,0 +1,110 @@
+# Converter stage
+
+A stage decides four bits of the converter and hands the rest of its input on as a
+residue. It follows the 12-bit cascade paper, section III.2 and Fig. 7: the input
+current is held in a diode, copied to four summing nodes and a residue node, and only
+the references switch. Comparator k compares its copy of I_in with its own weight
+plus the weights of the bits already decided (eq. 13), and the residue node receives
+the copy less the weights of every set bit.
+
+`spangen.adc.stage.Stage` builds a stage of either polarity. In stage 1 (block
+`stage1`) the input diode and its copies are nfets that sink at the nodes, and the
+reference and weights are pfets that source into them. Stage 2 is the mirror image,
+with pfet copies of the residue and nfet weights, and has no residue of its own.
+
+## Operation
+
+The input current and a keep-alive of one unit (I_ref/16) flow into the nfet input
+diode of 16 units. Each of the five copies (four summing nodes and the residue node)
+has 16 units and sinks I_in plus the keep-alive. At every copy node one pfet unit of
+the weight array returns the keep-alive, so the node sees I_in alone, and the input
+diode never starts from zero current.
+
+| Node | Fixed weight | Weights switched by |
+|---|---|---|
+| S1 | 8 units | none |
+| S2 | 4 units | D1 (8) |
+| S3 | 2 units | D1 (8), D2 (4) |
+| S4 | 1 unit | D1 (8), D2 (4), D3 (2) |
+| RES | none | D1 (8), D2 (4), D3 (2), D4 (1) |
+
+Every node's fixed group also holds its return unit, so group s1 has 9 units. The
+weights are steered rather than starved. A switched weight flows through a pair of
+pfet switches (W = 4 um, L = 0.5 um) either into its node, while its bit is set, or
+into the dump node. The dump node is held by a stack of two diode-connected nfets
+(W = 20 um, L = 1 um), so every weight and its cascode stay in saturation at every
+code. The bit of a stage-1 comparator is its OUTB, because a sinking copy pulls OUT
+low once the input exceeds the weights.
+
+The residue node RES carries the copy less the selected weights, which must be
+sourced by stage 2. The residue sits close to where a cascoded pfet weight leaves
+saturation if stage 2 receives it with a plain pfet diode, because the node then sits
+one VSG below VDD. The benches therefore receive RES with a common-gate nfet, whose
+gate bias holds RES near the summing nodes, and pass the residue on to a diode of 16
+stage-2 units that the stage-2 copies mirror. That is the input that stage 2 is to
+present.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| IIN | in | input current into the nfet input diode |
+| IREF | in | reference current I_ref (50 uA), drawn out of the pfet reference diode |
+| IBN | in | one unit (I_ref/16) into the nfet cascode bias |
+| IBP | in | one unit drawn out of the pfet cascode bias |
+| IB1 to IB4 | in | one stage-2 unit (I_ref/256) into each comparator's bias |
+| RES | out | residue, I_in less the weights of the set bits, to be sourced by stage 2 |
+| D1 to D4 | out | bits, D1 the most significant |
+| VDD | supply | 3.3 V |
+| VSS | supply | ground |
+
+The bias currents must come from the converter's fixed reference, never from IREF or
+IIN. The supply current counts them, because the benches feed them from VDD.
+
+## Layout
+
+The layout is drawn by `spangen/adc/stage_layout.py` as a cell of five kinds of
+subcells. The nfet array (`stage1_copies`, 96 units of three W = 4 um, L = 20 um
+devices on a 12 x 8 grid) lies at the bottom, the four comparators and the steering
+cell (`stage1_steering`) in a row above it, and the pfet array (`stage1_weights`, 86
+units of two W = 8 um, L = 20 um devices on an 8 x 11 grid with two inner dummies) on
+top. Each array is one `mirror_bank` in common centroid with one dummy ring and one
+guard ring, a cascode row and its own cascode bias, in the layout style of the banks.
+The steering cell holds the switch pairs in an nwell and the dump holder in a p+ ring,
+and every net leaves it on a metal3 spine.
+
+The cells use metal1 to metal3. The stage joins them above the cells: each pin gets a
+metal4 stub along x to its net's metal5 trunk, and the trunks run along y to the left
+of the cells. The bus ends of the arrays, the comparators' spines and the steering
+spines are the pins. Metal4 straps with a via every 20 um feed the rail buses of both
+arrays.
+
+`make layoutcheck` checks both arrays inside the stage's GDS. The placement and the
+layout check's pictures are in `blocks/stage1/`.
+
+## Benches
+
+Both benches are written by `python -m spangen.adc.benches`, which `tests/test_stage.py`
+compares with the committed decks. Each is one transient, started with every
+comparator at a large overdrive and every bit at 0.
+
+| Bench | Figure | Definition |
+|---|---|---|
+| stage | trip_err_lsb | largest distance of the 15 rising trips from k x 16 LSB |
+| stage | residue_err_lsb | largest \|I_res - (I_in - selected weights)\| while the input is settled and every bit rests at a rail, for ideal residues from 0.25 to 15.75 LSB |
+| stage | res_min_v, res_max_v | lowest and highest RES where the residue is read |
+| stage | node_min_v, node_max_v | lowest and highest voltage of S1 to S4 over the whole sweep |
+| stage | i_vdd_ua | supply current at 255.5 LSB of input, biases included |
+| held | held_trip_lsb | comparator 1's rising trip at the slow rate |
+| held | held_rail_v | largest distance of D1 to D4 from their nearest rail at the end of each hold |
+
+The stage bench moves the input at 1 LSB/us between windows and at 0.003 LSB/us
+through a window of 0.8 LSB around each trip. The trip is the input at the moment the
+tripping bit crosses 1.65 V. A 1 LSB step settles in a few microseconds, so the ramp's
+lag is about 0.01 LSB at that rate. On the schematic at tt, 27 C, a rate of 0.01 LSB/us
+read the first trip 0.025 LSB later than its zero-rate value, which two ramps at 0.01
+and 0.02 LSB/us gave. The residue is read in holds at the middle of each code, just
+below each window and along each slow ramp.
+
+The held bench finds comparator 1's trip, then holds the input at five points from
+-0.2 to +0.2 LSB about 128 LSB, each entered from 8 LSB below and from 8 LSB above.
