@@ -860,11 +860,35 @@ def test_quad_wrong_top_cell(where, other, cell, quad_layouts):
     print(f"layoutcheck: wrong top cell gives: {error.value}")
 
 
-def test_default_blocks_take_the_comparator():
+def test_default_blocks_take_the_comparator_and_the_stage():
     names = layoutcheck.default_blocks()
     print(f"layoutcheck: default blocks {names}")
-    assert names == ["unit_pair_p", "unit_pair_n", "mirror_bank_p", "mirror_bank_n", "comparator"]
+    assert names == ["unit_pair_p", "unit_pair_n", "mirror_bank_p", "mirror_bank_n", "comparator", "stage1"]
     assert BLOCKS["comparator"]().quad == pair_quad()
+
+
+def test_command_fails_on_missing_stage_gds(tmp_path, capsys):
+    code = layoutcheck.main(["--build", str(tmp_path), "stage1"])
+    out = capsys.readouterr().out
+    print(out)
+    assert code != 0
+    assert "no such GDS file" in out
+    assert "layoutcheck: stage1_copies fail" in out and "layoutcheck: stage1_weights fail" in out
+    assert "layoutcheck: stage1 fail (0 of 2 arrays)" in out
+
+
+def test_a_subcell_is_read_only_as_part_of_a_block(tmp_path):
+    layout = kdb.Layout()
+    parent, child = layout.create_cell("stage1"), layout.create_cell("stage1_copies")
+    child.shapes(layout.layer(68, 20)).insert(kdb.Box(0, 0, 100, 100))
+    parent.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans()))
+    gds = tmp_path / "stage1.gds"
+    layout.write(str(gds))
+    with pytest.raises(LayoutError, match="no top cell"):
+        layoutcheck.read_layout(gds, "stage1_copies")
+    assert layoutcheck.read_layout(gds, "stage1_copies", inner=True).has_cell("stage1_copies")
+    with pytest.raises(LayoutError, match="no top cell"):
+        layoutcheck.read_layout(gds, "stage1_weights", inner=True)
 
 
 def test_command_fails_on_missing_comparator_gds(tmp_path, capsys):

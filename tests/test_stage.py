@@ -139,3 +139,60 @@ def test_router_refuses_a_pin_with_no_free_track():
         y1 = router.connect(Pin(first, 10.0, 5.0, 5.0))
         y2 = router.connect(Pin(second, 12.0, 3.0, 7.0))
         assert abs(y2 - y1) >= 1.1
+
+
+# datasheet page of the stage
+
+def write_runs(folder, values):
+    """Run folders as make stage-benches leaves them, one figure set for every run."""
+    from spangen.adc import sheet
+    for bench in sheet.BENCHES:
+        for corner in sheet.CORNERS:
+            for temp in sheet.TEMPERATURES:
+                log = folder / f"{bench}-{corner}-{temp}" / "spec" / bench / corner / "run.log"
+                log.parent.mkdir(parents=True, exist_ok=True)
+                figures = values(bench, corner, temp)
+                log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_sheet_takes_the_worst_run_in_either_order(tmp_path):
+    from spangen.adc import sheet
+    row = sheet.Row("stage_trip_err", "stage", "trip_err_lsb", "LSB", "", high=0.25)
+    low_row = sheet.Row("stage_node_low", "stage", "node_min_v", "V", "", low=1.1)
+    for hot, cold in ((0.2, 0.1), (0.1, 0.2)):
+        write_runs(tmp_path, lambda bench, corner, temp: {
+            "trip_err_lsb": hot if (corner, temp) == ("ff", 85) else cold if (corner, temp) == ("ss", -40) else 0.05,
+            "node_min_v": 1.2 + hot})
+        figures = sheet.collect(tmp_path)
+        value, where = sheet.worst(row, figures)
+        print(f"test_stage: worst {value} at {where}")
+        assert value == 0.2
+        assert where == ("ff, 85 C" if hot > cold else "ss, -40 C")
+        assert sheet.worst(low_row, figures)[0] == pytest.approx(1.2 + hot)
+
+
+def test_sheet_fails_on_a_missing_figure_or_run(tmp_path):
+    from spangen.adc import sheet
+    write_runs(tmp_path, lambda bench, corner, temp: {} if (corner, temp) == ("tt", 27) else {"trip_err_lsb": 0.1})
+    row = sheet.Row("stage_trip_err", "stage", "trip_err_lsb", "LSB", "", high=0.25)
+    with pytest.raises(sheet.SheetError, match="printed no trip_err_lsb"):
+        sheet.worst(row, sheet.collect(tmp_path))
+    (tmp_path / "held-ff-85" / "spec" / "held" / "ff" / "run.log").unlink()
+    with pytest.raises(sheet.SheetError, match="0 logs of held"):
+        sheet.collect(tmp_path)
+
+
+def test_sheet_reads_only_whole_figure_lines(tmp_path):
+    from spangen.adc import sheet
+    write_runs(tmp_path, lambda bench, corner, temp: {"trip_err_lsb": 0.1})
+    log = tmp_path / "stage-tt-27" / "spec" / "stage" / "tt" / "run.log"
+    log.write_text("trip_err_lsb = \nError: trip_err_lsb: no such variable.\n")
+    assert "trip_err_lsb" not in sheet.run_figures(tmp_path, "stage", "tt", 27)
+
+
+def test_sheet_rows_are_the_stage_rows_of_the_configuration():
+    from spangen.adc import sheet
+    names = [row.name for row in sheet.rows()]
+    print(f"test_stage: rows {names}")
+    assert names == ["stage_trip_err", "stage_residue_err", "stage_node_low", "stage_node_high", "stage_supply",
+                     "stage_held_rail"]

@@ -14,7 +14,7 @@ FOLDER = Path(__file__).resolve().parents[2] / "blocks"
 FAST_LSB_US = 1.0
 SLOW_LSB_US = 0.003
 WINDOW_LSB = 0.4
-SETTLE_US = 10.0
+SETTLE_US = 30.0
 START_LSB = 0.5
 START_US = 20.0
 FULL_SCALE_LSB = 255.5
@@ -54,8 +54,8 @@ class Schedule:
         start = self.t
         self.points.append((start + duration, self.value))
         if read:
-            # Read the second half only, once the copies have settled
-            self.flag(start + duration / 2, self.t)
+            # Read the last third only, once the input diode and its copies have settled
+            self.flag(start + 2 * duration / 3, self.t)
 
     def flag(self, start, stop):
         self.flags += [(start, 0.0), (start + 0.01, 1.0), (stop - 0.01, 1.0), (stop, 0.0)]
