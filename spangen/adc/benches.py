@@ -163,7 +163,9 @@ def stage_deck():
     lines.append(f"let ideal = v(ctl) - {CODE_LSB} * code")
     lines.append(f"let inside = (ideal ge 0.25) * (ideal le {CODE_LSB - 0.25})")
     lines.append("let read = (v(flag) gt 0.5) * inside * rails")
-    lines.append("let residue_err_lsb = vecmax(read * abs(i(vrsense) / lsb - ideal))")
+    lines.append("let residue_err = read * abs(i(vrsense) / lsb - ideal)")
+    lines.append("let residue_err_lsb = vecmax(residue_err)")
+    lines.append("let residue_err_at_lsb = vecmax((residue_err ge residue_err_lsb) * v(ctl))")
     lines.append("let res_min_v = vecmin(v(res) + 10 * (1 - read))")
     lines.append("let res_max_v = vecmax(v(res) * read)")
     lines.append("")
@@ -182,7 +184,7 @@ def stage_deck():
     lines.append(f"meas tran i_vdd find i(vdd) at={stop - 1:.3f}u")
     lines.append("let i_vdd_ua = -i_vdd * 1e6")
     lines.append("")
-    names = ["trip_err_lsb", "residue_err_lsb", "res_min_v", "res_max_v", "node_min_v",
+    names = ["trip_err_lsb", "residue_err_lsb", "residue_err_at_lsb", "res_min_v", "res_max_v", "node_min_v",
              "node_max_v", "i_vdd_ua"]
     for name in names:
         lines.append(f"echo \"{name} = $&{name}\"")
