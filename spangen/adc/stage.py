@@ -46,7 +46,7 @@ class Stage:
     residue: bool = True
     keep_alive: int = 1
     switch: tuple = (4.0, 0.5)
-    dump: tuple = ((20.0, 1.0), (20.0, 1.0))
+    dump: tuple = ((40.0, 1.0),)
     comparator: Comparator = field(default_factory=Comparator)
 
     def __post_init__(self):

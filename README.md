@@ -97,6 +97,15 @@ size, built from the extracted mirror banks and comparators, each on one core th
 `signoff sim`. It runs outside CI and fails only when a simulation fails or a figure
 cannot be read. [doc/simulation_cost.md](doc/simulation_cost.md) gives the result.
 
+## Stage benches
+
+`make stage-benches` runs the two benches of stage 1 on its extraction at the nine
+corner-temperatures, JOBS at a time, through `signoff sim signoff/stage1.toml`. One run
+takes far longer than the CI budget allows, so these benches run outside CI and their
+rows in `signoff/primitives.toml` stay in `signoff/pending`. `python -m spangen.adc.sheet`
+then writes `blocks/stage1/datasheet.md` and its pictures from those runs and from the
+last `make signoff`. [doc/stage.md](doc/stage.md) describes the stage.
+
 ## Linearity
 
 `spangen.linearity` measures the converter's DNL, INL, gain and offset with the

@@ -31,9 +31,12 @@ diode never starts from zero current.
 Every node's fixed group also holds its return unit, so group s1 has 9 units. The
 weights are steered rather than starved. A switched weight flows through a pair of
 pfet switches (W = 4 um, L = 0.5 um) either into its node, while its bit is set, or
-into the dump node. The dump node is held by a stack of two diode-connected nfets
-(W = 20 um, L = 1 um), so every weight and its cascode stay in saturation at every
-code. The bit of a stage-1 comparator is its OUTB, because a sinking copy pulls OUT
+into the dump node. The dump node is held by one diode-connected nfet (W = 40 um,
+L = 1 um) at about 0.9 V, and the dump switch then sits in saturation with its source
+near where the node switch holds it, so every weight and its cascode stay in
+saturation at every code. A stack of two W = 20 um diodes held the dump node at 2.3 V
+with 17 units steered out, where the dumped weights left saturation, and the residue
+weight steered in at the major carry then drifted by 0.6 LSB over 100 us. The bit of a stage-1 comparator is its OUTB, because a sinking copy pulls OUT
 low once the input exceeds the weights.
 
 The residue node RES carries the copy less the selected weights, which must be
@@ -98,13 +101,23 @@ comparator at a large overdrive and every bit at 0.
 | held | held_trip_lsb | comparator 1's rising trip at the slow rate |
 | held | held_rail_v | largest distance of D1 to D4 from their nearest rail at the end of each hold |
 
-The stage bench moves the input at 1 LSB/us between windows and at 0.003 LSB/us
+The stage bench moves the input at 1 LSB/us between windows, holds it for 30 us at
+the middle of each code and just below each window, and ramps it at 0.003 LSB/us
 through a window of 0.8 LSB around each trip. The trip is the input at the moment the
-tripping bit crosses 1.65 V. A 1 LSB step settles in a few microseconds, so the ramp's
-lag is about 0.01 LSB at that rate. On the schematic at tt, 27 C, a rate of 0.01 LSB/us
-read the first trip 0.025 LSB later than its zero-rate value, which two ramps at 0.01
-and 0.02 LSB/us gave. The residue is read in holds at the middle of each code, just
-below each window and along each slow ramp.
+tripping bit crosses 1.65 V. The residue is read in the last third of each hold and
+along each slow ramp. In a probe deck with the bench's sources, run on the schematic
+at tt, 27 C (`signoff sim` on the cells comparator and stage1 at 01e8d78, the deck not
+committed), the residue was still 0.09 LSB short 5 us into a hold after a 7.5 LSB
+ramp and within 0.001 LSB after 20 us, which sets the hold.
+
+The ramp's lag was measured once on the schematic at tt, 27 C, with `signoff sim` on
+the cells comparator and stage1. The bench at 5814f75, with two ramps a window at 0.01
+and 0.02 LSB/us, read the first trip at 16.0598 and 16.0860 LSB, so the lag grows by
+2.6 LSB for every LSB/us and the trip at zero rate is 16.0335 LSB. The bench at
+107e5a9, with one ramp at 0.003 LSB/us, read 16.0423 LSB, 0.009 LSB above it, as a lag proportional to the
+rate predicts (0.008 LSB). Every trip then reads 0.036 to 0.042 LSB above k x 16 LSB,
+which is half the comparator's hysteresis of about 14 nA, because the trips are
+rising.
 
 The held bench finds comparator 1's trip, then holds the input at five points from
 -0.2 to +0.2 LSB about 128 LSB, each entered from 8 LSB below and from 8 LSB above.
