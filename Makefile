@@ -102,10 +102,10 @@ STAGE_RUNS = $(foreach bench,stage held,$(foreach corner,tt ss ff,$(foreach temp
 stage-benches: build/views.done
 	mkdir -p build/stage1
 	printf '%s\n' $(STAGE_RUNS) | xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo {} | tr : " "); \
-	    $(SIGNOFF) sim signoff/stage1.toml $$1 --corner $$2 --at temp=$$3 --out build/stage1/$$1-$$2-$$3 \
+	    $(SIGNOFF) sim blocks/stage1/benches.toml $$1 --corner $$2 --at temp=$$3 --out build/stage1/$$1-$$2-$$3 \
 	    > build/stage1/$$1-$$2-$$3.txt 2>&1; status=$$?; echo "stage-benches: $$1 $$2 $$3 exit $$status"; \
 	    cat build/stage1/$$1-$$2-$$3.txt; exit $$status'
-	$(call stamp,$(SIGNOFF) sim signoff/stage1.toml at the nine corner-temperatures,build/stage1/stage-benches.run)
+	$(call stamp,$(SIGNOFF) sim blocks/stage1/benches.toml at the nine corner-temperatures,build/stage1/stage-benches.run)
 
 clean:
 	rm -rf build

@@ -100,7 +100,7 @@ cannot be read. [doc/simulation_cost.md](doc/simulation_cost.md) gives the resul
 ## Stage benches
 
 `make stage-benches` runs the two benches of stage 1 on its extraction at the nine
-corner-temperatures, JOBS at a time, through `signoff sim signoff/stage1.toml`. One run
+corner-temperatures, JOBS at a time, through `signoff sim blocks/stage1/benches.toml`. One run
 takes far longer than the CI budget allows, so these benches run outside CI and their
 rows in `signoff/primitives.toml` stay in `signoff/pending`. `python -m spangen.adc.sheet`
 then writes `blocks/stage1/datasheet.md` and its pictures from those runs and from the
