@@ -102,10 +102,10 @@ STAGE_RUNS = $(foreach bench,stage held,$(foreach corner,tt ss ff,$(foreach temp
 stage-benches: build/views.done
 	mkdir -p build/stage1
 	printf '%s\n' $(STAGE_RUNS) | xargs -P $(JOBS) -I{} sh -c 'set -- $$(echo {} | tr : " "); \
-	    $(SIGNOFF) sim blocks/stage1/benches.toml $$1 --corner $$2 --at temp=$$3 --out build/stage1/$$1-$$2-$$3 \
-	    > build/stage1/$$1-$$2-$$3.txt 2>&1; status=$$?; echo "stage-benches: $$1 $$2 $$3 exit $$status"; \
-	    cat build/stage1/$$1-$$2-$$3.txt; exit $$status'
-	$(call stamp,$(SIGNOFF) sim blocks/stage1/benches.toml at the nine corner-temperatures,build/stage1/stage-benches.run)
+	    run=build/stage1/$$1-$$2-$$3; command="$(SIGNOFF) sim blocks/stage1/benches.toml $$1 --corner $$2 --at temp=$$3"; \
+	    printf "command = %s\ncommit = %s\n" "$$command" "$$(git describe --always --dirty)" > $$run.run; \
+	    $$command --out $$run > $$run.txt 2>&1; status=$$?; echo "stage-benches: $$1 $$2 $$3 exit $$status"; \
+	    cat $$run.txt; exit $$status'
 
 clean:
 	rm -rf build

@@ -108,6 +108,18 @@ def test_every_search_window_starts_below_its_trip_by_more_than_the_hysteresis()
     assert deck.count("when v(d") == 15
 
 
+@pytest.mark.parametrize("name", list(benches.DECKS))
+def test_every_source_steps_forward_in_time(name):
+    import re
+    deck = benches.DECKS[name]()
+    for source in ("Vctl", "Vflag"):
+        start = deck.index(source)
+        text = deck[start:deck.index(")", start)] if f"{source} ctl 0 pwl" in deck or f"{source} flag 0 pwl" in deck else ""
+        times = [float(t) for t in re.findall(r"([\d.]+)u ", text + " ")]
+        print(f"test_stage: {name} {source} {len(times)} points")
+        assert all(b > a for a, b in zip(times, times[1:]))
+
+
 def test_committed_benches_match_the_generator():
     for name, deck in benches.DECKS.items():
         path = benches.FOLDER / "stage1" / name
@@ -152,6 +164,7 @@ def write_runs(folder, values):
                 log = folder / f"{bench}-{corner}-{temp}" / "spec" / bench / corner / "run.log"
                 log.parent.mkdir(parents=True, exist_ok=True)
                 figures = values(bench, corner, temp)
+                (folder / f"{bench}-{corner}-{temp}.run").write_text("command = x\ncommit = 0000000\n")
                 log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
@@ -196,3 +209,11 @@ def test_sheet_rows_are_the_stage_rows_of_the_configuration():
     print(f"test_stage: rows {names}")
     assert names == ["stage_trip_err", "stage_residue_err", "stage_node_low", "stage_node_high", "stage_supply",
                      "stage_held_rail"]
+
+
+def test_sheet_fails_on_a_run_without_its_stamp(tmp_path):
+    from spangen.adc import sheet
+    write_runs(tmp_path, lambda bench, corner, temp: {"trip_err_lsb": 0.1})
+    (tmp_path / "stage-ss-85.run").write_text("command = x\n")
+    with pytest.raises(sheet.SheetError, match="names no command and commit"):
+        sheet.stamp(tmp_path / "stage-ss-85.run")

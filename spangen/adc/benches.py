@@ -45,6 +45,8 @@ class Schedule:
 
     def ramp(self, to, rate, read=False):
         start = self.t
+        if to == self.value:
+            return start, start
         self.points.append((start + abs(to - self.value) / rate, to))
         if read:
             self.flag(start, self.t)
@@ -58,6 +60,8 @@ class Schedule:
             self.flag(start + 2 * duration / 3, self.t)
 
     def flag(self, start, stop):
+        # Keep the flag's time points increasing where one read follows another
+        start = max(start, self.flags[-1][0] + 0.01)
         self.flags += [(start, 0.0), (start + 0.01, 1.0), (stop - 0.01, 1.0), (stop, 0.0)]
 
     def pwl(self, points):
@@ -117,8 +121,20 @@ Vrb rb 0 2.7
 
 .option klu
 .option reltol=1e-5
-.nodeset v(d1)=0 v(d2)=0 v(d3)=0 v(d4)=0
+
+* Start from the solution at 0.5 LSB on the schematic at tt, 27 C. From a cold start
+* the extraction at ss, 27 C overflowed a model expression before gmin stepping, which
+* voids the run.
+.nodeset v(d1)=0 v(d2)=0 v(d3)=0 v(d4)=0 v(iin)=1.06 v(iref)=1.25 v(ibn)=1.93 v(ibp)=0.78
+.nodeset v(res)=1.6 v(ry)=2.3 v(xdut.s1)=1.78 v(xdut.s2)=1.75 v(xdut.s3)=1.72 v(xdut.s4)=1.7
+.nodeset v(xdut.dump)=0.9
+{comparators}
 """
+
+
+def comparator_nodesets():
+    return "\n".join(f".nodeset v(xdut.xcmp{k}.tail)=0.58 v(xdut.xcmp{k}.a)=1.62 v(xdut.xcmp{k}.b)=3.28 "
+                     f"v(xdut.xcmp{k}.c)=0" for k in range(1, BITS + 1))
 
 
 def stage_deck():
@@ -138,7 +154,7 @@ def stage_deck():
     schedule.hold(SETTLE_US, read=True)
     stop = schedule.t
 
-    lines = [STAGE_HEADER.format(generator=GENERATOR, ctl=wrap("Vctl ctl 0 pwl(", schedule.pwl(schedule.points)) + ")",
+    lines = [STAGE_HEADER.format(generator=GENERATOR, comparators=comparator_nodesets(), ctl=wrap("Vctl ctl 0 pwl(", schedule.pwl(schedule.points)) + ")",
                                  flag=wrap("Vflag flag 0 pwl(", schedule.pwl(schedule.flags)) + ")")]
     lines.append(".control")
     lines.append(f"tran 1u {stop:.3f}u 0 {MAX_STEP_US:g}u")
@@ -200,7 +216,10 @@ HELD_HEADER = STAGE_HEADER.replace(
 
 def held_deck():
     trip = CODE_LSB * 2 ** (BITS - 1)
-    schedule = Schedule(points=[(0.0, trip - HELD_APPROACH_LSB), (START_US, trip - HELD_APPROACH_LSB)])
+    # Start where the stage bench starts, every bit at 0, from the same node set
+    schedule = Schedule()
+    schedule.ramp(trip - HELD_APPROACH_LSB, FAST_LSB_US)
+    schedule.hold(SETTLE_US)
 
     # Locate the trip first, so the holds can be seen to straddle it
     schedule.ramp(trip - WINDOW_LSB, FAST_LSB_US)
@@ -220,7 +239,7 @@ def held_deck():
 
     ctl = wrap("Vctl ctl 0 pwl(", schedule.pwl(schedule.points)) + ")"
     flag = "Vflag flag 0 0"
-    lines = [HELD_HEADER.format(generator=GENERATOR, ctl=ctl, flag=flag), ".control",
+    lines = [HELD_HEADER.format(generator=GENERATOR, comparators=comparator_nodesets(), ctl=ctl, flag=flag), ".control",
              f"tran 1u {stop:.3f}u 0 {MAX_STEP_US:g}u", ""]
     a1, a2 = search
     lines.append("* rising trip of comparator 1 at the slow rate")

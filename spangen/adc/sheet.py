@@ -122,7 +122,7 @@ def physical(report_path, cell):
 def page(cell="stage1", build="build", config="signoff/primitives.toml"):
     folder = Path(build) / cell
     figures = collect(folder)
-    command, commit = stamp(folder / "stage-benches.run")
+    runs = {key: stamp(folder / f"{key[0]}-{key[1]}-{key[2]}.run") for key in figures}
     signoff_command, signoff_commit = stamp(Path(build) / "signoff" / "primitives.run")
     checks, area = physical(Path(build) / "signoff" / "primitives" / "report.json", cell)
 
@@ -161,10 +161,11 @@ def page(cell="stage1", build="build", config="signoff/primitives.toml"):
     lines += [f"| {check} | {status} | {text} |" for check, status, text in checks]
     lines += ["", f"The layout covers {area:,.0f} um^2, the trunk channel on the left included."]
 
-    lines += ["", "## Runs", "", "| Figures | Command | Commit |", "|---|---|---|",
-              f"| specification | `{command}` | {commit} |",
-              f"| physical checks | `{signoff_command}` | {signoff_commit} |",
-              f"| pictures | `python -m spangen.adc.sheet {cell}` | {commit} |"]
+    lines += ["", "## Runs", "", "| Figures | Command | Commit |", "|---|---|---|"]
+    for (bench, corner, temp), (command, commit) in runs.items():
+        lines.append(f"| {bench}, {corner}, {temp} C | `{command}` | {commit} |")
+    lines += [f"| physical checks | `{signoff_command}` | {signoff_commit} |",
+              f"| pictures | `python -m spangen.adc.sheet {cell} --build {build}` | {signoff_commit} |"]
     return "\n".join(lines) + "\n"
 
 
