@@ -217,3 +217,18 @@ def test_sheet_fails_on_a_run_without_its_stamp(tmp_path):
     (tmp_path / "stage-ss-85.run").write_text("command = x\n")
     with pytest.raises(sheet.SheetError, match="names no command and commit"):
         sheet.stamp(tmp_path / "stage-ss-85.run")
+
+
+def test_partial_sheet_names_the_runs_it_lacks(tmp_path):
+    from spangen.adc import sheet
+    write_runs(tmp_path, lambda bench, corner, temp: {"trip_err_lsb": 0.1})
+    for bench in sheet.BENCHES:
+        for corner in sheet.CORNERS:
+            for temp in sheet.TEMPERATURES:
+                (tmp_path / f"{bench}-{corner}-{temp}.txt").write_text("Not a sign-off.\n")
+    (tmp_path / "stage-ff-85.txt").write_text("stage ff: ngspice: Error: out of range\nNot a sign-off.\n")
+    (tmp_path / "stage-ff-85" / "spec" / "stage" / "ff" / "run.log").unlink()
+    figures, missing = sheet.collect(tmp_path, partial=True)
+    assert missing == [("stage", "ff", 85)]
+    with pytest.raises(sheet.SheetError):
+        sheet.collect(tmp_path)

@@ -73,10 +73,28 @@ def run_figures(folder, bench, corner, temp):
     return figures
 
 
-def collect(folder):
-    """Figures of every bench at the nine corner-temperatures."""
-    return {(bench, corner, temp): run_figures(folder, bench, corner, temp)
-            for bench in BENCHES for corner in CORNERS for temp in TEMPERATURES}
+def finished(folder, bench, corner, temp):
+    """A run whose summary signoff wrote without an error."""
+    summary = Path(folder) / f"{bench}-{corner}-{temp}.txt"
+    text = summary.read_text() if summary.is_file() else ""
+    return "Not a sign-off" in text and "Error" not in text
+
+
+def collect(folder, partial=False):
+    """Figures of every bench at the nine corner-temperatures.
+
+    With partial, a run that left no log is left out and named in the returned list,
+    so that the page can say which runs it lacks; a log that lacks a figure still fails.
+    """
+    figures, missing = {}, []
+    for bench in BENCHES:
+        for corner in CORNERS:
+            for temp in TEMPERATURES:
+                if partial and not finished(folder, bench, corner, temp):
+                    missing.append((bench, corner, temp))
+                    continue
+                figures[bench, corner, temp] = run_figures(folder, bench, corner, temp)
+    return (figures, missing) if partial else figures
 
 
 def worst(row, figures):
@@ -93,10 +111,10 @@ def worst(row, figures):
     return min(values)
 
 
-def spread(bench, figure, figures):
+def spread(bench, figure, figures, runs=len(CORNERS) * len(TEMPERATURES)):
     values = [found[figure] for (name, _, _), found in figures.items() if name == bench and figure in found]
-    if len(values) != len(CORNERS) * len(TEMPERATURES):
-        raise SheetError(f"{bench} printed {figure} in {len(values)} of nine runs")
+    if len(values) != runs:
+        raise SheetError(f"{bench} printed {figure} in {len(values)} of {runs} runs")
     return min(values), max(values)
 
 
@@ -119,9 +137,12 @@ def physical(report_path, cell):
     return lines, report["figures"][f"{cell}.area_um2"]
 
 
-def page(cell="stage1", build="build", config="signoff/primitives.toml"):
+def page(cell="stage1", build="build", config="signoff/primitives.toml", partial=False):
     folder = Path(build) / cell
-    figures = collect(folder)
+    if partial:
+        figures, missing = collect(folder, partial=True)
+    else:
+        figures, missing = collect(folder), []
     runs = {key: stamp(folder / f"{key[0]}-{key[1]}-{key[2]}.run") for key in figures}
     signoff_command, signoff_commit = stamp(Path(build) / "signoff" / "primitives.run")
     checks, area = physical(Path(build) / "signoff" / "primitives" / "report.json", cell)
@@ -137,20 +158,29 @@ def page(cell="stage1", build="build", config="signoff/primitives.toml"):
     lines += [f"| {name} | {direction} | {text} |" for name, direction, text in PORTS]
 
     lines += ["", "## Specification", "",
-              "Every figure is the worst of nine runs on the extracted stage (tt, ss and ff at -40, 27 and 85 C, "
-              "VDD 3.3 V). These rows are the project's own and stand in signoff/pending, because their benches "
+              "Every figure is the worst of the runs on the extracted stage (tt, ss and ff at -40, 27 and 85 C, "
+              "VDD 3.3 V), and a row names any of the nine runs that did not finish. These rows are the project's own and stand in signoff/pending, because their benches "
               "run outside the CI sign-off.", "",
               "| Row | Min | Max | Unit | Measured | Where | Status |", "|---|---:|---:|---|---:|---|---|"]
     for row in rows(config, cell):
-        value, where = worst(row, figures)
-        inside = (row.low is None or value >= row.low) and (row.high is None or value <= row.high)
         low = "" if row.low is None else f"{row.low:g}"
         high = "" if row.high is None else f"{row.high:g}"
-        lines.append(f"| {row.name} | {low} | {high} | {row.unit} | {value:.4g} | {where} | "
-                     f"{'met' if inside else 'not met'} |")
+        absent = [f"{corner}, {temp} C" for bench, corner, temp in missing if bench == row.bench]
+        if not any(bench == row.bench for bench, _, _ in figures):
+            lines.append(f"| {row.name} | {low} | {high} | {row.unit} | | | not run |")
+            continue
+        value, where = worst(row, figures)
+        inside = (row.low is None or value >= row.low) and (row.high is None or value <= row.high)
+        status = "met" if inside else "not met"
+        if absent:
+            status += f" in {9 - len(absent)} of 9 runs; not finished at {'; '.join(absent)}"
+        lines.append(f"| {row.name} | {low} | {high} | {row.unit} | {value:.4g} | {where} | {status} |")
     lines += ["", "| Figure | Least | Greatest | Unit | Meaning |", "|---|---:|---:|---|---|"]
     for bench, figure, unit, text in INFORMATION:
-        least, greatest = spread(bench, figure, figures)
+        if not any(name == bench for name, _, _ in figures):
+            continue
+        least, greatest = spread(bench, figure, figures, len(CORNERS) * len(TEMPERATURES) - sum(
+            1 for name, _, _ in missing if name == bench))
         lines.append(f"| {bench}.{figure} | {least:.4g} | {greatest:.4g} | {unit} | {text} |")
 
     for part in ("copies", "weights"):
@@ -173,9 +203,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the datasheet page of a stage from its runs")
     parser.add_argument("cell", nargs="?", default="stage1")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--partial", action="store_true", help="write the page from the runs that finished")
     args = parser.parse_args(argv)
     try:
-        text = page(args.cell, args.build)
+        text = page(args.cell, args.build, partial=args.partial)
     except (SheetError, OSError, KeyError) as error:
         print(f"sheet: {args.cell}: {error}", file=sys.stderr)
         return 1
