@@ -40,8 +40,14 @@ exists.
      - Partly. The loop clips the residue at 0 and at the stage-2 full scale, and
        ``tests/test_description.py`` reads a negative and an over-range residue from
        converter descriptions in ``tests/cases/linearity/`` and checks the clipped
-       residue and the codes against hand values. The stage-2 polarity is built with
-       the stages, and the carry and codes benches come with adc8
+       residue and the codes against hand values. Stage 1 (block stage1,
+       ``spangen/adc/stage.py``) sinks its residue copy at RES while the residue
+       weights of the set bits source into it, so stage 2 must source the difference,
+       and the generator builds the stage-2 polarity with pfet copies and nfet weights
+       (``tests/test_stage.py``). The stage bench receives RES with a common-gate
+       nfet into a pfet diode of 16 stage-2 units, the input that stage 2 is to
+       present, and prints the residue error against I_in less the selected weights
+       (row stage_residue_err, at most 0.0959 LSB against 0.1 LSB at tt, ss and ff at 85 C in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``; the other six runs had not finished). Stage 2, the carry and codes benches come with adc8
        (adc8:spec:carry_agreement, adc8:spec:missing_codes).
    * - R2
      - Eq. 20 of the histogram paper gives (n0 - n255)/3400 in volts of a 2 V full
@@ -83,7 +89,9 @@ exists.
        input diode of every NMOS candidate, with its five 16-unit copies and a
        quarter-unit keep-alive, from 0 to 1.5 LSB at ss, -40 C and tt, 27 C, and
        rejects a unit whose copy needs more than 10 us to reach 1.25 LSB. The chosen
-       unit (three devices of 4 um x 20 um) takes 6.90 us and 8.48 us. The speed bench
+       unit (three devices of 4 um x 20 um) takes 6.90 us and 8.48 us. Stage 1 carries
+       a keep-alive of one unit from its weight array into the input diode and returns
+       it with one unit at each copy node (``tests/test_stage.py``). The speed bench
        over the named steps comes with adc8 (adc8:spec:sample_rate).
    * - R5
      - A GDS without the expected top cell gave zero devices, no finding and exit 0. An
@@ -246,8 +254,10 @@ exists.
        summing node between 1.243 and 1.821 V over the sweeps, the delay steps, the
        held inputs and 25 uA drawn out of and fed into it, at nine corner-temperatures
        in the same run at commit 18aa56c (the project's rows cmp_window_low and
-       cmp_window_high), and the delay row cmp_delay reads at most 1.384 us. The
-       keep-alive and the speed bench come with adc8 (adc8:spec:sample_rate).
+       cmp_window_high), and the delay row cmp_delay reads at most 1.384 us. In stage 1
+       the residue node is received by a common-gate nfet whose gate bias holds it near
+       the summing nodes instead of one VSG below VDD (RES stays between 1.50 and 1.75 V where the residue is read, against about 2.4 V where a cascoded pfet weight leaves saturation, and the summing nodes stay between 1.177 and 1.916 V, at tt, ss and ff at 85 C in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``; the other six runs had not finished and stand in ``signoff/pending``). The speed bench comes with
+       adc8 (adc8:spec:sample_rate).
    * - R15
      - At I_in = 50 uA the clamps of nodes 1 to 4 supply 46.9 uA from VDD, so the
        316 uA supply estimate is 363 uA before any bias.
@@ -258,8 +268,9 @@ exists.
      - Partly. The comparator's bench draws 25 uA out of its summing node, and its
        datasheet page says what the nfet clamp then supplies from VDD (at tt, 27 C in
        ``signoff run signoff/primitives.toml`` at commit 18aa56c the supply current
-       rises from 3.62 uA to 28.57 uA). The supply bench comes with adc8
-       (adc8:spec:supply_current).
+       rises from 3.62 uA to 28.57 uA). Stage 1 draws at most 338.8 uA at tt, ss and ff at 85 C in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md`` at full-scale input with
+       every bias, the clamps and the one-unit keep-alive included (row stage_supply,
+       361 uA). The supply bench comes with adc8 (adc8:spec:supply_current).
    * - R16
      - Every new ``op`` or ``dc`` in ngspice starts cold. With hysteresis a cold solve
        left a latch at q = 1.525 V and qb = 1.516 V, and eleven cold solves a run cost
@@ -409,8 +420,9 @@ built yet, so their rules are kept in the pending rows that will build those par
        input held at five points across the trip band, each entered from below and
        from above, OUT stays within 74 uV of a rail (cmp_held_rail), and cmp_resolution
        reads at most 14.39 nA. ``tests/test_comparator_bench.py`` checks the hysteresis
-       against the feedback currents. The codes sweeps come with adc8
-       (adc8:spec:missing_codes).
+       against the feedback currents. In stage 1 the held bench holds the input at
+       five points across comparator 1's trip band, each entered from below and from
+       above (in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``, D1 to D4 rest within 0.58 mV of a rail at eight corner-temperatures; at ss, -40 C D1 stayed low at every hold, so comparator 1's trip there lies above the holds or the stage stopped deciding, an open case in ``doc/stage.md``, and the rows stand in ``signoff/pending``). The codes sweeps come with adc8 (adc8:spec:missing_codes).
    * - S2
      - carry_agreement compares the loop with the same trips that its comparator
        offsets were fitted to, so the 15/16 and 127/128 transitions agree by

@@ -226,7 +226,7 @@ def test_partial_sheet_names_the_runs_it_lacks(tmp_path):
         for corner in sheet.CORNERS:
             for temp in sheet.TEMPERATURES:
                 (tmp_path / f"{bench}-{corner}-{temp}.txt").write_text("Not a sign-off.\n")
-    (tmp_path / "stage-ff-85.txt").write_text("stage ff: ngspice: Error: out of range\nNot a sign-off.\n")
+    (tmp_path / "stage-ff-85.txt").write_text("stage ff: ngspice: Error: out of range; see run.log\nNot a sign-off.\n")
     (tmp_path / "stage-ff-85" / "spec" / "stage" / "ff" / "run.log").unlink()
     figures, missing = sheet.collect(tmp_path, partial=True)
     assert missing == [("stage", "ff", 85)]

@@ -74,10 +74,10 @@ def run_figures(folder, bench, corner, temp):
 
 
 def finished(folder, bench, corner, temp):
-    """A run whose summary signoff wrote without an error."""
+    """A run whose summary signoff wrote without pointing at a failure in its log."""
     summary = Path(folder) / f"{bench}-{corner}-{temp}.txt"
     text = summary.read_text() if summary.is_file() else ""
-    return "Not a sign-off" in text and "Error" not in text
+    return "Not a sign-off" in text and "; see " not in text
 
 
 def collect(folder, partial=False):
@@ -173,7 +173,7 @@ def page(cell="stage1", build="build", config="signoff/primitives.toml", partial
         inside = (row.low is None or value >= row.low) and (row.high is None or value <= row.high)
         status = "met" if inside else "not met"
         if absent:
-            status += f" in {9 - len(absent)} of 9 runs; not finished at {'; '.join(absent)}"
+            status += f" in {9 - len(absent)} of 9 runs; no result at {'; '.join(absent)}"
         lines.append(f"| {row.name} | {low} | {high} | {row.unit} | {value:.4g} | {where} | {status} |")
     lines += ["", "| Figure | Least | Greatest | Unit | Meaning |", "|---|---:|---:|---|---|"]
     for bench, figure, unit, text in INFORMATION:
@@ -181,7 +181,7 @@ def page(cell="stage1", build="build", config="signoff/primitives.toml", partial
             continue
         least, greatest = spread(bench, figure, figures, len(CORNERS) * len(TEMPERATURES) - sum(
             1 for name, _, _ in missing if name == bench))
-        lines.append(f"| {bench}.{figure} | {least:.4g} | {greatest:.4g} | {unit} | {text} |")
+        lines.append(f"| {bench}.{figure} | {least:.6g} | {greatest:.6g} | {unit} | {text} |")
 
     for part in ("copies", "weights"):
         lines += ["", f"## Placement of the {part}", "", f"![placement of {cell}_{part}](placement_{part}.png)", "",

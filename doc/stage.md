@@ -121,3 +121,51 @@ rising.
 
 The held bench finds comparator 1's trip, then holds the input at five points from
 -0.2 to +0.2 LSB about 128 LSB, each entered from 8 LSB below and from 8 LSB above.
+
+## Performance
+
+The rows of the stage are the project's own (`signoff/primitives.toml`, with limits
+from the converter's DNL room of 0.75 LSB) and stand in `signoff/pending`, because
+one extracted run of the stage bench took about 30 minutes while seven runs shared the
+8 cores, and over 80 minutes with 15 runs sharing them, against a flow budget of
+minutes for the whole stage sign-off. `blocks/stage1/datasheet.md` lists every figure with the run that made
+it. In the runs of `make stage-benches` that had finished when this page was written
+(stage bench at tt, ss and ff at 85 C, held bench at eight corner-temperatures):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| stage_trip_err | <= 0.25 LSB | 0.0606 LSB | ss, 85 C |
+| stage_residue_err | <= 0.1 LSB | 0.0959 LSB | ff, 85 C, at 255.5 LSB |
+| stage_node_low | >= 1.1 V | 1.177 V | ff, 85 C |
+| stage_node_high | <= 1.95 V | 1.916 V | ss, 85 C |
+| stage_supply | <= 361 uA | 338.8 uA | ff, 85 C |
+| stage_held_rail | <= 0.3 V | 0.58 mV | ss, 85 C |
+
+The residue row is met with only 0.004 LSB in hand, at full scale (residue 15.5 LSB),
+where RES sits lowest. RES stayed between 1.50 and 1.75 V wherever the residue was
+read. Comparator 1's rising trip read 128.045 to 128.056 LSB in the held bench.
+
+The runs stamped 0b97703-dirty ran while doc/design_review.rst and the page
+generator held uncommitted edits; their decks, configuration and stage were those of
+0b97703. The runs at dfabecb used the same stage with the decks of that commit, which
+start from a cold operating point and name the configuration by its earlier path,
+signoff/stage1.toml.
+
+Open cases:
+
+- The stage bench at tt, -40 C and 27 C, ss, -40 C and ff, -40 C and 27 C (at dfabecb)
+  and at ss, 27 C (at 0b97703) had not finished.
+- At ss, 27 C and ff, 85 C the stage bench of dfabecb, which started from a cold
+  operating point, logged a model-expression overflow ("out of range for ^") before
+  gmin stepping, which voids the run. The benches now start from a node set of the
+  nominal solution, and ss, 27 C then reached its operating point without the
+  overflow (a probe of the operating point alone), and ff, 85 C ran through.
+- At ss, -40 C the held bench found no rising edge of D1 between 127.6 and 128.4 LSB,
+  and D1 stayed low at every hold from 127.8 to 128.2 LSB, also when entered from
+  136 LSB, while D2 to D4 rested 44 mV from VDD. Comparator 1's trip there therefore
+  lies above 128.2 LSB plus its hysteresis, or the stage stopped deciding. This was
+  not followed up in this issue.
+
+The layout covers 346,188 um^2 with its routing channel (lvs at dfabecb), which is
+beyond the area stretch row on its own. The trunk channel on the left takes about
+110 um of the 735 um width.
