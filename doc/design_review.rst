@@ -47,7 +47,7 @@ exists.
        (``tests/test_stage.py``). The stage bench receives RES with a common-gate
        nfet into a pfet diode of 16 stage-2 units, the input that stage 2 is to
        present, and prints the residue error against I_in less the selected weights
-       (row stage_residue_err, at most 0.0959 LSB against 0.1 LSB at tt, ss and ff at 85 C in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``; the other six runs had not finished). Stage 2, the carry and codes benches come with adc8
+       (row stage_residue_err, at most 0.0959 LSB against 0.1 LSB at tt, ss and ff at 85 C in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``; the other six runs timed out, did not finish or failed (``doc/stage.md``)). Stage 2, the carry and codes benches come with adc8
        (adc8:spec:carry_agreement, adc8:spec:missing_codes).
    * - R2
      - Eq. 20 of the histogram paper gives (n0 - n255)/3400 in volts of a 2 V full
@@ -256,7 +256,7 @@ exists.
        in the same run at commit 18aa56c (the project's rows cmp_window_low and
        cmp_window_high), and the delay row cmp_delay reads at most 1.384 us. In stage 1
        the residue node is received by a common-gate nfet whose gate bias holds it near
-       the summing nodes instead of one VSG below VDD (RES stays between 1.50 and 1.75 V where the residue is read, against about 2.4 V where a cascoded pfet weight leaves saturation, and the summing nodes stay between 1.177 and 1.916 V, at tt, ss and ff at 85 C in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``; the other six runs had not finished and stand in ``signoff/pending``). The speed bench comes with
+       the summing nodes instead of one VSG below VDD (RES stays between 1.50 and 1.75 V where the residue is read, against about 2.4 V where a cascoded pfet weight leaves saturation, and the summing nodes stay between 1.177 and 1.916 V, at tt, ss and ff at 85 C in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``; the other six runs timed out, did not finish or failed (``doc/stage.md``) and stand in ``signoff/pending``). The speed bench comes with
        adc8 (adc8:spec:sample_rate).
    * - R15
      - At I_in = 50 uA the clamps of nodes 1 to 4 supply 46.9 uA from VDD, so the

@@ -129,7 +129,7 @@ from the converter's DNL room of 0.75 LSB) and stand in `signoff/pending`, becau
 one extracted run of the stage bench took about 30 minutes while seven runs shared the
 8 cores, and over 80 minutes with 15 runs sharing them, against a flow budget of
 minutes for the whole stage sign-off. `blocks/stage1/datasheet.md` lists every figure with the run that made
-it. In the runs of `make stage-benches` that had finished when this page was written
+it. In the runs of `make stage-benches` that ended without a failure
 (stage bench at tt, ss and ff at 85 C, held bench at eight corner-temperatures):
 
 | Row | Limit | Worst | Where |
@@ -153,13 +153,18 @@ signoff/stage1.toml.
 
 Open cases:
 
-- The stage bench at tt, -40 C and 27 C, ss, -40 C and ff, -40 C and 27 C (at dfabecb)
-  and at ss, 27 C (at 0b97703) had not finished.
+- The stage bench at tt, -40 C and 27 C, ss, -40 C and ff, -40 C (at dfabecb) ran
+  into the bench's 90-minute time-out while up to 15 runs shared the 8 cores, and
+  ff, 27 C had not finished.
+- At ss, 27 C (at 0b97703) the stage bench found no rising edge in the windows of the
+  trips at 192, 208 and 240 LSB, so those three trips lie more than 0.4 LSB from
+  k x 16 LSB there, or the stage did not decide. The other twelve trips were found.
+  This was not followed up in this issue.
 - At ss, 27 C and ff, 85 C the stage bench of dfabecb, which started from a cold
   operating point, logged a model-expression overflow ("out of range for ^") before
   gmin stepping, which voids the run. The benches now start from a node set of the
-  nominal solution, and ss, 27 C then reached its operating point without the
-  overflow (a probe of the operating point alone), and ff, 85 C ran through.
+  nominal solution, and the runs at ss, 27 C and ff, 85 C then passed their operating
+  points without the overflow.
 - At ss, -40 C the held bench found no rising edge of D1 between 127.6 and 128.4 LSB,
   and D1 stayed low at every hold from 127.8 to 128.2 LSB, also when entered from
   136 LSB, while D2 to D4 rested 44 mV from VDD. Comparator 1's trip there therefore
