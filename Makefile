@@ -11,7 +11,7 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
 .PHONY: all install views layoutcheck test signoff datasheets cace-smoke pagecheck sizing \
-        linearity-study linearity-plot cost stage-benches clean
+        linearity-study linearity-plot cost nodesets stage-benches clean
 
 all: install views signoff datasheets
 
@@ -95,9 +95,16 @@ cost: build/views.done
 	$(COST)
 	$(call stamp,$(COST),build/cost/cost.run)
 
-# The stage benches run outside CI on the extracted stage, at the nine corner-temperatures,
-# JOBS runs at a time; each run leaves its figures in build/stage1/BENCH-CORNER-TEMP
-STAGE_RUNS = $(foreach bench,stage held,$(foreach corner,tt ss ff,$(foreach temp,-40 27 85,$(bench):$(corner):$(temp))))
+# Node sets of the stage-1 warm states from two nominal transients on the schematic at
+# tt, 27 C, and the benches written from them; both are committed
+nodesets: build/views.done
+	$(PYTHON) -m spangen.adc.states --schematic
+	$(PYTHON) -m spangen.adc.benches
+
+# The stage benches that do not fit the flow budget run outside CI on the extracted stage,
+# at the nine corner-temperatures, JOBS runs at a time; each run leaves its figures in
+# build/stage1/BENCH-CORNER-TEMP
+STAGE_RUNS = $(foreach bench,measure held,$(foreach corner,tt ss ff,$(foreach temp,-40 27 85,$(bench):$(corner):$(temp))))
 
 stage-benches: build/views.done
 	mkdir -p build/stage1
