@@ -184,9 +184,27 @@ def test_sheet_fails_on_a_missing_figure_or_run(tmp_path):
 def test_sheet_reads_only_whole_figure_lines(tmp_path):
     from spangen.adc import sheet
     write_runs(tmp_path, lambda bench, corner, temp: {"trip_err_lsb": 0.1})
-    log = tmp_path / "stage-tt-27" / "spec" / "stage" / "tt" / "run.log"
+    log = tmp_path / "measure-tt-27" / "spec" / "measure" / "tt" / "run.log"
     log.write_text("trip_err_lsb = \nError: trip_err_lsb: no such variable.\n")
-    assert "trip_err_lsb" not in sheet.run_figures(tmp_path, "stage", "tt", 27)
+    assert "trip_err_lsb" not in sheet.run_figures(tmp_path, "measure", "tt", 27)
+
+
+def test_sheet_reads_the_post_scripts_figures(tmp_path):
+    from spangen.adc import sheet
+    write_runs(tmp_path, lambda bench, corner, temp: {"states": 36})
+    post = tmp_path / "measure-ss-85" / "spec" / "measure" / "ss" / "post.log"
+    post.write_text("trip_err_lsb = 0.0606\n")
+    assert sheet.run_figures(tmp_path, "measure", "ss", 85)["trip_err_lsb"] == 0.0606
+
+
+def test_sheet_reads_the_rows_of_stage_from_measure(tmp_path):
+    from spangen.adc import sheet
+    write_runs(tmp_path, lambda bench, corner, temp: {"trip_err_lsb": 0.1} if bench == "measure" else {})
+    row = sheet.Row("stage_trip_err", "stage", "trip_err_lsb", "LSB", "", high=0.25)
+    assert sheet.worst(row, sheet.collect(tmp_path))[0] == 0.1
+    held = sheet.Row("stage_held_rail", "held", "held_rail_v", "V", "", high=0.3)
+    with pytest.raises(sheet.SheetError, match="printed no held_rail_v"):
+        sheet.worst(held, sheet.collect(tmp_path))
 
 
 def test_sheet_rows_are_the_stage_rows_of_the_configuration():
@@ -200,9 +218,9 @@ def test_sheet_rows_are_the_stage_rows_of_the_configuration():
 def test_sheet_fails_on_a_run_without_its_stamp(tmp_path):
     from spangen.adc import sheet
     write_runs(tmp_path, lambda bench, corner, temp: {"trip_err_lsb": 0.1})
-    (tmp_path / "stage-ss-85.run").write_text("command = x\n")
+    (tmp_path / "measure-ss-85.run").write_text("command = x\n")
     with pytest.raises(sheet.SheetError, match="names no command and commit"):
-        sheet.stamp(tmp_path / "stage-ss-85.run")
+        sheet.stamp(tmp_path / "measure-ss-85.run")
 
 
 def test_partial_sheet_names_the_runs_it_lacks(tmp_path):
@@ -212,9 +230,9 @@ def test_partial_sheet_names_the_runs_it_lacks(tmp_path):
         for corner in sheet.CORNERS:
             for temp in sheet.TEMPERATURES:
                 (tmp_path / f"{bench}-{corner}-{temp}.txt").write_text("Not a sign-off.\n")
-    (tmp_path / "stage-ff-85.txt").write_text("stage ff: ngspice: Error: out of range; see run.log\nNot a sign-off.\n")
-    (tmp_path / "stage-ff-85" / "spec" / "stage" / "ff" / "run.log").unlink()
+    (tmp_path / "measure-ff-85.txt").write_text("measure ff: ngspice: Error: out of range; see run.log\nNot a sign-off.\n")
+    (tmp_path / "measure-ff-85" / "spec" / "measure" / "ff" / "run.log").unlink()
     figures, missing = sheet.collect(tmp_path, partial=True)
-    assert missing == [("stage", "ff", 85)]
+    assert missing == [("measure", "ff", 85)]
     with pytest.raises(sheet.SheetError):
         sheet.collect(tmp_path)

@@ -12,7 +12,11 @@ from . import pictures
 
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
-BENCHES = ("stage", "held")
+BENCHES = ("measure", "held")
+
+# Bench measure solves every state of bench stage and prints its figures, so the page
+# reads the rows of stage from the runs of measure
+READ_FROM = {"stage": "measure"}
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)\s*$")
 
 PORTS = (
@@ -27,9 +31,14 @@ PORTS = (
     ("VSS", "supply", "ground, bulk of every nfet and the guard rings"),
 )
 
-INFORMATION = (("stage", "res_min_v", "V", "lowest RES where the residue is read"),
-               ("stage", "res_max_v", "V", "highest RES where the residue is read"),
-               ("held", "held_trip_lsb", "LSB", "comparator 1's rising trip in the held bench"))
+INFORMATION = (("measure", "res_min_v", "V", "lowest RES where the residue is read"),
+               ("measure", "res_max_v", "V", "highest RES where the residue is read"),
+               ("measure", "residue_err_at_lsb", "LSB", "input at the largest residue error"),
+               ("measure", "i_vdd_ua", "uA", "supply current at 255.5 LSB"),
+               ("measure", "predict_span_lsb", "LSB", "largest trip balance less held balance, which the copy gain scales"),
+               ("measure", "iterations_max", "", "most Newton iterations of one warm state"),
+               ("held", "held_trip_lsb", "LSB", "comparator 1's rising trip by its servo"),
+               ("held", "held_timepoints", "", "transient time points of the ten holds"))
 
 
 class SheetError(Exception):
@@ -61,15 +70,18 @@ def rows(config="signoff/primitives.toml", cell="stage1"):
 
 
 def run_figures(folder, bench, corner, temp):
-    """Figures one run of a bench printed, read from its ngspice log."""
+    """Figures one run of a bench printed, read from its ngspice log and its post script's."""
     logs = sorted((Path(folder) / f"{bench}-{corner}-{temp}" / "spec" / bench).glob("*/run.log"))
     if len(logs) != 1:
         raise SheetError(f"{folder}: {len(logs)} logs of {bench} at {corner}, {temp} C, one expected")
     figures = {}
-    for line in logs[0].read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    for log in (logs[0], logs[0].with_name("post.log")):
+        if not log.is_file():
+            continue
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
     return figures
 
 
@@ -101,11 +113,13 @@ def worst(row, figures):
     """The value and place nearest its limit, or past it; a missing figure fails."""
     values = []
     for (bench, corner, temp), found in figures.items():
-        if bench != row.bench:
+        if bench != READ_FROM.get(row.bench, row.bench):
             continue
         if row.figure not in found:
             raise SheetError(f"{row.bench} at {corner}, {temp} C printed no {row.figure}")
         values.append((found[row.figure], f"{corner}, {temp} C"))
+    if not values:
+        raise SheetError(f"no run of {row.bench} holds {row.figure}")
     if row.high is not None:
         return max(values)
     return min(values)
@@ -158,15 +172,18 @@ def page(cell="stage1", build="build", config="signoff/primitives.toml", partial
     lines += [f"| {name} | {direction} | {text} |" for name, direction, text in PORTS]
 
     lines += ["", "## Specification", "",
-              "Every figure is the worst of the runs on the extracted stage (tt, ss and ff at -40, 27 and 85 C, "
-              "VDD 3.3 V), and a row names any of the nine runs that did not finish. These rows are the project's own and stand in signoff/pending, because their benches "
-              "run outside the CI sign-off.", "",
+              "Every figure is the worst of the runs of make stage-benches on the extracted stage (tt, ss and ff "
+              "at -40, 27 and 85 C, VDD 3.3 V), and a row names any of the nine runs that did not finish. These "
+              "rows are the project's own. The rows of bench stage also run in the CI sign-off, and bench measure "
+              "solves the same states and prints the same figures. The rows of benches measure and held run "
+              "outside CI.", "",
               "| Row | Min | Max | Unit | Measured | Where | Status |", "|---|---:|---:|---|---:|---|---|"]
     for row in rows(config, cell):
         low = "" if row.low is None else f"{row.low:g}"
         high = "" if row.high is None else f"{row.high:g}"
-        absent = [f"{corner}, {temp} C" for bench, corner, temp in missing if bench == row.bench]
-        if not any(bench == row.bench for bench, _, _ in figures):
+        source = READ_FROM.get(row.bench, row.bench)
+        absent = [f"{corner}, {temp} C" for bench, corner, temp in missing if bench == source]
+        if not any(bench == source for bench, _, _ in figures):
             lines.append(f"| {row.name} | {low} | {high} | {row.unit} | | | not run |")
             continue
         value, where = worst(row, figures)

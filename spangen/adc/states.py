@@ -301,8 +301,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(NODESETS), help="node-set table to write")
     args = parser.parse_args(argv)
     nodes, table = run_generators(Path(args.build), args.schematic)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+    # The stamp names the commit of the generator's sources; the decks it writes may differ
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "spangen"], cwd=ROOT, capture_output=True,
+                             text=True).stdout.strip()
+    commit += "-dirty" if changed else ""
     view = "schematic" if args.schematic else "extracted netlist"
     stamp = f"python -m {GENERATOR}{' --schematic' if args.schematic else ''} at {commit}, tt, 27 C, {view}"
     write_nodesets(table, nodes, stamp, args.out)
