@@ -787,13 +787,24 @@ def deck_parameters(deck):
     return found
 
 
-def solved(deck):
+def evaluate(expression, weights):
+    """A node-set expression of the deck, with the const plot's vectors given by weights."""
+    text = re.sub(r"const\.(\w+)", lambda match: repr(weights.get(match[1], 0.0)), expression)
+    if not re.fullmatch(r"[-+*/().\deE\s']+", text):
+        raise ValueError(f"unexpected node-set expression {expression}")
+    return eval(text)
+
+
+def solved(deck, weights=None):
     """(state, parameters in force, steps since the last solution) at each echo of a state name."""
-    values, steps, found = deck_parameters(deck), [], []
+    weights = weights or {}
+    values, steps, found, node_set = deck_parameters(deck), [], [], None
     for line in control(deck):
-        if line.startswith("alterparam"):
+        if match := re.fullmatch(r"let node_set = (.*)", line):
+            node_set = evaluate(match[1], weights)
+        elif line.startswith("alterparam"):
             name, value = line.split()[1].split("=")
-            values[name] = value
+            values[name] = repr(node_set) if value == "$&node_set" else value
             steps.append(name)
         elif line == "reset":
             steps.append("reset")
@@ -819,10 +830,11 @@ def test_every_state_but_the_first_is_reset_after_its_parameters(sequence):
     found = solved(deck)
     print(f"stage benches: {sequence} deck solves {len(found)} states")
     assert [name for name, _, _ in found] == [state.name for state in states]
-    assert found[0][2] == []
+    nodes = {st.parameter(node) for node in table[states[0].name]}
+    assert found[0][2][-1] == "reset" and set(found[0][2][:-1]) == nodes
 
     previous = None
-    for state, (name, values, steps) in zip(states, found):
+    for index, (state, (name, values, steps)) in enumerate(zip(states, found)):
         parameters = benches.state_parameters(state)
         for parameter, value in parameters.items():
             assert float(values[parameter]) == pytest.approx(value), f"{name} {parameter}"
@@ -836,8 +848,12 @@ def test_every_state_but_the_first_is_reset_after_its_parameters(sequence):
         changed = {parameter for parameter, value in parameters.items() if value != previous[0][parameter]}
         changed |= {st.parameter(node) for node, volts in table[name].items() if volts != previous[1][node]}
         assert steps.count("reset") == 1 and steps[-1] == "reset", name
-        assert set(steps[:-1]) == changed, name
-        assert "ns_ibn" not in steps
+        if index == 1:
+            # the first move adds the first state's shift to every node set
+            assert set(steps[:-1]) == changed | nodes, name
+        else:
+            assert set(steps[:-1]) == changed, name
+            assert "ns_ibn" not in steps
         previous = parameters, table[name]
 
 
@@ -874,7 +890,7 @@ def test_held_deck_holds_ten_times_each_after_a_reset():
                                                                   benches.HELD_OFFSETS_LSB] * 2)
     assert sum(line.startswith("tran ") for line in lines) == 10
     assert sum(line.startswith("meas tran h") for line in lines) == 10 * (3 * BITS + 1)
-    assert [name for name, _, _ in solved(deck)] == ["trip8"]
+    assert [name for name, _, _ in solved(deck)] == ["below", "trip8"]
 
     # Reset ahead of every transient, after its parameters
     starts = [index for index, line in enumerate(lines) if line.startswith("tran ")]
@@ -964,3 +980,25 @@ def test_held_generator_swings_each_hold_to_its_state():
         assert input_at(points, at) == pytest.approx(state.input_lsb)
         for bit, points_k in zip(state.holds, offsets):
             assert input_at(points_k, at) == pytest.approx(-st.HOLD_V if bit else st.HOLD_V), state.name
+
+
+def test_node_sets_follow_the_temperature_and_the_first_states_shift():
+    states = st.free_states()[:3]
+    table = {}
+    for index, state in enumerate(states):
+        table[state.name] = {"xdut.s1": 1.70 + 0.01 * index}
+        table[f"{state.name}@-40"] = {"xdut.s1": 1.80 + 0.01 * index}
+        table[f"{state.name}@85"] = {"xdut.s1": 1.60 + 0.01 * index}
+    deck = benches.stage_deck(table, states, "temperature", "a test")
+    assert "let cold = ($temp < 27) * (27 - $temp) / 67" in deck
+    assert "let hot = ($temp > 27) * ($temp - 27) / 58" in deck
+    for weights, first in (({"cold": 1.0}, 1.80), ({"hot": 1.0}, 1.60), ({}, 1.70), ({"cold": 0.5}, 1.75)):
+        for shift in (0.0, 0.02):
+            weights = dict(weights, shift_xdut_s1=shift)
+            found = solved(deck, weights)
+            values = [float(values["ns_xdut_s1"]) for _, values, _ in found]
+            print(f"stage benches: weights {weights} node sets {values}")
+            assert values[0] == pytest.approx(first)
+            assert values[1] == pytest.approx(first + 0.01 + shift)
+            assert values[2] == pytest.approx(first + 0.02 + shift)
+    assert "let shift_xdut_s1 = op1.v(xdut.s1) - (1.7 + const.cold*(0.1) + const.hot*(-0.1))" in deck

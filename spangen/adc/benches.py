@@ -243,12 +243,55 @@ def header(table, states, title, what):
 
 
 class Swapper:
-    """The alterparam lines and the reset that move the deck from one state to the next."""
+    """The lines that move the deck from one state to the next.
+
+    A node set is read from the table at the run's temperature, interpolated between
+    the generator's temperatures. At another process corner every node of the first
+    state still moves by some tens of millivolts, which left servo states hundreds to
+    thousands of Newton iterations from their solutions. So the first state is solved,
+    each key node's shift from its node set is kept in the const plot, and every later
+    node set is the table's value plus that shift.
+    """
 
     def __init__(self, table, state):
         self.table = table
         self.values = state_parameters(state)
-        self.nodes = dict(table[state.name])
+        self.first = state.name
+        self.nodes = {node: self.column(state.name, node) for node in table[state.name]}
+        self.shifted = False
+
+    def column(self, name, node):
+        """A node's value at each generator temperature, the nominal first."""
+        return tuple(self.table[st.column(name, temperature)][node] for temperature in st.TEMPERATURES
+                     if st.column(name, temperature) in self.table)
+
+    def expression(self, name, node):
+        """The node-set value at the run's temperature, as a vector expression."""
+        values = self.column(name, node)
+        text = f"{values[0]:.5g}"
+        for weight, value in zip(("const.cold", "const.hot"), values[1:]):
+            text += f" + {weight}*({value - values[0]:.5g})"
+        return text
+
+    def start(self):
+        """Weights of the cold and hot tables, and the first state's node set at the run's temperature."""
+        cold, hot = (temperature for temperature in st.TEMPERATURES if temperature != st.NOMINAL_TEMPERATURE)
+        nominal = st.NOMINAL_TEMPERATURE
+        lines = ["", "* node sets at the run's temperature, between the tables at "
+                 f"{cold:g}, {nominal:g} and {hot:g} C", "setplot const",
+                 f"let cold = ($temp < {nominal}) * ({nominal} - $temp) / {nominal - cold:g}",
+                 f"let hot = ($temp > {nominal}) * ($temp - {nominal}) / {hot - nominal:g}"]
+        for node in self.nodes:
+            lines.append(f"let node_set = {self.expression(self.first, node)}")
+            lines.append(f"alterparam {st.parameter(node)}=$&node_set")
+        return lines + ["reset"]
+
+    def shifts(self):
+        """Each key node's shift in the first state, read from its solution (plot op1)."""
+        lines = ["", "* shift of every key node from its node set in the first state", "setplot const"]
+        for node in self.nodes:
+            lines.append(f"let {shift(node)} = op1.v({node}) - ({self.expression(self.first, node)})")
+        return lines
 
     def to(self, state, step=0.0):
         lines = []
@@ -257,12 +300,19 @@ class Swapper:
             if value != self.values[name]:
                 lines.append(f"alterparam {name}={value:g}")
         # compare with what the deck holds, so small steps cannot add up unsent
-        for node, value in self.table[state.name].items():
-            if abs(value - self.nodes[node]) > 5e-4:
-                lines.append(f"alterparam {st.parameter(node)}={value:.5g}")
+        for node in self.table[state.name]:
+            value = self.column(state.name, node)
+            if not self.shifted or max(abs(a - b) for a, b in zip(value, self.nodes[node])) > 5e-4:
+                lines.append(f"let node_set = {self.expression(state.name, node)} + const.{shift(node)}")
+                lines.append(f"alterparam {st.parameter(node)}=$&node_set")
                 self.nodes[node] = value
+        self.shifted = True
         self.values = values
         return lines + ["reset"]
+
+
+def shift(node):
+    return "shift_" + st.parameter(node).removeprefix("ns_")
 
 
 def solve(state):
@@ -273,11 +323,14 @@ def stage_deck(table, states, title, what):
     """Every state solved warm in one run: parameters and node sets swapped by alterparam and reset."""
     lines = header(table, states, title, what)
     swapper = Swapper(table, states[0])
+    lines += swapper.start()
     for index, state in enumerate(states):
         lines += ["", f"* {state.name}"]
         if index:
             lines += swapper.to(state)
         lines += solve(state)
+        if not index:
+            lines += swapper.shifts()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -290,9 +343,12 @@ def held_deck(table):
     trip = st.CODE_LSB * 2 ** (BITS - 1)
     servo = next(state for state in st.trip_states() if state.input_lsb == trip)
     below, above = st.held_states()
-    lines = header(table, [servo, below, above], "held", HELD_WHAT)
-    lines += ["", "* rising trip of comparator 1"] + solve(servo)
-    swapper = Swapper(table, servo)
+    lines = header(table, [below, servo, above], "held", HELD_WHAT)
+    swapper = Swapper(table, below)
+    lines += swapper.start()
+    lines += ["", f"* {below.name}"] + solve(below)
+    lines += swapper.shifts()
+    lines += ["", "* rising trip of comparator 1"] + swapper.to(servo) + solve(servo)
     stop = HELD_EDGE_US + HELD_US
     index = 0
     for entry in (below, above):

@@ -294,13 +294,34 @@ def run_generators(build, schematic, corner="tt", temperature=27):
     return nodes, table
 
 
+# Node sets are written at tt and at each temperature of the specification. A bench
+# interpolates between them in temperature, and a corner's own shift is taken from its
+# first state.
+TEMPERATURES = (27, -40, 85)
+NOMINAL_TEMPERATURE = 27
+
+
+def column(state, temperature):
+    return state if temperature == NOMINAL_TEMPERATURE else f"{state}@{temperature:g}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="generate the node sets of the stage-1 warm states")
     parser.add_argument("--build", default="build/states", help="run folder")
     parser.add_argument("--schematic", action="store_true", help="run the generators on the schematic")
     parser.add_argument("--out", default=str(NODESETS), help="node-set table to write")
     args = parser.parse_args(argv)
-    nodes, table = run_generators(Path(args.build), args.schematic)
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+        runs = list(pool.map(lambda temperature: run_generators(Path(args.build) / f"temp{temperature:g}",
+                                                                args.schematic, temperature=temperature),
+                             TEMPERATURES))
+    table = {}
+    for temperature, (nodes, found) in zip(TEMPERATURES, runs):
+        for state, values in found.items():
+            table[column(state, temperature)] = values
+
     # The stamp names the commit of the generator's sources; the decks it writes may differ
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
@@ -308,7 +329,9 @@ def main(argv=None):
                              text=True).stdout.strip()
     commit += "-dirty" if changed else ""
     view = "schematic" if args.schematic else "extracted netlist"
-    stamp = f"python -m {GENERATOR}{' --schematic' if args.schematic else ''} at {commit}, tt, 27 C, {view}"
+    temperatures = ", ".join(f"{temperature:g}" for temperature in TEMPERATURES)
+    stamp = (f"python -m {GENERATOR}{' --schematic' if args.schematic else ''} at {commit}, tt at {temperatures} C, "
+             f"{view}")
     write_nodesets(table, nodes, stamp, args.out)
     print(f"states: wrote {len(table)} node sets of {len(nodes)} nodes to {args.out}", flush=True)
     return 0
