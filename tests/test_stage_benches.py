@@ -990,8 +990,8 @@ def test_node_sets_follow_the_temperature_and_the_first_states_shift():
         table[f"{state.name}@-40"] = {"xdut.s1": 1.80 + 0.01 * index}
         table[f"{state.name}@85"] = {"xdut.s1": 1.60 + 0.01 * index}
     deck = benches.stage_deck(table, states, "temperature", "a test")
-    assert "let cold = ($temp < 27) * (27 - $temp) / 67" in deck
-    assert "let hot = ($temp > 27) * ($temp - 27) / 58" in deck
+    assert "let cold = ($temp lt 27) * (27 - $temp) / 67" in deck
+    assert "let hot = ($temp gt 27) * ($temp - 27) / 58" in deck
     for weights, first in (({"cold": 1.0}, 1.80), ({"hot": 1.0}, 1.60), ({}, 1.70), ({"cold": 0.5}, 1.75)):
         for shift in (0.0, 0.02):
             weights = dict(weights, shift_xdut_s1=shift)

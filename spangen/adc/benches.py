@@ -279,8 +279,8 @@ class Swapper:
         nominal = st.NOMINAL_TEMPERATURE
         lines = ["", "* node sets at the run's temperature, between the tables at "
                  f"{cold:g}, {nominal:g} and {hot:g} C", "setplot const",
-                 f"let cold = ($temp < {nominal}) * ({nominal} - $temp) / {nominal - cold:g}",
-                 f"let hot = ($temp > {nominal}) * ($temp - {nominal}) / {hot - nominal:g}"]
+                 f"let cold = ($temp lt {nominal}) * ({nominal} - $temp) / {nominal - cold:g}",
+                 f"let hot = ($temp gt {nominal}) * ($temp - {nominal}) / {hot - nominal:g}"]
         for node in self.nodes:
             lines.append(f"let node_set = {self.expression(self.first, node)}")
             lines.append(f"alterparam {st.parameter(node)}=$&node_set")

@@ -325,8 +325,8 @@ def main(argv=None):
     # The stamp names the commit of the generator's sources; the decks it writes may differ
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "spangen"], cwd=ROOT, capture_output=True,
-                             text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "spangen"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
     commit += "-dirty" if changed else ""
     view = "schematic" if args.schematic else "extracted netlist"
     temperatures = ", ".join(f"{temperature:g}" for temperature in TEMPERATURES)
