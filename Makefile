@@ -11,7 +11,7 @@ DATASHEETS = $(wildcard blocks/*/cace/*.yaml)
 stamp = printf 'command = %s\ncommit = %s\n' "$(1)" "$$(git describe --always --dirty)" > $(2)
 
 .PHONY: all install views layoutcheck test signoff datasheets cace-smoke pagecheck sizing \
-        linearity-study linearity-plot cost nodesets stage-benches clean
+        linearity-study linearity-plot cost nodesets stage-benches stage-cost clean
 
 all: install views signoff datasheets
 
@@ -113,6 +113,15 @@ stage-benches: build/views.done
 	    printf "command = %s\ncommit = %s\n" "$$command" "$$(git describe --always --dirty)" > $$run.run; \
 	    $$command --out $$run > $$run.txt 2>&1; status=$$?; echo "stage-benches: $$1 $$2 $$3 exit $$status"; \
 	    cat $$run.txt; exit $$status'
+
+# Cost of the warm states on the extracted stage at tt, 27 C and ss, -40 C, with the
+# stage bench's 40 mismatch samples beside them, four simulations at a time, outside CI
+STAGE_COST = $(PYTHON) -m spangen.adc.stagecost --out build/stagecost
+
+stage-cost: build/views.done
+	mkdir -p build/stagecost
+	$(STAGE_COST)
+	$(call stamp,$(STAGE_COST),build/stagecost/stagecost.run)
 
 clean:
 	rm -rf build

@@ -7,7 +7,9 @@ before any work was filed. It looked for failures in normal operation, at limits
 errors and mode changes, and against the flow budgets. A later review of the next
 primitives (mirror banks, layout check, comparator and linearity library) and their
 seams added R14 to R18, and a review of the flow budgets after the mirror banks added
-R19 to R23. Every finding changed the plan, and no requirement or limit was eased.
+R19 to R23. A review of the converter's measurement plan after the cost study and
+stage 1 added R24 to R28. Every finding changed the plan, and no requirement or limit
+was eased.
 
 Findings
 ========
@@ -290,8 +292,11 @@ exists.
        operating point started from the last held state diverged. In
        ``signoff run signoff/primitives.toml`` at commit 18aa56c the held output lies
        within 74 uV of a rail at nine corner-temperatures (the project's row
-       cmp_held_rail). The linearity bench comes with adc8 (adc8:spec:dnl and the
-       other linearity rows).
+       cmp_held_rail). Stage 1's benches solve each state by one operating point from
+       a committed node set of its own state (``blocks/stage1/nodesets.txt``, written
+       by ``python -m spangen.adc.states``), in about 10 iterations, and start each
+       held-input transient from such a state. The linearity bench comes with adc8
+       (adc8:spec:dnl and the other linearity rows).
    * - R17
      - Comparator 1 trips only at 127/128. Left unfitted, its offset exceeds 0.1 LSB in
        about 24 % of samples, so a correct converter passes 40 of 40 with probability
@@ -334,8 +339,13 @@ exists.
        so a ramp of 0.005 LSB/us reads about 0.012 LSB late and two rates remove most
        of the lag, at about the same iteration count. A DC sweep in signoff's mode
        solves every point afresh, so it does not follow the rising edge and bounds the
-       trip only to the hysteresis band (128.065 LSB). The search of the 4-bit stage and
-       the row it protects come with the stages and adc8 (adc8:spec:carry_agreement).
+       trip only to the hysteresis band (128.065 LSB). On stage 1 each trip is read in
+       one operating point with the input servoed on the tripping comparator's OUT at
+       2.5 V, which is the rising trip itself. At tt, 27 C the 13 trips that the
+       slow-ramp bench of 9296c61 read at 0.003 LSB/us agree with the servo within
+       0.014 LSB, and the servo moved by 0.0005 LSB between OUT at 2.3 and 2.8 V
+       (``doc/stage.md``). The row it protects comes with adc8
+       (adc8:spec:carry_agreement).
    * - R20
      - A stale-page check with a tolerance of a tenth of the row's margin fails every
        row whose margin is negative, such as an unmet stretch row, even on a current
@@ -374,8 +384,11 @@ exists.
        extracted stages, and the codes budget is 60 s a run.
      - Partly. On the converter-size deck at commit 19d7834 the codes-shaped ramp
        transient took 12,880 iterations (686 s) and two of the ten speed steps 15,397
-       iterations (854 s), against 60 s and 50 s (``doc/simulation_cost.md``). The
-       timing on the extracted stages comes with the 4-bit stage, and the rows with adc8
+       iterations (854 s), against 60 s and 50 s (``doc/simulation_cost.md``). On the
+       extracted stage 1 one code change with its comparator flip and steering took
+       about 550 time points and 1,700 to 1,900 iterations in the held bench, and the
+       cost study gives it at three tolerances with the projected cost of the
+       converter's runs (``doc/simulation_cost.md``). The rows come with adc8
        (adc8:spec:missing_codes, adc8:spec:sample_rate).
    * - R23
      - The review run used 1.81 cores on average, so 110 core-minutes take about 61
@@ -387,6 +400,76 @@ exists.
      - Partly. ``.ci/run`` prints the time of each step, and R9 records them for a
        clean clone under ``taskset -c 0,1``. The converter's rows, which hold most of
        the budget, come with adc8.
+   * - R24
+     - The copies run at one current in a state, so a ratio read at 128 LSB and used at
+       the trips at 16 and 240 LSB misplaces them by about 0.07 LSB at one sigma, and
+       at the 127/128 servo point D1 half-steers every 128 LSB weight.
+     - high
+     - Each node is read at the currents where its comparator trips, and stage 2 in
+       held states with residues of 1 to 15 LSB. Each reading is shown against the
+       slow-ramp trips.
+     - Partly. Bench measure (``blocks/stage1/benches.toml``) reads each tripping node
+       at its own trip current, k x 16 LSB, in a held state of its own, and servoes the
+       input on OUT at 2.5 V, where the bit still rests at its rail, so no weight is
+       half-steered. The servo trips agree with the slow-ramp trips of the earlier
+       bench within 0.014 LSB at tt, 27 C (``doc/stage.md``). The held readings do not
+       yet predict the trips within 0.1 LSB (stage_predict_err, R25). A DC sweep of the
+       input with every node held cost 158 iterations a point on the extracted stage,
+       against about 10 for a state of its own (``doc/simulation_cost.md``). Stage 2's
+       held states come with stage 2.
+   * - R25
+     - Comparator 1's offset is fitted at 127/128, so carry_agreement read there
+       agrees by construction, and the S2 case passes.
+     - high
+     - The five compared transitions each need a bit state, counted in the linearity
+       row. A transition not reached fails the row, and no fitted transition is
+       compared.
+     - Partly. On stage 1 the row stage_predict_err compares 11 transistor-level trips
+       with their prediction from held balances, and leaves out the four transitions
+       at which the comparators were fitted (``spangen.adc.stagepost.fitted_transition``,
+       tested in ``tests/test_stage_benches.py``). It misses by up to 0.15 LSB, at the
+       trips of comparators 2 and 3 that D1's weight enters, because a comparator's
+       threshold moves with the stage's bit state (``doc/stage.md``), and stands in
+       ``signoff/pending``. The converter's row comes with adc8
+       (adc8:spec:carry_agreement).
+   * - R26
+     - The codes and speed rows were costed below what the converter does: its ramp
+       makes 255 code changes and about 500 flips, and 8 ms an iteration is below the
+       device evaluation alone.
+     - medium
+     - The codes cost is counted as 255 code changes at a measured cost a flip, 8 ms
+       is dropped, and the speed step is costed at 2 to 2.5 minutes.
+     - Partly. A code change with its comparator flip and steering cost about 550
+       time points on the extracted stage 1 in the held bench, and the cost study
+       gives it at three tolerances (``doc/simulation_cost.md``). The codes and speed
+       benches come with adc8.
+   * - R27
+     - One node set converged warm at nominal devices only, while a committed set must
+       serve every corner, 40 samples and three patched copies.
+     - high
+     - The node set is kept whole until a shorter one is shown, the bench runs outside
+       CI at every corner with all seeds and records its iterations and errors, and a
+       patched copy may build its node set from the netlist just built.
+     - Partly. The node sets of 114 named nodes, written by
+       ``python -m spangen.adc.states`` at -40, 27 and 85 C and interpolated at the
+       run's temperature, with each corner's shift taken from its first state, solve
+       every state at the nine corner-temperatures in the iterations that
+       ``doc/stage.md`` lists, and the 40 samples at tt, 27 C in those that
+       ``doc/simulation_cost.md`` lists. The 27 C table alone failed at -40 C. Every
+       run prints its iterations. The patched copies come with the converter's faults.
+   * - R28
+     - A window row read while bench sources hold the summing nodes reads the sources,
+       the 15 trips need 15 transistor-level readings, and the held bench makes about
+       twenty moves of 44 s each.
+     - high
+     - Window rows read free nodes, each trip is its own reading, the held bench is
+       costed at its moves, and a row that does not fit stays pending with its full
+       runs outside CI.
+     - Bench stage in ``signoff run signoff/primitives.toml`` reads the window rows
+       from the free nodes of its 17 states and each of the 15 trips by its own servo,
+       at the nine corner-temperatures. The held bench makes ten moves, four of which
+       flip comparator 1 at about 550 time points each, and runs outside CI
+       (stage_held_rail in ``signoff/pending``).
 
 Later cases
 ===========
@@ -422,7 +505,14 @@ built yet, so their rules are kept in the pending rows that will build those par
        reads at most 14.39 nA. ``tests/test_comparator_bench.py`` checks the hysteresis
        against the feedback currents. In stage 1 the held bench holds the input at
        five points across comparator 1's trip band, each entered from below and from
-       above (in ``make stage-benches``, runs at dfabecb and 0b97703 listed in ``blocks/stage1/datasheet.md``, D1 to D4 rest within 0.58 mV of a rail at eight corner-temperatures; at ss, -40 C D1 stayed low at every hold, so comparator 1's trip there lies above the holds or the stage stopped deciding, an open case in ``doc/stage.md``, and the rows stand in ``signoff/pending``). The codes sweeps come with adc8 (adc8:spec:missing_codes).
+       above, each hold a transient from a warm state settled at 127.5 or 143.5 LSB
+       (bench held of ``blocks/stage1/benches.toml``, run by ``make stage-benches``
+       outside CI; its figures and runs are in ``blocks/stage1/datasheet.md``, and the
+       row stage_held_rail stands in ``signoff/pending`` because the ten holds do not
+       fit the flow budget). The failure of the earlier held bench at ss, -40 C did not
+       recur on 9296c61, and the earlier slow-ramp failures at 27 C came from a
+       spurious branch of the PDK's resistor model (``doc/stage.md``). The codes
+       sweeps come with adc8 (adc8:spec:missing_codes).
    * - S2
      - carry_agreement compares the loop with the same trips that its comparator
        offsets were fitted to, so the 15/16 and 127/128 transitions agree by

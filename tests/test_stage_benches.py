@@ -954,7 +954,7 @@ def test_every_search_window_starts_below_its_trip_by_more_than_the_hysteresis()
     assert [int(k) for k, *_ in windows] == list(TRANSITIONS)
     for k, bit, volts, start, stop in windows:
         k, low, high = int(k), input_at(points, float(start)), input_at(points, float(stop))
-        assert int(bit) == st.tripping_bit(k) and float(volts) == st.SERVO_OUT_V
+        assert int(bit) == st.tripping_bit(k) and float(volts) == st.SAMPLE_OUT_V > st.SERVO_OUT_V
         assert low < 16 * k - 0.1 and high > 16 * k + 0.1
     print(f"stage benches: {len(windows)} windows of +-{benches.WINDOW_LSB} LSB")
 

@@ -144,7 +144,7 @@ def generator_free_deck(nodes):
              CIRCUIT, wrap("Vctl ctl 0 pwl(", schedule.pwl()) + ")", "", ".option klu", ".option reltol=1e-5",
              LEGACY_NODESET, ".control", f"tran 0.1u {schedule.t:.3f}u 0 {MAX_STEP_US:g}u"]
     for k, (a1, a2) in windows:
-        lines.append(f"meas tran cross{k} when v(xdut.d{tripping_bit(k)}b)={st.SERVO_OUT_V} fall=1 "
+        lines.append(f"meas tran cross{k} when v(xdut.d{tripping_bit(k)}b)={st.SAMPLE_OUT_V} fall=1 "
                      f"from={a1:.3f}u to={a2:.3f}u")
     lines.append(f"echo \"start_at = {SETTLE_US / 2 * 1e-6:g}\"")
     lines.append(f"echo \"full_at = {(schedule.t - 0.5) * 1e-6:g}\"")
@@ -315,11 +315,12 @@ def shift(node):
     return "shift_" + st.parameter(node).removeprefix("ns_")
 
 
-def solve(state):
-    return ["op", f"echo \"state {state.name}\"", "rusage totiter time", "print " + " ".join(READINGS)]
+def solve(state, extra=()):
+    lines = ["op", f"echo \"state {state.name}\"", "rusage totiter time", "print " + " ".join(READINGS)]
+    return lines + (["print " + " ".join(extra)] if extra else [])
 
 
-def stage_deck(table, states, title, what):
+def stage_deck(table, states, title, what, extra=()):
     """Every state solved warm in one run: parameters and node sets swapped by alterparam and reset."""
     lines = header(table, states, title, what)
     swapper = Swapper(table, states[0])
@@ -328,7 +329,7 @@ def stage_deck(table, states, title, what):
         lines += ["", f"* {state.name}"]
         if index:
             lines += swapper.to(state)
-        lines += solve(state)
+        lines += solve(state, extra)
         if not index:
             lines += swapper.shifts()
     lines += [".endc", ".end"]

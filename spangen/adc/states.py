@@ -23,6 +23,10 @@ START_LSB = 0.5
 # point is the rising trip itself. The gain and the +-2 LSB clamp keep Newton inside
 # the comparator's high-gain region.
 SERVO_OUT_V = 2.5
+
+# The generator samples each servo state where OUT falls through 3.0 V, ahead of the
+# comparator's regenerative flip, whose fast edge falls between time points at -40 C
+SAMPLE_OUT_V = 3.0
 SERVO_GAIN_LSB_V = 0.5
 SERVO_SPAN_LSB = 2.0
 
@@ -246,8 +250,14 @@ def sample(wave, nodes, at):
     return {node: float(np.interp(at, time, data[:, 2 * index + 1])) for index, node in enumerate(nodes)}
 
 
-def run_generators(build, schematic, corner="tt", temperature=27):
-    """Run both generator decks through signoff sim and return {state: {node: volts}}."""
+def run_generators(build, schematic, corner="tt", temperature=27, nominal=None):
+    """Run both generator decks through signoff sim and return (key nodes, {state: {node: volts}}, samples).
+
+    With nominal, the (solutions, samples) of the nominal temperature, each servo state
+    starts from its nominal solution moved by the shift of the settled state below its
+    transition. A sample of a servo state lands within a fast edge of the comparator's
+    flip at -40 C, and the servo point is hard to reach from there.
+    """
     from . import benches
 
     build = Path(build)
@@ -291,7 +301,70 @@ def run_generators(build, schematic, corner="tt", temperature=27):
         if key not in held:
             raise RuntimeError(f"the held generator found no time for state {state.name}")
         table[state.name] = sample(runs["states_held"] / "states_held.txt", nodes, held[key])
-    return nodes, table
+    samples = {name: dict(values) for name, values in table.items()}
+    if nominal is not None:
+        solved, sampled = nominal
+        for state in trip_states():
+            below = f"held{state.name.removeprefix('trip')}"
+            table[state.name] = {node: solved[state.name][node] + table[below][node] - sampled[below][node]
+                                 for node in nodes}
+    return nodes, refine(build, config, table, nodes, corner, temperature, schematic), samples
+
+
+def refine(build, config, table, nodes, corner, temperature, schematic):
+    """Every state solved once from its sampled node set, and the solution taken as its node set.
+
+    A sample is taken from a ramp a little ahead of the servo point, and its solution
+    is the servo point itself.
+    """
+    from . import benches
+
+    states = [state for state in all_states() + held_states() if state.name in table]
+    deck = benches.stage_deck({name: values for name, values in table.items()}, states, "states_refine",
+                              "node sets of the stage-1 states solved from their samples",
+                              extra=[f"v({node})" for node in nodes])
+    (Path(build) / "tb_states_refine.sp").write_text(deck)
+    text = Path(config).read_text()
+    if "states_refine" not in text:
+        Path(config).write_text(text + REFINE_BENCH.format(folder=Path(build).relative_to(ROOT)
+                                                           if Path(build).is_absolute() else build))
+    out = Path(build) / "states_refine"
+    command = ["signoff", "sim", str(config), "states_refine", "--corner", corner, "--at", f"temp={temperature}",
+               "--out", str(out)] + (["--schematic"] if schematic else [])
+    print(f"states: {' '.join(command)}", flush=True)
+    subprocess.run(command, cwd=ROOT, check=False)
+    logs = list((out / "spec" / "states_refine").glob("*/run.log"))
+    if len(logs) != 1:
+        raise RuntimeError(f"signoff sim left no run of states_refine in {out}")
+    solved = solutions(logs[0].read_text(), nodes)
+    missing = [state.name for state in states if state.name not in solved]
+    if missing:
+        raise RuntimeError(f"the refining run solved no {', '.join(missing)}")
+    return solved
+
+
+REFINE_BENCH = """
+[[bench]]
+name = "states_refine"
+deck = "{folder}/tb_states_refine.sp"
+minutes = 60
+"""
+
+
+def solutions(text, nodes):
+    """{state: {node: volts}} of the key nodes printed after each state's operating point."""
+    wanted = {f"v({node})".replace("xdut.xcmp", "xdut.xcmp"): node for node in nodes}
+    flat = {re.sub(r"(xdut\.xcmp\d)\.", r"\1_", key): node for key, node in wanted.items()}
+    found, current = {}, None
+    for line in text.split("\n"):
+        line = line.strip()
+        if match := re.match(r"^state (\w+)$", line):
+            current = found.setdefault(match[1], {})
+        elif current is not None and (match := re.match(r"^(v\([\w.]+\))\s*=\s*(\S+)$", line)):
+            node = wanted.get(match[1]) or flat.get(match[1])
+            if node:
+                current[node] = float(match[2])
+    return {state: values for state, values in found.items() if len(values) == len(nodes)}
 
 
 # Node sets are written at tt and at each temperature of the specification. A bench
@@ -313,12 +386,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     from concurrent.futures import ThreadPoolExecutor
 
-    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+    nominal = run_generators(Path(args.build) / f"temp{NOMINAL_TEMPERATURE:g}", args.schematic)
+    others = [temperature for temperature in TEMPERATURES if temperature != NOMINAL_TEMPERATURE]
+    with ThreadPoolExecutor(len(others)) as pool:
         runs = list(pool.map(lambda temperature: run_generators(Path(args.build) / f"temp{temperature:g}",
-                                                                args.schematic, temperature=temperature),
-                             TEMPERATURES))
+                                                                args.schematic, temperature=temperature,
+                                                                nominal=nominal[1:]),
+                             others))
     table = {}
-    for temperature, (nodes, found) in zip(TEMPERATURES, runs):
+    for temperature, (nodes, found, _) in zip([NOMINAL_TEMPERATURE] + others, [nominal] + runs):
         for state, values in found.items():
             table[column(state, temperature)] = values
 

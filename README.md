@@ -99,12 +99,20 @@ cannot be read. [doc/simulation_cost.md](doc/simulation_cost.md) gives the resul
 
 ## Stage benches
 
-`make stage-benches` runs the two benches of stage 1 on its extraction at the nine
-corner-temperatures, JOBS at a time, through `signoff sim blocks/stage1/benches.toml`. One run
-takes far longer than the CI budget allows, so these benches run outside CI and their
-rows in `signoff/primitives.toml` stay in `signoff/pending`. `python -m spangen.adc.sheet`
-then writes `blocks/stage1/datasheet.md` and its pictures from those runs and from the
-last `make signoff`. [doc/stage.md](doc/stage.md) describes the stage.
+Stage 1 is simulated in warm states: each operating point starts from a node set of
+its own state, committed in `blocks/stage1/nodesets.txt`. `make nodesets` writes that
+table from nominal transients on the schematic at -40, 27 and 85 C and writes the
+stage decks from it. Run it whenever the stage's netlist changes. The tests fail when
+the committed decks differ from what the table gives.
+
+Bench stage (`blocks/stage1/tb_stage.sp`) reads the 15 trips, the summing-node window,
+the residue and the supply current, and runs in the CI sign-off at the nine
+corner-temperatures. The benches measure and held (`blocks/stage1/benches.toml`) do
+not fit the flow budget. `make stage-benches` runs them outside CI on the extracted
+stage at the nine corner-temperatures, JOBS at a time, and `python -m
+spangen.adc.sheet` then writes `blocks/stage1/datasheet.md` and its pictures from those
+runs and from the last `make signoff`. `make stage-cost` times the warm states on the
+extracted stage. [doc/stage.md](doc/stage.md) describes the stage and its benches.
 
 ## Linearity
 

@@ -87,89 +87,108 @@ layout check's pictures are in `blocks/stage1/`.
 
 ## Benches
 
-Both benches are written by `python -m spangen.adc.benches`, which `tests/test_stage.py`
-compares with the committed decks. Each is one transient, started with every
-comparator at a large overdrive and every bit at 0.
+The benches solve stage 1 in warm states. A state is one operating point of the stage:
+an input level, perhaps a servo on one comparator, and perhaps bench sources that hold
+summing nodes. Each state starts Newton from a node set of its own state, so it
+converges in 8 to 20 iterations instead of the hundreds to thousands that an operating
+point needs from a node set of another bit state. One run loads the extracted stage
+once and moves from state to state with `alterparam` and `reset`, which keeps the run's
+mismatch sample.
 
-| Bench | Figure | Definition |
-|---|---|---|
-| stage | trip_err_lsb | largest distance of the 15 rising trips from k x 16 LSB |
-| stage | residue_err_lsb | largest \|I_res - (I_in - selected weights)\| while the input is settled and every bit rests at a rail, for ideal residues from 0.25 to 15.75 LSB |
-| stage | res_min_v, res_max_v | lowest and highest RES where the residue is read |
-| stage | node_min_v, node_max_v | lowest and highest voltage of S1 to S4 over the whole sweep |
-| stage | i_vdd_ua | supply current at 255.5 LSB of input, biases included |
-| held | held_trip_lsb | comparator 1's rising trip at the slow rate |
-| held | held_rail_v | largest distance of D1 to D4 from their nearest rail at the end of each hold |
+| Bench | Where | States | Figures |
+|---|---|---|---|
+| stage | `signoff/primitives.toml`, in CI | start (0.5 LSB), the 15 servo states, full (255.5 LSB) | trip_err_lsb, residue_err_lsb, node_min_v, node_max_v, i_vdd_ua |
+| measure | `blocks/stage1/benches.toml`, outside CI | those of stage, each servo state followed by its held state, and four weight states | the figures of stage, predict_err_lsb and the switched weights |
+| held | `blocks/stage1/benches.toml`, outside CI | the servo state at 128 LSB, and the settled states at 127.5 and 143.5 LSB from which ten transients start | held_trip_lsb, held_rail_v |
 
-The stage bench moves the input at 1 LSB/us between windows, holds it for 30 us at
-the middle of each code and just below each window, and ramps it at 0.003 LSB/us
-through a window of 0.8 LSB around each trip. The trip is the input at the moment the
-tripping bit crosses 1.65 V. The residue is read in the last third of each hold and
-along each slow ramp. In a probe deck with the bench's sources, run on the schematic
-at tt, 27 C (`signoff sim` on the cells comparator and stage1 at 01e8d78, the deck not
-committed), the residue was still 0.09 LSB short 5 us into a hold after a 7.5 LSB
-ramp and within 0.001 LSB after 20 us, which sets the hold.
+### Servo states
 
-The ramp's lag was measured once on the schematic at tt, 27 C, with `signoff sim` on
-the cells comparator and stage1. The bench at 5814f75, with two ramps a window at 0.01
-and 0.02 LSB/us, read the first trip at 16.0598 and 16.0860 LSB, so the lag grows by
-2.6 LSB for every LSB/us and the trip at zero rate is 16.0335 LSB. The bench at
-107e5a9, with one ramp at 0.003 LSB/us, read 16.0423 LSB, 0.009 LSB above it, as a lag proportional to the
-rate predicts (0.008 LSB). Every trip then reads 0.036 to 0.042 LSB above k x 16 LSB,
-which is half the comparator's hysteresis of about 14 nA, because the trips are
-rising.
+The rising trip at transition k (k x 16 LSB) is read with the input servoed on the
+tripping comparator's OUT, D_jB. A behavioural source sets the input to k x 16 LSB plus
+0.5 LSB for every volt that OUT lies above 2.5 V, clamped to 2 LSB either side. At the
+solution OUT sits at 2.5 V, where the bit still rests within a few millivolts of 0 V
+and the comparator's hysteresis current is in its rising state, so the servo point is
+the rising trip itself rather than the middle of the hysteresis band. On the extracted
+stage at tt, 27 C, the trip at 128 LSB read 128.0355 LSB with OUT held at 2.5 V,
+128.0355 at 2.3 V and 128.0360 at 2.8 V. A servo that runs into its clamp, an OUT that
+rests at a rail, or bits that do not show the code below the transition make the trip
+read 255 LSB, which fails the row.
 
-The held bench finds comparator 1's trip, then holds the input at five points from
--0.2 to +0.2 LSB about 128 LSB, each entered from 8 LSB below and from 8 LSB above.
+The tripping comparator's first inverter conducts about 58 uA while OUT sits at 2.5 V,
+as it does while a slow ramp carries the comparator through its trip, and this shows
+in the supply current of the servo states (371 uA against 313 uA at 127.5 LSB).
+
+### Held states and the measurement state
+
+A held state holds the tripping node of transition k with a bench current source that
+keeps it 50 mV above its replica node, which puts its bit firmly at 0, and reads the
+current that the stage draws from the node at k x 16 LSB. The other nodes are free, so
+their clamps carry their imbalances in the rails as they do at the trip. Each
+comparator's trip balance is fitted at its transition with no bit above it set (16,
+32, 64 and 128 LSB), and the other 11 trips are predicted from their held balances. The
+four weight states hold every node with no bit and with one bit at a time set at
+128 LSB, and read each switched weight as a difference of node currents.
+
+### Residue, window and supply
+
+The residue error is read in every free state whose bits all rest at a rail: at
+0.5 LSB, at the top of each code in the servo states (residue 16.0 LSB) and at full
+scale (residue 15.5 LSB), where RES sits lowest. The summing nodes are read free in the
+same 17 states. A node is most imbalanced at the ends of the input range, where S1
+carries 25 uA, and the servo and settled states lie between them. The supply current
+is read at full scale, every bias fed from VDD.
+
+### Node sets
+
+`make nodesets` runs `python -m spangen.adc.states --schematic`, which runs two
+transients on the schematic at tt and each of -40, 27 and 85 C through `signoff sim`,
+and then `python -m spangen.adc.benches`, which writes the three decks. The first
+transient ramps the input through the 15 servo points and records every key node where
+each OUT falls through 2.5 V, and where each code has settled 0.5 LSB below its
+transition. The second holds every node and swings one hold at a time for the weight
+states. The key nodes are the stage's ports, its named inner nets and the nets of its
+four comparators, 114 in all. Nets inside one unit's stack and the divider taps carry
+layout names after extraction, so Newton is left to find them.
+
+A deck reads `$temp` and interpolates each node set between the tables at -40, 27 and
+85 C. At ss and ff every node of the first state still moves by some tens of
+millivolts, so the first state is solved, the shift of each key node from its node set
+is kept, and every later node set is its table value plus that shift. With the 27 C
+table alone, the servo states at -40 C took 600 to 1,800 iterations and the first
+state logged a model-expression overflow, which voids a run.
+
+The table `blocks/stage1/nodesets.txt` is committed with the decks. It must be
+generated again (`make nodesets`) whenever the stage's netlist changes, and
+`tests/test_stage.py` fails when the committed decks differ from what the table gives.
+
+### Held-input case
+
+Each hold starts from the settled state at 127.5 LSB (code 7) or at 143.5 LSB
+(code 8), solved warm, and moves the input in 1 us to 127.8 to 128.2 LSB, where it
+stays for 40 us. The bits are read 0.5 us before the end. A hold that does not cross
+a trip costs about 60 to 80 time points, and one that flips comparator 1 and then the
+lower bits costs about 550.
+
+### A spurious branch of the resistor model
+
+The comparator's replica divider uses the PDK's res_xhigh_po_0p35, whose body is a
+behavioural resistor whose resistance falls to zero at about 444 V across a
+43.75 um segment and turns negative beyond. In a long transient, one large Newton step
+at a comparator flip can land on a branch where one divider segment holds about
+1,500 V and drives the rest. The divider's tap then sits above VDD, the clamps stop
+holding their node, the supply current reverses, and the state persists. This is what
+failed the slow-ramp benches of the earlier plan at ss, 27 C (from the trip at 32 LSB
+on) and at tt, 27 C (from the trip at 224 LSB on). The same transients decide
+correctly with a maximum step of 0.2 us, with gear integration, or with the resistor's
+voltage term clamped to 10 V, and an operating point started from the stuck state
+finds both solutions, so it is a property of the model and not of the circuit. Every
+bench here prints each comparator's tap and clamp gates and the supply current in every
+state and hold, and `spangen.adc.stagepost` refuses a run in which a node lies more
+than 0.3 V outside the rails or the supply current flows into VDD.
 
 ## Performance
 
-The rows of the stage are the project's own (`signoff/primitives.toml`, with limits
-from the converter's DNL room of 0.75 LSB) and stand in `signoff/pending`, because
-one extracted run of the stage bench took about 30 minutes while seven runs shared the
-8 cores, and over 80 minutes with 15 runs sharing them, against a flow budget of
-minutes for the whole stage sign-off. `blocks/stage1/datasheet.md` lists every figure with the run that made
-it. In the runs of `make stage-benches` that ended without a failure
-(stage bench at tt, ss and ff at 85 C, held bench at eight corner-temperatures):
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| stage_trip_err | <= 0.25 LSB | 0.0606 LSB | ss, 85 C |
-| stage_residue_err | <= 0.1 LSB | 0.0959 LSB | ff, 85 C, at 255.5 LSB |
-| stage_node_low | >= 1.1 V | 1.177 V | ff, 85 C |
-| stage_node_high | <= 1.95 V | 1.916 V | ss, 85 C |
-| stage_supply | <= 361 uA | 338.8 uA | ff, 85 C |
-| stage_held_rail | <= 0.3 V | 0.58 mV | ss, 85 C |
-
-The residue row is met with only 0.004 LSB in hand, at full scale (residue 15.5 LSB),
-where RES sits lowest. RES stayed between 1.50 and 1.75 V wherever the residue was
-read. Comparator 1's rising trip read 128.045 to 128.056 LSB in the held bench.
-
-The runs stamped 0b97703-dirty ran while doc/design_review.rst and the page
-generator held uncommitted edits; their decks, configuration and stage were those of
-0b97703. The runs at dfabecb used the same stage with the decks of that commit, which
-start from a cold operating point and name the configuration by its earlier path,
-signoff/stage1.toml.
-
-Open cases:
-
-- The stage bench at tt, -40 C and 27 C, ss, -40 C and ff, -40 C (at dfabecb) ran
-  into the bench's 90-minute time-out while up to 15 runs shared the 8 cores, and
-  ff, 27 C had not finished.
-- At ss, 27 C (at 0b97703) the stage bench found no rising edge in the windows of the
-  trips at 192, 208 and 240 LSB, so those three trips lie more than 0.4 LSB from
-  k x 16 LSB there, or the stage did not decide. The other twelve trips were found.
-  This was not followed up in this issue.
-- At ss, 27 C and ff, 85 C the stage bench of dfabecb, which started from a cold
-  operating point, logged a model-expression overflow ("out of range for ^") before
-  gmin stepping, which voids the run. The benches now start from a node set of the
-  nominal solution, and the runs at ss, 27 C and ff, 85 C then passed their operating
-  points without the overflow.
-- At ss, -40 C the held bench found no rising edge of D1 between 127.6 and 128.4 LSB,
-  and D1 stayed low at every hold from 127.8 to 128.2 LSB, also when entered from
-  136 LSB, while D2 to D4 rested 44 mV from VDD. Comparator 1's trip there therefore
-  lies above 128.2 LSB plus its hysteresis, or the stage stopped deciding. This was
-  not followed up in this issue.
+PERFORMANCE
 
 The layout covers 346,188 um^2 with its routing channel (lvs at dfabecb), which is
 beyond the area stretch row on its own. The trunk channel on the left takes about
