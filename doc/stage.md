@@ -188,7 +188,88 @@ than 0.3 V outside the rails or the supply current flows into VDD.
 
 ## Performance
 
-PERFORMANCE
+The rows of the stage are the project's own (`signoff/primitives.toml`), with limits
+from the converter's DNL room of 0.75 LSB. Bench stage runs in the CI sign-off. The
+figures below are from `make stage-benches` at 070f5f1 (`signoff sim
+blocks/stage1/benches.toml measure|held --corner C --at temp=T`), whose bench measure
+solves the same 17 states as bench stage and prints the same figures, and
+`blocks/stage1/datasheet.md` lists every run.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| stage_trip_err | <= 0.25 LSB | 0.0769 LSB | ss, -40 C, 240 LSB | met at nine corner-temperatures |
+| stage_node_low | >= 1.1 V | 1.243 V | ss, 85 C | met |
+| stage_node_high | <= 1.95 V | 1.820 V | ss, 85 C | met |
+| stage_supply | <= 361 uA | 339.6 uA | ff, -40 C | met |
+| stage_residue_err | <= 0.1 LSB | 0.1585 LSB | ss, -40 C, 255.5 LSB | met at 85 C only, in `signoff/pending` |
+| stage_predict_err | <= 0.1 LSB | 0.2575 LSB | ff, -40 C, 224 LSB | met at ss, 85 C only, in `signoff/pending` |
+| stage_held_rail | <= 0.3 V | HELDRAIL | | outside CI, in `signoff/pending` |
+
+| Corner | trip_err_lsb | residue_err_lsb | node_min_v | node_max_v | i_vdd_ua | predict_err_lsb |
+|---|---:|---:|---:|---:|---:|---:|
+| tt, -40 C | 0.0721 | 0.1546 | 1.347 | 1.743 | 339.3 | 0.2432 |
+| tt, 27 C | 0.0623 | 0.1188 | 1.292 | 1.782 | 338.9 | 0.1463 |
+| tt, 85 C | 0.0559 | 0.0946 | 1.246 | 1.817 | 338.7 | 0.1056 |
+| ss, -40 C | 0.0769 | 0.1585 | 1.346 | 1.746 | 339.0 | 0.2313 |
+| ss, 27 C | 0.0610 | 0.1203 | 1.290 | 1.785 | 338.7 | 0.1375 |
+| ss, 85 C | 0.0551 | 0.0923 | 1.243 | 1.820 | 338.5 | 0.0985 |
+| ff, -40 C | 0.0742 | 0.1506 | 1.348 | 1.741 | 339.6 | 0.2575 |
+| ff, 27 C | 0.0637 | 0.1172 | 1.294 | 1.778 | 339.1 | 0.1569 |
+| ff, 85 C | 0.0566 | 0.0957 | 1.249 | 1.813 | 338.8 | 0.1143 |
+
+Every state of these runs converged in 8 to 19 Newton iterations, and no run logged an
+error.
+
+### The servo against the slow ramp
+
+At tt, 27 C the slow-ramp bench of 9296c61 (0.003 LSB/us through each window, run again
+at 9296c61 in this work) read 13 of the 15 trips before its spurious branch, and they
+lie within 0.014 LSB of the servo trips (-0.009 to +0.014 LSB), which includes the
+ramp's lag of about 0.008 LSB. The ramp reads comparator 4's trips 0.001 to 0.009 LSB
+below the servo and the others 0.005 to 0.014 LSB above it.
+
+### The residue at full scale
+
+The residue error grows with the input and is largest at full scale at every
+corner-temperature: at tt, 27 C it reads -0.011 LSB at the top of code 0, +0.016 to
++0.055 LSB at the tops of codes 11 to 14 and +0.119 LSB at 255.5 LSB. The residue
+weights themselves, read in the weight states at 128 LSB with RES held, lie within
+0.004 LSB of 128, 64 and 32 LSB, so the error does not come from the switched residue
+weights. It grows as the stage's own currents grow, which points at the copy path or at
+the rails, where the clamps of S1 to S4 draw up to 46.9 uA from VDD at full scale. The
+row is met at 85 C and missed at 27 and -40 C. The cause is not yet found, and a
+design change of the stage is needed to meet it.
+
+### Prediction from the held states
+
+The held states predict comparator 4's seven compared trips within 0.009 LSB at
+tt, 27 C, but miss comparator 3's trips at 160 and 224 LSB by 0.118 and 0.147 LSB and
+comparator 2's trip at 192 LSB by 0.057 LSB. The servo states show why: the voltage at
+which a comparator trips moves with the stage's state. At tt, 27 C, S3 trips at
+1.5552 V at 32 LSB, 1.5560 V at 96 LSB, 1.5588 V at 160 LSB and 1.5597 V at 224 LSB,
+and S2 at 1.5541 V at 64 LSB and 1.5524 V at 192 LSB, while S4 trips at 1.5549 to
+1.5552 V at every one of its eight transitions. Through the clamps' conductance at
+balance, a shift of 4.5 mV is about 0.12 LSB of trip current, which no single fitted
+trip balance a comparator can absorb. The shift grows with the input current, which
+suggests that the comparators of S2 and S3 share rail resistance with the copies'
+currents. Three forms of the measurement state were tried at tt, 27 C:
+
+| Measurement state | predict_err_lsb |
+|---|---:|
+| every node held with no bit set at each trip current, and each switched weight read at 128 LSB | 0.147 |
+| every node held with the bits of the code below each transition | 0.146 |
+| only the tripping node held, the others free (the bench as committed) | 0.146 |
+
+The converter's linearity bench relies on fitted comparator offsets, so this must be
+mended in the stage (the comparators' rails) or read at transistor level in the bit
+state of each transition before carry_agreement can be met.
+
+### Cost
+
+On a machine shared with other runs, a measure run of 36 states took 128 to 146 s of
+wall time, about 19 to 22 s of it in the operating points, and a held run took about
+210 s. Bench stage solves 17 of those states. `doc/simulation_cost.md` gives the cost
+of each part on a quiet core.
 
 The layout covers 346,188 um^2 with its routing channel (lvs at dfabecb), which is
 beyond the area stretch row on its own. The trunk channel on the left takes about
