@@ -203,7 +203,7 @@ solves the same 17 states as bench stage and prints the same figures, and
 | stage_supply | <= 361 uA | 339.6 uA | ff, -40 C | met |
 | stage_residue_err | <= 0.1 LSB | 0.1585 LSB | ss, -40 C, 255.5 LSB | met at 85 C only, in `signoff/pending` |
 | stage_predict_err | <= 0.1 LSB | 0.2575 LSB | ff, -40 C, 224 LSB | met at ss, 85 C only, in `signoff/pending` |
-| stage_held_rail | <= 0.3 V | HELDRAIL | | outside CI, in `signoff/pending` |
+| stage_held_rail | <= 0.3 V | 0.581 mV | ss, 85 C | met at nine corner-temperatures, outside CI, in `signoff/pending` |
 
 | Corner | trip_err_lsb | residue_err_lsb | node_min_v | node_max_v | i_vdd_ua | predict_err_lsb |
 |---|---:|---:|---:|---:|---:|---:|
