@@ -140,22 +140,28 @@ is read at full scale, every bias fed from VDD.
 
 ### Node sets
 
-`make nodesets` runs `python -m spangen.adc.states --schematic`, which runs two
-transients on the schematic at tt and each of -40, 27 and 85 C through `signoff sim`,
-and then `python -m spangen.adc.benches`, which writes the three decks. The first
-transient ramps the input through the 15 servo points and records every key node where
-each OUT falls through 2.5 V, and where each code has settled 0.5 LSB below its
-transition. The second holds every node and swings one hold at a time for the weight
-states. The key nodes are the stage's ports, its named inner nets and the nets of its
-four comparators, 114 in all. Nets inside one unit's stack and the divider taps carry
-layout names after extraction, so Newton is left to find them.
+`make nodesets` runs `python -m spangen.adc.states --schematic` and then `python -m
+spangen.adc.benches`, which writes the three decks. The generator works on the
+schematic at tt through `signoff sim`, first at 27 C and then at -40 and 85 C. At each
+temperature one transient ramps the input through the 15 transitions at 0.01 LSB/us
+and samples every key node where each OUT falls through 3.0 V, a little ahead of the
+servo point, and where each code has settled 0.5 LSB below its transition. A second
+transient holds every node and swings one hold at a time for the weight states. Every
+state is then solved once from its sample, and its solution is its node set. At -40
+and 85 C a servo state starts that solve from its 27 C solution moved by the shift of
+the settled state below its transition, because at -40 C the comparator's flip is so
+fast that a sample lands inside its edge, and a servo state solved from such a sample
+took about 15,000 iterations and ended on its clamp. The key nodes are the stage's
+ports, its named inner nets and the nets of its four comparators, 114 in all. Nets
+inside one unit's stack and the divider taps carry layout names after extraction, so
+Newton is left to find them.
 
 A deck reads `$temp` and interpolates each node set between the tables at -40, 27 and
 85 C. At ss and ff every node of the first state still moves by some tens of
 millivolts, so the first state is solved, the shift of each key node from its node set
-is kept, and every later node set is its table value plus that shift. With the 27 C
-table alone, the servo states at -40 C took 600 to 1,800 iterations and the first
-state logged a model-expression overflow, which voids a run.
+is kept in the const plot, and every later node set is its table value plus that
+shift. With the 27 C table alone, the servo states at -40 C took 600 to 12,000
+iterations and the first state logged a model-expression overflow, which voids a run.
 
 The table `blocks/stage1/nodesets.txt` is committed with the decks. It must be
 generated again (`make nodesets`) whenever the stage's netlist changes, and

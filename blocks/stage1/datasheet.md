@@ -20,22 +20,28 @@ The first 4-bit stage of the converter. An nfet input diode of 16 units with fiv
 
 ## Specification
 
-Every figure is the worst of the runs on the extracted stage (tt, ss and ff at -40, 27 and 85 C, VDD 3.3 V), and a row names any of the nine runs that did not finish. These rows are the project's own and stand in signoff/pending, because their benches run outside the CI sign-off.
+Every figure is the worst of the runs of make stage-benches on the extracted stage (tt, ss and ff at -40, 27 and 85 C, VDD 3.3 V), and a row names any of the nine runs that did not finish. These rows are the project's own. The rows of bench stage also run in the CI sign-off, and bench measure solves the same states and prints the same figures. The rows of benches measure and held run outside CI.
 
 | Row | Min | Max | Unit | Measured | Where | Status |
 |---|---:|---:|---|---:|---|---|
-| stage_trip_err |  | 0.25 | LSB | 0.06059 | ss, 85 C | met in 3 of 9 runs; no result at tt, -40 C; tt, 27 C; ss, -40 C; ss, 27 C; ff, -40 C; ff, 27 C |
-| stage_residue_err |  | 0.1 | LSB | 0.09586 | ff, 85 C | met in 3 of 9 runs; no result at tt, -40 C; tt, 27 C; ss, -40 C; ss, 27 C; ff, -40 C; ff, 27 C |
-| stage_node_low | 1.1 |  | V | 1.177 | ff, 85 C | met in 3 of 9 runs; no result at tt, -40 C; tt, 27 C; ss, -40 C; ss, 27 C; ff, -40 C; ff, 27 C |
-| stage_node_high |  | 1.95 | V | 1.916 | ss, 85 C | met in 3 of 9 runs; no result at tt, -40 C; tt, 27 C; ss, -40 C; ss, 27 C; ff, -40 C; ff, 27 C |
-| stage_supply |  | 361 | uA | 338.8 | ff, 85 C | met in 3 of 9 runs; no result at tt, -40 C; tt, 27 C; ss, -40 C; ss, 27 C; ff, -40 C; ff, 27 C |
-| stage_held_rail |  | 0.3 | V | 0.0005812 | ss, 85 C | met in 8 of 9 runs; no result at ss, -40 C |
+| stage_trip_err |  | 0.25 | LSB | 0.07685 | ss, -40 C | met |
+| stage_residue_err |  | 0.1 | LSB | 0.1585 | ss, -40 C | not met |
+| stage_node_low | 1.1 |  | V | 1.243 | ss, 85 C | met |
+| stage_node_high |  | 1.95 | V | 1.82 | ss, 85 C | met |
+| stage_predict_err |  | 0.1 | LSB | 0.2575 | ff, -40 C | not met |
+| stage_supply |  | 361 | uA | 339.6 | ff, -40 C | met |
+| stage_held_rail |  | 0.3 | V | 0.0005812 | ss, 85 C | met |
 
 | Figure | Least | Greatest | Unit | Meaning |
 |---|---:|---:|---|---|
-| stage.res_min_v | 1.50084 | 1.5573 | V | lowest RES where the residue is read |
-| stage.res_max_v | 1.69405 | 1.75059 | V | highest RES where the residue is read |
-| held.held_trip_lsb | 128.045 | 128.056 | LSB | comparator 1's rising trip in the held bench |
+| measure.res_min_v | 1.37979 | 1.55661 | V | lowest RES where the residue is read |
+| measure.res_max_v | 1.48545 | 1.71686 | V | highest RES where the residue is read |
+| measure.residue_err_at_lsb | 255.5 | 255.5 | LSB | input at the largest residue error |
+| measure.i_vdd_ua | 338.52 | 339.589 | uA | supply current at 255.5 LSB |
+| measure.predict_span_lsb | 0.110802 | 0.242956 | LSB | largest trip balance less held balance, which the copy gain scales |
+| measure.iterations_max | 10 | 19 |  | most Newton iterations of one warm state |
+| held.held_trip_lsb | 128.031 | 128.041 | LSB | comparator 1's rising trip by its servo |
+| held.held_timepoints | 2531 | 2728 |  | transient time points of the ten holds |
 
 ## Placement of the copies
 
@@ -67,16 +73,23 @@ The layout covers 346,188 um^2, the trunk channel on the left included.
 
 | Figures | Command | Commit |
 |---|---|---|
-| stage, tt, 85 C | `signoff sim signoff/stage1.toml stage --corner tt --at temp=85 --out build/stage1/stage-tt-85` | dfabecb |
-| stage, ss, 85 C | `signoff sim signoff/stage1.toml stage --corner ss --at temp=85 --out build/stage1/stage-ss-85` | dfabecb |
-| stage, ff, 85 C | `signoff sim blocks/stage1/benches.toml stage --corner ff --at temp=85` | 0b97703-dirty |
-| held, tt, -40 C | `signoff sim signoff/stage1.toml held --corner tt --at temp=-40 --out build/stage1/held-tt--40` | dfabecb |
-| held, tt, 27 C | `signoff sim blocks/stage1/benches.toml held --corner tt --at temp=27` | 0b97703-dirty |
-| held, tt, 85 C | `signoff sim blocks/stage1/benches.toml held --corner tt --at temp=85` | 0b97703-dirty |
-| held, ss, 27 C | `signoff sim blocks/stage1/benches.toml held --corner ss --at temp=27` | 0b97703-dirty |
-| held, ss, 85 C | `signoff sim blocks/stage1/benches.toml held --corner ss --at temp=85` | 0b97703-dirty |
-| held, ff, -40 C | `signoff sim blocks/stage1/benches.toml held --corner ff --at temp=-40` | 0b97703-dirty |
-| held, ff, 27 C | `signoff sim blocks/stage1/benches.toml held --corner ff --at temp=27` | 0b97703-dirty |
-| held, ff, 85 C | `signoff sim blocks/stage1/benches.toml held --corner ff --at temp=85` | 0b97703-dirty |
-| physical checks | `signoff run signoff/primitives.toml` | dfabecb |
-| pictures | `python -m spangen.adc.sheet stage1 --build build` | dfabecb |
+| measure, tt, -40 C | `signoff sim blocks/stage1/benches.toml measure --corner tt --at temp=-40` | 070f5f1 |
+| measure, tt, 27 C | `signoff sim blocks/stage1/benches.toml measure --corner tt --at temp=27` | 070f5f1 |
+| measure, tt, 85 C | `signoff sim blocks/stage1/benches.toml measure --corner tt --at temp=85` | 070f5f1 |
+| measure, ss, -40 C | `signoff sim blocks/stage1/benches.toml measure --corner ss --at temp=-40` | 070f5f1 |
+| measure, ss, 27 C | `signoff sim blocks/stage1/benches.toml measure --corner ss --at temp=27` | 070f5f1 |
+| measure, ss, 85 C | `signoff sim blocks/stage1/benches.toml measure --corner ss --at temp=85` | 070f5f1 |
+| measure, ff, -40 C | `signoff sim blocks/stage1/benches.toml measure --corner ff --at temp=-40` | 070f5f1 |
+| measure, ff, 27 C | `signoff sim blocks/stage1/benches.toml measure --corner ff --at temp=27` | 070f5f1 |
+| measure, ff, 85 C | `signoff sim blocks/stage1/benches.toml measure --corner ff --at temp=85` | 070f5f1 |
+| held, tt, -40 C | `signoff sim blocks/stage1/benches.toml held --corner tt --at temp=-40` | 070f5f1 |
+| held, tt, 27 C | `signoff sim blocks/stage1/benches.toml held --corner tt --at temp=27` | 070f5f1 |
+| held, tt, 85 C | `signoff sim blocks/stage1/benches.toml held --corner tt --at temp=85` | 070f5f1 |
+| held, ss, -40 C | `signoff sim blocks/stage1/benches.toml held --corner ss --at temp=-40` | 070f5f1 |
+| held, ss, 27 C | `signoff sim blocks/stage1/benches.toml held --corner ss --at temp=27` | 070f5f1 |
+| held, ss, 85 C | `signoff sim blocks/stage1/benches.toml held --corner ss --at temp=85` | 070f5f1 |
+| held, ff, -40 C | `signoff sim blocks/stage1/benches.toml held --corner ff --at temp=-40` | 070f5f1-dirty |
+| held, ff, 27 C | `signoff sim blocks/stage1/benches.toml held --corner ff --at temp=27` | 070f5f1-dirty |
+| held, ff, 85 C | `signoff sim blocks/stage1/benches.toml held --corner ff --at temp=85` | 070f5f1-dirty |
+| physical checks | `signoff run signoff/primitives.toml` | d9e8d75 |
+| pictures | `python -m spangen.adc.sheet stage1 --build build` | d9e8d75 |
