@@ -101,7 +101,6 @@ def test_tripping_bit(k, bit):
     assert benches.tripping_bit(k) == bit
 
 
-@pytest.mark.skipif(not states.NODESETS.is_file(), reason="blocks/stage1/nodesets.txt is not committed yet")
 def test_committed_benches_match_the_generator(tmp_path):
     # Write the decks from the committed node sets into a folder of their own
     (tmp_path / "stage1").mkdir()

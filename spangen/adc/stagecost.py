@@ -16,7 +16,7 @@ from pathlib import Path
 from . import benches, stagepost
 from . import states as st
 from .stage import BITS
-from .stagepost import NUMBER, RAIL_V, VDD
+from .stagepost import FLAT, NUMBER, RAIL_V, VDD
 
 GENERATOR = "spangen.adc.stagecost"
 ROOT = st.ROOT
@@ -61,8 +61,6 @@ SECTION = re.compile(r"^(state|mark) (\S+)\s*$")
 VALUE = re.compile(rf"^([\w.@#]+(?:\([\w.#]+\))?(?:\[\w+\])?)\s*=\s*({NUMBER})(?:\s|$)")
 NAMED = re.compile(r"^[\w.@#]+(?:\([\w.#]+\))?(?:\[\w+\])?\s*=")
 ERROR = re.compile(r"(?i)\berror\b|aborted|doanalyses|timestep too small")
-# signoff flattens xdut.xcmp1.rep to xdut.xcmp1_rep in an extracted run
-FLAT = re.compile(r"(xdut\.xcmp\d)_")
 
 
 class CostError(Exception):
