@@ -180,6 +180,81 @@ An iteration cost 19 to 20 ms in both runs. The dc sweep read 192.055 LSB agains
 operating points, and signoff voids a run with an ngspice error, so `make cost` runs
 only the three converter-shaped benches and the dc bench is asked for by name.
 
+## Warm states on the extracted stage 1
+
+The stage benches solve stage 1 (1,295 kit devices, 16,577 resistors) in warm states,
+each from a node set of its own state (`doc/stage.md`). `make stage-cost` measures what
+each part of that costs, on one core a run through `signoff sim` in signoff's mode, at
+tt, 27 C and ss, -40 C. It fails when a run fails or prints an ngspice error. The run
+below is `make stage-cost` at 6e97fd5, on a machine that ran other jobs beside it, so
+its seconds can read high. Its iteration counts do not depend on the load.
+
+| Item | tt, 27 C | ss, -40 C |
+|---|---|---|
+| load and parse of the extracted stage, to the first analysis | 5.0 s | 4.3 s |
+| first node set at the run's temperature and its reset | 1.1 s | 1.0 s |
+| operating point of a servo state from its node set (trip8) | 8 iterations, 0.38 s | 15 iterations, 0.51 s |
+| alterparam of a state's node set and reset, then the next state (trip9) | 1.0 s, then 8 iterations | 1.5 s, then 10 iterations |
+| DC sweep of the input over the 15 trip currents, every node held (weight0's node set) | 135 iterations, 10.3 s | 225 iterations, 14.1 s |
+| the same 15 inputs as states of their own, with a reset each | 180 iterations, 33.8 s | 175 iterations, 35.4 s |
+| one code change (127.5 to 128.5 LSB, comparator 1 flips and steers) at reltol 1e-5 | 550 time points, 1,805 iterations, 40.9 s | 565 time points, 1,866 iterations, 48.8 s |
+| the same at reltol 1e-4 | 296 time points, 1,394 iterations, 34.9 s | 292 time points, 1,376 iterations, 36.6 s |
+| the same at reltol 1e-3 | 111 time points, 900 iterations, 24.0 s | 106 time points, 947 iterations, 26.5 s |
+
+A warm operating point costs about half a second, and the reset that swaps a node set
+costs two to three times as much, so a state costs about 1.5 s at stage 1's size and a
+bench of 17 states about 33 s with its load. The held DC sweep converges at 9 to 15
+iterations a point, because it changes no bit state, and takes a third of the time of
+the same inputs as separate states. It suits readings that share one bit state, such
+as the stage-2 residues of R24. The held currents of the sweep and of the separate
+states agree within 1e-5 LSB.
+
+The code change settles in code 8 at every tolerance. The residue current 40 us after
+the step reads 0.5107 LSB at reltol 1e-5 and 0.5095 LSB at 1e-4 at tt, 27 C (0.5081 and
+0.5210 LSB at ss, -40 C), and 0.2794 and 0.0815 LSB at 1e-3, so 1e-3 is too loose for
+any reading of a current. The benches keep 1e-5. Each trip is read by an operating
+point, which the transient tolerance does not touch.
+
+### Mismatch across resets
+
+The mismatch sample is drawn once a run and kept across `alterparam` and `reset`. With
+seeds 1 to 3, the trip at 128 LSB read first in a deck of one state and read again after
+nine resets in the stage deck agree within 1e-7 LSB at both corners (127.80893,
+128.13434 and 128.01203 LSB at tt, 27 C, 127.77666, 128.15462 and 128.00705 LSB at
+ss, -40 C), while the seeds differ from each other by 0.12 LSB and more.
+
+### The node sets in 40 samples
+
+The stage deck ran at tt, 27 C with the 40 fixed seeds of the mismatch rows. Every state
+of 39 samples, and every other state of seed 12, converged in at most 11 iterations
+(9.1 on average). In seed 12 the servo state at 240 LSB
+took 10,400 iterations and logged a model-expression overflow, which voids a sign-off
+run. The first state's shift carries a sample's bias shifts into every later node set,
+but not the offset of one comparator, which moves its servo point, and with it the
+comparator's internal nodes, away from the nominal node set. The rows of bench stage
+are nominal, so this does not touch them, but the converter's mismatch rows will need
+a node set that follows each comparator's offset, for example one taken from the
+sample's own settled state below the transition, before they can rely on these node
+sets.
+
+### The converter's runs, projected
+
+A converter of about 2,000 kit devices loads in about 8 s and takes about 1.9 s for a
+reset and 0.8 s for a warm operating point, scaling stage 1's figures by the device
+count.
+
+| Item | Plan's budget (wall minutes on 2 cores) | Projection |
+|---|---|---|
+| linearity, 369 runs | 24.6 (measurement states) and 52 to 66 (carry states) | about 35 states a run (15 servo or held states a stage and five carry states) at 2.7 s, and the load, 103 s a run, 317 wall minutes |
+| codes, 9 runs | hours | 255 code changes at about 55 s each at reltol 1e-4, 3.9 hours a run |
+| speed, 9 runs, one step | 10 | one code change and its settling, about 60 to 75 s a run, 5 wall minutes |
+
+The total stays far beyond 60 minutes. The cheapest lever measured here is the held DC
+sweep, which costs about 0.7 s a point against 2.3 s for a state of its own, but it
+serves only readings that share a bit state. A code change costs about 550 time points
+at the benches' tolerance and 300 at 1e-4, so the codes ramp stays out of reach until a
+code change is made much cheaper.
+
 ## Against the targets
 
 | Item | Target | Best reached |
