@@ -453,10 +453,14 @@ exists.
      - Partly. The node sets of 114 named nodes, written by
        ``python -m spangen.adc.states`` at -40, 27 and 85 C and interpolated at the
        run's temperature, with each corner's shift taken from its first state, solve
-       every state at the nine corner-temperatures in the iterations that
-       ``doc/stage.md`` lists, and the 40 samples at tt, 27 C in those that
-       ``doc/simulation_cost.md`` lists. The 27 C table alone failed at -40 C. Every
-       run prints its iterations. The patched copies come with the converter's faults.
+       every state at the nine corner-temperatures in 8 to 19 iterations
+       (``doc/stage.md``). The 27 C table alone failed at -40 C. Of the 40 samples at
+       tt, 27 C, every state converged in at most 11 iterations but one: in seed 12 the
+       servo state at 240 LSB took 10,400 iterations and logged a model-expression
+       overflow, which voids a run (``make stage-cost`` at 6e97fd5,
+       ``doc/simulation_cost.md``), so the mismatch runs still need a node set that
+       follows each comparator's offset. Every run prints its iterations. The patched
+       copies come with the converter's faults.
    * - R28
      - A window row read while bench sources hold the summing nodes reads the sources,
        the 15 trips need 15 transistor-level readings, and the held bench makes about

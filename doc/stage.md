@@ -275,7 +275,7 @@ state of each transition before carry_agreement can be met.
 On a machine shared with other runs, a measure run of 36 states took 128 to 146 s of
 wall time, about 19 to 22 s of it in the operating points, and a held run took about
 210 s. Bench stage solves 17 of those states. `doc/simulation_cost.md` gives the cost
-of each part on a quiet core.
+of each part.
 
 The layout covers 346,188 um^2 with its routing channel (lvs at dfabecb), which is
 beyond the area stretch row on its own. The trunk channel on the left takes about
