@@ -496,6 +496,17 @@ def test_an_unread_compared_trip_gives_an_unread_prediction_error():
     assert values["predict_err_at"] == 6
 
 
+@pytest.mark.parametrize("change", [{"v(d3)": HIGH_V}, {"v(d2)": 1.5}])
+def test_a_held_state_in_the_wrong_code_gives_an_unread_prediction(change):
+    run = measure_run()
+    run["held10"].values.update(change)
+    values = stagepost.figures(log_text(run))
+    print(f"stage benches: held10 with {change} predicts {values['predict10_lsb']}")
+    assert values["predict10_lsb"] == stagepost.UNREAD
+    assert values["predict_err_lsb"] == stagepost.UNREAD
+    assert values["predict_err_at"] == 10
+
+
 def test_an_unread_fitted_trip_fails(tmp_path):
     run = measure_run()
     run["trip4"].values["v(ctl)"] = 64 - st.SERVO_SPAN_LSB

@@ -14,7 +14,6 @@ from .stage import BITS
 UNREAD = 255.0
 RAIL_V = 0.3
 VDD = 3.3
-WINDOW_FREE = 1e-3
 
 STATE = re.compile(r"^state (\w+)\s*$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -189,6 +188,10 @@ def predicted_trips(readings, reference, found):
     predicted, span = {}, 0.0
     for k in range(1, 2 ** BITS):
         bit = st.tripping_bit(k)
+        # a held state that does not show the code below its transition reads nothing
+        if code_of(readings[f"held{k}"]) != k - 1:
+            predicted[k] = UNREAD
+            continue
         offset = trip_balance[bit] - held[f"held{k}"][bit - 1]
         predicted[k] = st.CODE_LSB * k + offset
         span = max(span, abs(offset))
@@ -210,7 +213,7 @@ def predict_error(found, predicted):
     for k in sorted(predicted):
         if k in fitted:
             continue
-        error = UNREAD if found[k] == UNREAD else abs(predicted[k] - found[k])
+        error = UNREAD if UNREAD in (found[k], predicted[k]) else abs(predicted[k] - found[k])
         if error > worst:
             worst, where = error, k
     return worst, where
