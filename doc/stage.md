@@ -108,15 +108,17 @@ tripping comparator's OUT, D_jB. A behavioural source sets the input to k x 16 L
 0.5 LSB for every volt that OUT lies above 2.5 V, clamped to 2 LSB either side. At the
 solution OUT sits at 2.5 V, where the bit still rests within a few millivolts of 0 V
 and the comparator's hysteresis current is in its rising state, so the servo point is
-the rising trip itself rather than the middle of the hysteresis band. On the extracted
-stage at tt, 27 C, the trip at 128 LSB read 128.0355 LSB with OUT held at 2.5 V,
-128.0355 at 2.3 V and 128.0360 at 2.8 V. A servo that runs into its clamp, an OUT that
-rests at a rail, or bits that do not show the code below the transition make the trip
-read 255 LSB, which fails the row.
+the rising trip itself rather than the middle of the hysteresis band. In a probe deck
+on the extracted stage at tt, 27 C (at 9296c61, the deck not committed), the trip at
+128 LSB read 128.0355 LSB with OUT held at 2.5 V, 128.0355 at 2.3 V and 128.0360 at
+2.8 V. A servo that runs into its clamp, an OUT that rests at a rail, or bits that do
+not show the code below the transition make the trip read 255 LSB, which fails the
+row.
 
 The tripping comparator's first inverter conducts about 58 uA while OUT sits at 2.5 V,
 as it does while a slow ramp carries the comparator through its trip, and this shows
-in the supply current of the servo states (371 uA against 313 uA at 127.5 LSB).
+in the supply current. In the measure run at tt, 27 C (070f5f1) the servo state at
+128 LSB draws 371.3 uA and the held state of the same code 313.5 uA.
 
 ### Held states and the measurement state
 
