@@ -186,10 +186,14 @@ at a comparator flip can land on a branch where one divider segment holds about
 1,500 V and drives the rest. The divider's tap then sits above VDD, the clamps stop
 holding their node, the supply current reverses, and the state persists. This is what
 failed the slow-ramp benches of the earlier plan at ss, 27 C (from the trip at 32 LSB
-on) and at tt, 27 C (from the trip at 224 LSB on). The same transients decide
-correctly with a maximum step of 0.2 us, with gear integration, or with the resistor's
-voltage term clamped to 10 V, and an operating point started from the stuck state
-finds both solutions, so it is a property of the model and not of the circuit. Every
+on) and at tt, 27 C (from the trip at 224 LSB on), in `signoff sim
+blocks/stage1/benches.toml stage` at 9296c61. In probe decks on the same extraction
+(not committed), the same transients decided correctly with a maximum step of 0.2 us,
+with gear integration, or with the resistor's voltage term clamped to 10 V, and
+operating points at the same input found both the stuck and the normal solution, so
+it is a property of the model and not of the circuit. The held bench of 9296c61, whose
+failure at ss, -40 C stood open, passed at ss, -40 C when run again at 9296c61 (D1 rose
+at 128.054 LSB, bits within 0.58 mV of a rail). Every
 bench here prints each comparator's tap and clamp gates and the supply current in every
 state and hold, and `spangen.adc.stagepost` refuses a run in which a node lies more
 than 0.3 V outside the rails or the supply current flows into VDD.
