@@ -469,10 +469,13 @@ exists.
      - Window rows read free nodes, each trip is its own reading, the held bench is
        costed at its moves, and a row that does not fit stays pending with its full
        runs outside CI.
-     - Bench stage in ``signoff run signoff/primitives.toml`` reads the window rows
-       from the free nodes of its 17 states and each of the 15 trips by its own servo,
-       at the nine corner-temperatures. The held bench makes ten moves, four of which
-       flip comparator 1 at about 550 time points each, and runs outside CI
+     - Partly. Bench window in ``signoff run signoff/primitives.toml`` reads the window
+       rows from the free nodes at both ends of the input range at the nine
+       corner-temperatures. Bench stage reads each of the 15 trips by its own servo and
+       the nodes free in 17 states, but took about 4 wall-minutes for its nine runs in
+       ``.ci/run`` on 2 cores at 6197f23, so it runs outside CI (stage_trip_err in
+       ``signoff/pending``). The held bench makes ten moves, four of which flip
+       comparator 1 at about 550 time points each, and runs outside CI
        (stage_held_rail in ``signoff/pending``).
 
 Later cases

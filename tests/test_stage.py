@@ -105,7 +105,7 @@ def test_committed_benches_match_the_generator(tmp_path):
     # Write the decks from the committed node sets into a folder of their own
     (tmp_path / "stage1").mkdir()
     paths = benches.write(folder=tmp_path, nodesets=states.NODESETS)
-    assert sorted(path.name for path in paths) == ["tb_held.sp", "tb_measure.sp", "tb_stage.sp"]
+    assert sorted(path.name for path in paths) == ["tb_held.sp", "tb_measure.sp", "tb_stage.sp", "tb_window.sp"]
     for path in paths:
         committed = benches.FOLDER / "stage1" / path.name
         print(f"test_stage: comparing {committed}")

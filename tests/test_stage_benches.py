@@ -1013,3 +1013,24 @@ def test_node_sets_follow_the_temperature_and_the_first_states_shift():
             assert values[1] == pytest.approx(first + 0.01 + shift)
             assert values[2] == pytest.approx(first + 0.02 + shift)
     assert "let shift_xdut_s1 = op1.v(xdut.s1) - (1.7 + const.cold*(0.1) + const.hot*(-0.1))" in deck
+
+
+def test_the_window_bench_reads_both_ends_without_trips():
+    values = stagepost.figures(log_text(ideal_run(st.window_states())))
+    print(f"stage benches: window figures {sorted(values)}")
+    assert "trip_err_lsb" not in values and "predict_err_lsb" not in values
+    assert values["states"] == 2 and values["residue_reads"] == 2
+    full = stagepost.figures(log_text(stage_run()))
+    assert values["node_min_v"] == full["node_min_v"] and values["i_vdd_ua"] == full["i_vdd_ua"]
+
+
+def test_the_window_bench_needs_both_ends(tmp_path):
+    run = ideal_run(st.window_states())
+    del run["full"]
+    post_fails(log_text(run), tmp_path, "full")
+
+
+def test_a_run_with_some_servo_states_fails(tmp_path):
+    run = stage_run()
+    del run["trip9"]
+    post_fails(log_text(run), tmp_path, "trip9")

@@ -371,13 +371,15 @@ def held_deck(table):
     return "\n".join(lines) + "\n"
 
 
+WINDOW_WHAT = "the summing nodes, the residue and the supply of stage 1 at both ends of the input range"
 STAGE_WHAT = "the 15 rising trips, the summing nodes, the residue and the supply of stage 1 in warm states"
 MEASURE_WHAT = "the trips of stage 1 predicted from its weights and balances in held states"
 
 
 def write(folder=FOLDER, nodesets=st.NODESETS):
     table = st.read_nodesets(nodesets)
-    decks = {"tb_stage.sp": stage_deck(table, st.free_states(), "stage", STAGE_WHAT),
+    decks = {"tb_window.sp": stage_deck(table, st.window_states(), "window", WINDOW_WHAT),
+             "tb_stage.sp": stage_deck(table, st.free_states(), "stage", STAGE_WHAT),
              "tb_measure.sp": stage_deck(table, st.measure_sequence(), "measure", MEASURE_WHAT),
              "tb_held.sp": held_deck(table)}
     paths = []

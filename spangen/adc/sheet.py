@@ -14,9 +14,9 @@ CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
 BENCHES = ("measure", "held")
 
-# Bench measure solves every state of bench stage and prints its figures, so the page
-# reads the rows of stage from the runs of measure
-READ_FROM = {"stage": "measure"}
+# Bench measure solves every state of benches window and stage and prints their figures,
+# so the page reads their rows from the runs of measure
+READ_FROM = {"stage": "measure", "window": "measure"}
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)\s*$")
 
 PORTS = (
@@ -174,9 +174,9 @@ def page(cell="stage1", build="build", config="signoff/primitives.toml", partial
     lines += ["", "## Specification", "",
               "Every figure is the worst of the runs of make stage-benches on the extracted stage (tt, ss and ff "
               "at -40, 27 and 85 C, VDD 3.3 V), and a row names any of the nine runs that did not finish. These "
-              "rows are the project's own. The rows of bench stage also run in the CI sign-off, and bench measure "
-              "solves the same states and prints the same figures. The rows of benches measure and held run "
-              "outside CI.", "",
+              "rows are the project's own. Bench measure solves every state of benches window and stage and "
+              "prints their figures. The rows of bench window run in the CI sign-off, and those of benches "
+              "stage, measure and held run outside CI.", "",
               "| Row | Min | Max | Unit | Measured | Where | Status |", "|---|---:|---:|---|---:|---|---|"]
     for row in rows(config, cell):
         low = "" if row.low is None else f"{row.low:g}"

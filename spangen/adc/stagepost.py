@@ -99,6 +99,14 @@ def need(readings, names):
     return [readings[name] for name in names]
 
 
+def free_readings(readings):
+    """The free states that a run solved: both ends of the input range, and the servo states if any."""
+    need(readings, [state.name for state in st.window_states()])
+    if any(state.name in readings for state in st.trip_states()):
+        need(readings, [state.name for state in st.trip_states()])
+    return [readings[state.name] for state in st.free_states() if state.name in readings]
+
+
 def code_of(reading):
     """The decided code, or None where a bit rests off its rails."""
     code = 0
@@ -142,7 +150,7 @@ def residues(readings, reference):
     """(input, |residue error| in LSB, RES) of every free state whose bits all rest at a rail."""
     lsb = reference / 256
     found = []
-    for reading in need(readings, [s.name for s in st.free_states()]):
+    for reading in free_readings(readings):
         code = code_of(reading)
         if code is None:
             continue
@@ -153,8 +161,7 @@ def residues(readings, reference):
 
 def node_window(readings):
     """(lowest, highest) summing-node voltage over the free states."""
-    volts = [reading[f"v(xdut.s{k})"] for reading in need(readings, [s.name for s in st.free_states()])
-             for k in range(1, BITS + 1)]
+    volts = [reading[f"v(xdut.s{k})"] for reading in free_readings(readings) for k in range(1, BITS + 1)]
     return min(volts), max(volts)
 
 
@@ -221,11 +228,12 @@ def predict_error(found, predicted):
 
 def figures(text):
     reference, readings = parse(text)
-    found = trips(readings)
     values = {}
-    for k, trip in found.items():
-        values[f"trip{k}_lsb"] = trip
-    values["trip_err_lsb"], values["trip_err_at"] = trip_error(found)
+    if any(state.name in readings for state in st.trip_states()):
+        found = trips(readings)
+        for k, trip in found.items():
+            values[f"trip{k}_lsb"] = trip
+        values["trip_err_lsb"], values["trip_err_at"] = trip_error(found)
 
     read = residues(readings, reference)
     if not read:

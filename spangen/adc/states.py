@@ -71,6 +71,11 @@ def trip_states():
     return [State(f"trip{k}", CODE_LSB * k, servo=tripping_bit(k)) for k in range(1, 2 ** BITS)]
 
 
+def window_states():
+    """The ends of the input range, where S1 carries its largest imbalance each way."""
+    return [State("start", START_LSB), State("full", FULL_SCALE_LSB)]
+
+
 def free_states():
     return [State("start", START_LSB)] + trip_states() + [State("full", FULL_SCALE_LSB)]
 

@@ -105,10 +105,10 @@ table from nominal transients on the schematic at -40, 27 and 85 C and writes th
 stage decks from it. Run it whenever the stage's netlist changes. The tests fail when
 the committed decks differ from what the table gives.
 
-Bench stage (`blocks/stage1/tb_stage.sp`) reads the 15 trips, the summing-node window,
-the residue and the supply current, and runs in the CI sign-off at the nine
-corner-temperatures. The benches measure and held (`blocks/stage1/benches.toml`) do
-not fit the flow budget. `make stage-benches` runs them outside CI on the extracted
+Bench window (`blocks/stage1/tb_window.sp`) reads the summing-node window, the supply
+current and the residue at both ends of the input range, and runs in the CI sign-off
+at the nine corner-temperatures. The benches stage (the 15 trips), measure and held
+(`blocks/stage1/benches.toml`) do not fit the flow budget. `make stage-benches` runs them outside CI on the extracted
 stage at the nine corner-temperatures, JOBS at a time, and `python -m
 spangen.adc.sheet` then writes `blocks/stage1/datasheet.md` and its pictures from those
 runs and from the last `make signoff`. `make stage-cost` times the warm states on the

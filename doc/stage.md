@@ -97,7 +97,8 @@ mismatch sample.
 
 | Bench | Where | States | Figures |
 |---|---|---|---|
-| stage | `signoff/primitives.toml`, in CI | start (0.5 LSB), the 15 servo states, full (255.5 LSB) | trip_err_lsb, residue_err_lsb, node_min_v, node_max_v, i_vdd_ua |
+| window | `signoff/primitives.toml`, in CI | start (0.5 LSB) and full (255.5 LSB) | node_min_v, node_max_v, i_vdd_ua, and residue_err_lsb at both ends |
+| stage | `blocks/stage1/benches.toml`, outside CI | start, the 15 servo states, full | trip_err_lsb, residue_err_lsb, node_min_v, node_max_v, i_vdd_ua |
 | measure | `blocks/stage1/benches.toml`, outside CI | those of stage, each servo state followed by its held state, and four weight states | the figures of stage, predict_err_lsb and the switched weights |
 | held | `blocks/stage1/benches.toml`, outside CI | the servo state at 128 LSB, and the settled states at 127.5 and 143.5 LSB from which ten transients start | held_trip_lsb, held_rail_v |
 
@@ -136,7 +137,7 @@ four weight states hold every node with no bit and with one bit at a time set at
 The residue error is read in every free state whose bits all rest at a rail: at
 0.5 LSB, at the top of each code in the servo states (residue 16.0 LSB) and at full
 scale (residue 15.5 LSB), where RES sits lowest. The summing nodes are read free in the
-same 17 states. A node is most imbalanced at the ends of the input range, where S1
+same states, two in bench window and 17 in bench stage. A node is most imbalanced at the ends of the input range, where S1
 carries 25 uA, and the servo and settled states lie between them. The supply current
 is read at full scale, every bias fed from VDD.
 
@@ -201,15 +202,20 @@ than 0.3 V outside the rails or the supply current flows into VDD.
 ## Performance
 
 The rows of the stage are the project's own (`signoff/primitives.toml`), with limits
-from the converter's DNL room of 0.75 LSB. Bench stage runs in the CI sign-off. The
-figures below are from `make stage-benches` at 070f5f1 (`signoff sim
-blocks/stage1/benches.toml measure|held --corner C --at temp=T`), whose bench measure
-solves the same 17 states as bench stage and prints the same figures, and
-`blocks/stage1/datasheet.md` lists every run.
+from the converter's DNL room of 0.75 LSB. Bench window runs in the CI sign-off, about
+8 s a run. Bench stage took 47 to 61 s a run in `.ci/run` on 2 cores at 6197f23, about
+4 wall-minutes for its nine runs against the 3 that the stage rows may add to CI, so
+it runs outside CI with measure and held, and the trip row stands in
+`signoff/pending`. The figures below are from `make stage-benches` at 070f5f1
+(`signoff sim blocks/stage1/benches.toml measure|held --corner C --at temp=T`), whose
+bench measure solves every state of benches window and stage and prints the same
+figures, and `blocks/stage1/datasheet.md` lists every run. The summing nodes reach
+their extremes at both ends of the input range in every run, so bench window reads the
+same window as the 17 states.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| stage_trip_err | <= 0.25 LSB | 0.0769 LSB | ss, -40 C, 240 LSB | met at nine corner-temperatures |
+| stage_trip_err | <= 0.25 LSB | 0.0769 LSB | ss, -40 C, 240 LSB | met at nine corner-temperatures, outside CI, in `signoff/pending` |
 | stage_node_low | >= 1.1 V | 1.243 V | ss, 85 C | met |
 | stage_node_high | <= 1.95 V | 1.820 V | ss, 85 C | met |
 | stage_supply | <= 361 uA | 339.6 uA | ff, -40 C | met |

@@ -20,7 +20,7 @@ The first 4-bit stage of the converter. An nfet input diode of 16 units with fiv
 
 ## Specification
 
-Every figure is the worst of the runs of make stage-benches on the extracted stage (tt, ss and ff at -40, 27 and 85 C, VDD 3.3 V), and a row names any of the nine runs that did not finish. These rows are the project's own. The rows of bench stage also run in the CI sign-off, and bench measure solves the same states and prints the same figures. The rows of benches measure and held run outside CI.
+Every figure is the worst of the runs of make stage-benches on the extracted stage (tt, ss and ff at -40, 27 and 85 C, VDD 3.3 V), and a row names any of the nine runs that did not finish. These rows are the project's own. Bench measure solves every state of benches window and stage and prints their figures. The rows of bench window run in the CI sign-off, and those of benches stage, measure and held run outside CI.
 
 | Row | Min | Max | Unit | Measured | Where | Status |
 |---|---:|---:|---|---:|---|---|
