@@ -1034,3 +1034,17 @@ def test_a_run_with_some_servo_states_fails(tmp_path):
     run = stage_run()
     del run["trip9"]
     post_fails(log_text(run), tmp_path, "trip9")
+
+
+def test_the_refining_run_gives_every_states_solution():
+    found = st.solutions(log_text(stage_run()), ["xdut.s1", "xdut.s4"])
+    assert sorted(found) == sorted(state.name for state in st.free_states())
+    assert found["full"]["xdut.s1"] == stage_run()["full"].values["v(xdut.s1)"]
+
+
+@pytest.mark.parametrize("change", [{"v(ctl)": 80 + st.SERVO_SPAN_LSB}, {"v(xdut.xcmp2.rep)": 4.6}])
+def test_the_refining_run_refuses_a_wrong_solution(change):
+    run = stage_run()
+    run["trip5"].values.update(change)
+    with pytest.raises(RuntimeError, match="refining run"):
+        st.solutions(log_text(run), ["xdut.s1"])

@@ -22,11 +22,8 @@ HOLD_SWITCH_US = 1.0
 # Held-input case: holds across comparator 1's trip band, each entered from a warm state
 # on either side
 HELD_OFFSETS_LSB = (-0.2, -0.1, 0.0, 0.1, 0.2)
-HELD_BELOW_LSB = 127.0
-HELD_ABOVE_LSB = 129.0
 HELD_EDGE_US = 1.0
 HELD_US = 40.0
-VDD_V = 3.3
 
 tripping_bit = st.tripping_bit
 

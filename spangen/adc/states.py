@@ -325,7 +325,7 @@ def refine(build, config, table, nodes, corner, temperature, schematic):
     from . import benches
 
     states = [state for state in all_states() + held_states() if state.name in table]
-    deck = benches.stage_deck({name: values for name, values in table.items()}, states, "states_refine",
+    deck = benches.stage_deck(table, states, "states_refine",
                               "node sets of the stage-1 states solved from their samples",
                               extra=[f"v({node})" for node in nodes])
     (Path(build) / "tb_states_refine.sp").write_text(deck)
@@ -357,19 +357,21 @@ minutes = 60
 
 
 def solutions(text, nodes):
-    """{state: {node: volts}} of the key nodes printed after each state's operating point."""
-    wanted = {f"v({node})".replace("xdut.xcmp", "xdut.xcmp"): node for node in nodes}
-    flat = {re.sub(r"(xdut\.xcmp\d)\.", r"\1_", key): node for key, node in wanted.items()}
-    found, current = {}, None
-    for line in text.split("\n"):
-        line = line.strip()
-        if match := re.match(r"^state (\w+)$", line):
-            current = found.setdefault(match[1], {})
-        elif current is not None and (match := re.match(r"^(v\([\w.]+\))\s*=\s*(\S+)$", line)):
-            node = wanted.get(match[1]) or flat.get(match[1])
-            if node:
-                current[node] = float(match[2])
-    return {state: values for state, values in found.items() if len(values) == len(nodes)}
+    """{state: {node: volts}} of the key nodes printed after each state's operating point.
+
+    A state off the rails, or a servo state that ran into its clamp or shows another
+    code, is refused, so a node set is never written from a wrong solution.
+    """
+    from . import stagepost
+
+    try:
+        _, readings = stagepost.parse(text)
+        unread = [k for k, trip in stagepost.trips(readings).items() if trip == stagepost.UNREAD]
+        if unread:
+            raise stagepost.PostError(f"the servo states {unread} did not reach their trips")
+        return {name: {node: reading[f"v({node})"] for node in nodes} for name, reading in readings.items()}
+    except stagepost.PostError as error:
+        raise RuntimeError(f"the refining run: {error}") from None
 
 
 # Node sets are written at tt and at each temperature of the specification. A bench
