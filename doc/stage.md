@@ -47,6 +47,12 @@ gate bias holds RES near the summing nodes, and pass the residue on to a diode o
 stage-2 units that the stage-2 copies mirror. That is the input that stage 2 is to
 present.
 
+The bits are not valid right after power-up. The supply ramp pulls the summing nodes
+and the comparators' clamp gates (vgn, vgp) high, and only the small standing current
+of each replica stack brings the clamp gates back, so the summing nodes need some tens
+of microseconds to return to their balance level. You must let the stage settle for
+that long before the first conversion, because until then it can give a wrong code.
+
 ## Ports
 
 | Port | Direction | Description |
